@@ -2,8 +2,9 @@
 .subckt upmix_ifamp IFP IFN GP GN VBG VPB VDD VSS
 
 * shared head source
-* 44 copies of the bias cell's diode unit (pfet_01v8 w=30 l=0.35 nf=6). The extra 10 percent makes
-* up for the head's low Vds against the diode, so each side gets 1.0 mA at tt.
+* 44 copies of the head unit of the constant-gm reference in upmix_bias (pfet_01v8 w=30 l=0.35
+* nf=6). Those units work within 0.1 V of this drain voltage, so each side gets about 21.5 times
+* the reference current at any supply, 1.0 mA at tt.
 XMH HEAD VPB VDD VDD sky130_fd_pr__pfet_01v8 w=1320 l=0.35 nf=264 as=192.8 ad=191.4 ps=1407 pd=1397 $ wide so |Vdsat| stays near 0.11 V at ss_cold
 
 * inverters
