@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test check clean
+.PHONY: all sim test check crossings clean
 
 all: check
 
@@ -20,6 +20,10 @@ check: test
 		$(SIGNOFF) run $$config || status=1; \
 	done; \
 	exit $$status
+
+# each block's shortest bench at every crossing of bench/crossings.toml, outside CI
+crossings:
+	SIGNOFF=$(SIGNOFF) tclsh scripts/crossings.tcl run
 
 clean:
 	rm -rf build
