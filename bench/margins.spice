@@ -51,5 +51,7 @@ let level = v(xdut.xcore.sn)
 echo "sn_v = $&level"
 let level = v(xdut.vtail)
 echo "vtail_v = $&level"
+let level = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[vds]
+echo "master_vds_v = $&level"
 .endc
 .end
