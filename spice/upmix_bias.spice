@@ -6,7 +6,10 @@
 * IREF reaches the master through a short poly strip, because a subcircuit
 * cannot join two ports without an element. It drops about 2.5 mV.
 XRI IREF VTAIL sky130_fd_pr__res_generic_po w=1 l=1 $ one square
-XMN1 VTAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58 $ one tail unit, Vdsat near 0.12 V
+* The master's drain is held one pair Vgs below VBG, which is where the pair puts SP and SN,
+* so the master sees the tails' Vds at every corner and the ratio stays a plain 20.
+XMC VTAIL VBG MASTER VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ one pair finger at the pair's current density
+XMN1 MASTER VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58 $ one tail unit, drain at the tails' Vds
 
 * VPB branch
 XMN2 VPB VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58 $ one tail unit

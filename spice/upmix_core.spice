@@ -7,17 +7,16 @@ XM1 DP GP SP VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 as=9.57 ad=8.7 ps=72.
 XM2 DN GN SN VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 as=9.57 ad=8.7 ps=72.38 pd=65.8 $ same as XM1
 
 * degeneration, two halves about the switch
-XR1 SP SM sky130_fd_pr__res_generic_po w=2 l=5.4 $ 134 ohm, (gm + gmb)R/2 near 1.7 gives 7.5 dB
-XR2 SM SN sky130_fd_pr__res_generic_po w=2 l=5.4 $ same as XR1
+* Each half is 6 um wide because its mismatch set most of the step's spread over the seeds.
+XR1 SP SM sky130_fd_pr__res_generic_po w=6 l=18.15 $ 147 ohm at tt, equal margin at both ends of the step
+XR2 SM SN sky130_fd_pr__res_generic_po w=6 l=18.15 $ same as XR1
 
 * gain switch
 XMS SP MODE SN VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 as=9.57 ad=8.7 ps=72.38 pd=65.8 $ 14 ohm at ss_cold
 
 * tails
-* 22 units, not 20, because the master sits at Vds near 0.73 V and the tails near 0.24 V,
-* and channel-length modulation at l=0.5 costs the tails about 9 percent.
-XM3 SP VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=264 l=0.5 nf=44 as=40.02 ad=38.28 ps=289.34 pd=276.76 $ 22 mirror units
-XM4 SN VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=264 l=0.5 nf=44 as=40.02 ad=38.28 ps=289.34 pd=276.76 $ 22 mirror units
+XM3 SP VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=40 as=36.54 ad=34.8 ps=264.18 pd=251.6 $ 20 mirror units, the master sits at their Vds
+XM4 SN VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=40 as=36.54 ad=34.8 ps=264.18 pd=251.6 $ same as XM3
 
 * LO quad
 * The quad is wide so that DP and DN stay at least 75 mV above the pair's Vdsat
@@ -34,5 +33,12 @@ Cw_SP SP VSS 10f $ estimated wire load
 Cw_SN SN VSS 10f $ estimated wire load
 Cw_RFP RFP VSS 15f $ estimated wire load
 Cw_RFN RFN VSS 15f $ estimated wire load
+
+* degeneration poly to substrate
+* The kit's res_generic_po carries no capacitance, so these take the 0.106 fF/um2 that its
+* res_high_po gives poly over field, on 109 um2 a half.
+Cp_SP SP VSS 6f $ half of XR1
+Cp_SM SM VSS 12f $ halves of XR1 and XR2
+Cp_SN SN VSS 6f $ half of XR2
 
 .ends upmix_core
