@@ -1,9 +1,12 @@
 # upmix build and checks
 
 SIGNOFF ?= signoff
+MAGIC ?= magic
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUT := build/layout/upmix_core.gds
 
-.PHONY: all sim test check clean
+.PHONY: all sim test layout layout-png check clean
 
 all: check
 
@@ -14,7 +17,17 @@ sim:
 test:
 	tclsh tests/all.tcl
 
-check: test
+# Magic does not fail on a script error, so the old GDS goes first and a missing one fails.
+layout:
+	mkdir -p build/layout
+	rm -f $(LAYOUT)
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/upmix_core.tcl </dev/null >build/layout.log 2>&1 || true
+	@test -s $(LAYOUT) || { tail -n 20 build/layout.log; echo "layout: $(LAYOUT) was not written"; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) doc/upmix_core_layout.png
+
+check: test layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \

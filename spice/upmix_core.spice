@@ -27,12 +27,4 @@ XM6 RFN LOGN DP VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 as=9.57 ad=8.7 ps=
 XM7 RFN LOGP DN VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 as=9.57 ad=8.7 ps=72.38 pd=65.8 $ same as XM5
 XM8 RFP LOGN DN VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 as=9.57 ad=8.7 ps=72.38 pd=65.8 $ same as XM5
 
-* wiring
-Cw_DP DP VSS 10f $ estimated wire load
-Cw_DN DN VSS 10f $ estimated wire load
-Cw_SP SP VSS 10f $ estimated wire load
-Cw_SN SN VSS 10f $ estimated wire load
-Cw_RFP RFP VSS 15f $ estimated wire load
-Cw_RFN RFN VSS 15f $ estimated wire load
-
 .ends upmix_core
