@@ -12,7 +12,7 @@ Lcoiln VDD coiln 7n $ as Lcoilp
 Rcoiln coiln RFN 8.686 $ as Rcoilp
 
 * Tuning capacitor
-XCtune RFP RFN sky130_fd_pr__cap_mim_m3_1 w=9.0 l=9.0 $ about 162 fF, centred at 1975 MHz with the core's 83 fF and 0.5 pF outside on each side
+XCtune RFP RFN sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 $ about 151 fF, centred at 1975 MHz with the extracted core and 0.5 pF outside on each side
 
 * Q resistor
 XRload RFP RFN VSS sky130_fd_pr__res_high_po w=1.41 l=6.3 $ 1.73 kohm, loaded Q near 5
