@@ -26,19 +26,4 @@ XM6 RFN LOGN DP VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 as=9.57 ad=8.7 ps=
 XM7 RFN LOGP DN VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 as=9.57 ad=8.7 ps=72.38 pd=65.8 $ same as XM5
 XM8 RFP LOGN DN VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 as=9.57 ad=8.7 ps=72.38 pd=65.8 $ same as XM5
 
-* wiring
-Cw_DP DP VSS 10f $ estimated wire load
-Cw_DN DN VSS 10f $ estimated wire load
-Cw_SP SP VSS 10f $ estimated wire load
-Cw_SN SN VSS 10f $ estimated wire load
-Cw_RFP RFP VSS 15f $ estimated wire load
-Cw_RFN RFN VSS 15f $ estimated wire load
-
-* degeneration poly to substrate
-* The kit's res_generic_po carries no capacitance, so these take the 0.106 fF/um2 that its
-* res_high_po gives poly over field, on 109 um2 a half.
-Cp_SP SP VSS 6f $ half of XR1
-Cp_SM SM VSS 12f $ halves of XR1 and XR2
-Cp_SN SN VSS 6f $ half of XR2
-
 .ends upmix_core
