@@ -2,7 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work from the specification and the
-plan alone, and a second time later from the same two documents. Each finding below was worked through a concrete case. The
+plan alone, and a second time later from the same two documents. The first
+cut was then reviewed as built, with runs at crossings of the
+specification's ranges, and the plan for the drawn core and the model was
+reviewed once more (rows 13 to 18). Each finding below was worked through a concrete case. The
 figures in the last column come from the schematic netlist of every cell,
 run with ``signoff sim`` or in the sign-off run named in the README.
 
@@ -132,3 +135,70 @@ run with ``signoff sim`` or in the sign-off run named in the README.
      - loop bench: worst phase margin 125.9 degrees (ss_hot, common mode).
        stability_emf at most 0.002 dB. tests/loop.test checks the probe on
        a loop with a known answer.
+   * - 13
+     - The gain step had little margin where the pair is weak against a
+       low resistor. At ff, 1.62 V, 85 C with low R and C it was 6.43 dB,
+       and the crossing record found ss, 1.62 V, 85 C with low R and C lower
+       still, at 6.23 dB nominal and 5.90 dB on the lowest of 10 seeds.
+     - serious
+     - The degeneration halves were widened to 6 um, which halves the
+       step's spread over the seeds, and lengthened to 147 ohm each at tt
+       for equal margin at both ends of the step. The point at ff, 1.62 V
+       and 85 C is kept as the project row gain_step_crossing with 10
+       seeds. ss with low R and C pairs a slow corner with low passives,
+       which no locked corner does, so only the crossing record holds it.
+     - gain_step_crossing; doc/crossings.rst, where the seeds at ss, 1.62
+       V, 85 C with low R and C give 6.52 to 6.74 dB and those at ff, 1.98
+       V, -40 C with high R and C 9.41 to 9.56 dB on the extracted core.
+   * - 14
+     - The conversion gain spread by 8.7 dB over the crossings, down to
+       9.82 dB at ff, 1.62 V, 85 C with low R and C, because the IF
+       amplifier's gm was fixed by IREF while its feedback resistor
+       followed the poly corner.
+     - serious
+     - The head source is fed by a constant-gm reference built on copies
+       of the feedback resistor, with a start-up device, so gm·Rf holds
+       over the poly corners. The reference's nodes are held by the
+       startup rows. Attempts and their figures are in doc/failures.rst.
+     - function_corners on the extracted core; doc/crossings.rst. The
+       worst crossing of cg_high is now 3.1 dB under tt rather than 4.7 dB.
+   * - 15
+     - The pair's sources sat at 0.185 V at the weak crossing, and the
+       22-unit tails matched the master only while they stayed saturated
+       (36.7 mV of margin at the worst crossing).
+     - moderate
+     - A device of one pair finger, gated from VBG, holds the master's
+       drain where the pair puts SP and SN, so the tails are a plain 20
+       units and follow the master at any Vds. The IREF copy that feeds
+       the VBG replica is cascoded the same way, and the replica's
+       resistor is 6.2 kohm, which lifts SP and SN by about 30 mV.
+     - margins bench at every crossing (doc/crossings.rst): tails keep
+       62 mV or more and the pair 103 mV or more.
+   * - 16
+     - The switch fault patched a schematic that is no longer simulated
+       once the core is extracted.
+     - serious
+     - The patch ties the switch to VSS in layout/upmix_core.tcl and
+       spice/upmix_core.spice alike, and its fault entry rebuilds the
+       layout before the run.
+     - the switch fault in signoff/upmix.toml, caught by idd_change on
+       the extracted core.
+   * - 17
+     - Benches probe SP, SN, DP and DN inside the core, which an extracted
+       netlist keeps only where they are labelled.
+     - moderate
+     - The layout script labels every port and SP, SN, DP and DN on metal
+       in the core's top cell.
+     - startup bench on the extracted core, which holds those four nets.
+   * - 18
+     - Scaling R moves both ends of the step by one factor, so it cannot
+       give 0.8 dB at both.
+     - moderate
+     - R is centred for equal margin at both ends, judged on the seeds
+       at the low end, and the wider halves narrow the spread over the
+       seeds. The spread between the corners (about 2.8 dB) is left,
+       because it comes from the poly corner and the pair's gm over
+       temperature, and the tails must stay mirrors of IREF.
+     - doc/crossings.rst: 0.52 dB to the minimum at the lowest seed of ss,
+       1.62 V, 85 C with low R and C, and 0.44 dB to the maximum at the
+       highest seed of ff, 1.98 V, -40 C with high R and C.

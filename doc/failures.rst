@@ -1,10 +1,12 @@
 Design failures
 ===============
 
-Each failure met while the first cut was built, with its cause and fix. The
+Each failure met while the design was built, with its cause and fix. The
 figures come from the schematic netlist, run with ``signoff sim`` at the
-corner named. No limit of the specification has been missed so far, so no
-attempt at a missed limit is recorded yet.
+corner named. One limit was missed, the 6 dB minimum of the gain step at a
+crossing of the specification's ranges (ss, 1.62 V, 85 C with low R and C,
+on the lowest mismatch seed), and its attempts are under Core and bias. The
+crossings and their figures are in doc/crossings.rst.
 
 IF amplifier
 ------------
@@ -22,6 +24,48 @@ Low inverter gm
    15.5 mS, Rin of 72 ohm and a gain of 1.14 at tt, because the PMOS ran in
    strong inversion at gm/ID near 5. The PMOS was widened to 350 um and the
    NMOS to 80 um, which gives 23 mS and 50 ohm at tt.
+
+Gain spread with the poly corner
+   At ff, 1.62 V, 85 C with low R and C (crossing ff_hot_lv) cg_high was
+   9.82 dB against 14.55 dB at tt (conversion bench, schematic, commit
+   4c8a9a1). The head source gave a fixed copy of IREF, so the inverters' gm
+   stayed put while Rf followed the poly corner, and the IF amplifier's gain
+   (GP - GN over the port at 50 MHz, .ac of the s11 network) fell from 1.96
+   to 1.38 between the two R/C ends there. The head is now fed by a
+   constant-gm reference built on copies of Rf. The attempts, with
+   cg_high from the conversion bench on the schematic:
+
+   1. Plain beta multiplier, nfet_01v8_lvt 4/0.18 at the inverter's current
+      density, K of 4, nine Rf units. IF gain 2.02 at tt and 1.68 at
+      ff_hot_lv (.op and .ac only), but the supply current at ss_cold was
+      3.20 mA, under the 3.3 mA floor of startup_current. With only 50 to
+      70 mV across the resistor, short-channel effects and the branches'
+      unequal drain voltages set the current. Dropped.
+   2. Plain multiplier with l=1, K of 8, thirteen units. cg_high 14.72 dB
+      at tt and 11.70 dB at ff_hot_lv (3.02 dB below). gm·Rf rose 8 to 13
+      percent from 1.62 to 1.98 V through the PMOS pair's drain voltages,
+      and ss_cold drew 3.40 mA. L of 0.5 or 2 and K of 4 or 6 left the
+      worst IF gain 1.49 to 1.90 dB below tt. Dropped.
+   3. Long lvt PMOS pair (l=2) with an output branch. The supply
+      sensitivity fell to 3 percent, but the output device's drain sat on
+      VPB, the head ratio fell to 16.9 at ss_cold and ss_cold_lowrc lost
+      1.68 dB of IF gain against tt. Dropped.
+   4. Replica multiplier, kept: the left branch is one inverter at 1/22
+      scale on a head unit, and a level-shift PMOS puts the right head
+      unit at the same drain voltage, so the head copies the reference at
+      21.5 per side at any supply. cg_high 14.72 dB at tt and 11.59 dB at
+      ff_hot_lv, 3.13 dB below. The IF gain at ff_hot_lv is 1.69 (1.80
+      with high R and C there).
+   5. Inverter PMOS lengthened to 0.40, 0.45 and 0.50 um, width scaled, on
+      top of attempt 4. The IF gain at ff_hot_lv came within 1.32, 1.21
+      and 1.15 dB of tt, but the head's saturation margin fell to 20, -3
+      and -18 mV at ss_cold_lowrc. Dropped.
+
+   The aim of about 3 dB between tt and the worst crossing is met only
+   roughly (3.13 dB). The IF amplifier still gives up about 1.5 dB at
+   ff_hot_lv, half through the PMOS gm at ff and 85 C and half through
+   gds (gds·Rf of 0.30 against 0.21 at tt). The rest is the pair's fixed
+   tail current and the tank.
 
 Head current 9 percent low
    40 units gave 0.91 mA per side at tt, because the diode unit sits at a
@@ -44,13 +88,91 @@ Pair out of saturation at the LO crossing
 Tail current 9 percent low
    With 20 units each tail carried 0.91 mA, because the master sits at a Vds
    of 0.73 V and the tails at 0.24 V, and l=0.5 has channel-length
-   modulation. Each tail is now 22 units, which gives 1.0 mA at tt and
-   raised the power from 7.22 to 7.54 mW (conversion, tt).
+   modulation. Each tail was made 22 units, which gave 1.0 mA at tt and
+   raised the power from 7.22 to 7.54 mW (conversion, tt). That held only
+   while the tails stayed saturated, and the crossings showed it did not
+   (below), so the master now works at the tails' Vds and the tails are
+   20 units again.
+
+Gain step under 6 dB at a crossing
+   The crossing run on commit 0d55f36 (conversion bench, schematic, 10
+   fixed seeds) gave 6.23 dB at ss, 1.62 V, 85 C with low R and C and
+   5.90 dB on its lowest seed, under the 6 dB minimum. A slow pair at
+   85 C meets the low poly corner there, so (gm + gmb)·R/2 is smallest.
+   Attempts, as the nominal step with its seed range at ss_hot_lowrc,
+   ff_hot_lv and ff_cold_highrc (conversion bench, schematic):
+
+   1. Halves w=4 l=10.95 (the old resistance), 22-unit tails: ff_hot_lv
+      6.45 (6.25 to 6.67) dB. The wider strip narrowed the seeds.
+   2. Halves w=6 l=16.5, 22-unit tails: ff_hot_lv seeds 6.31 to 6.63 dB.
+   3. Halves w=6 l=18.15, 22-unit tails: 6.62 (6.45 to 6.80), 6.89 (6.74
+      to 7.07) and 9.48 (9.31 to 9.63) dB.
+   4. Halves w=6 l=18.3, 22-unit tails: 6.65 (6.49 to 6.84), 6.93 and
+      9.52 (9.36 to 9.68) dB.
+   5. Halves w=6 l=18.3, 20-unit tails with the matched master: 6.77 (6.56
+      to 6.89), 7.03 and 9.51 (9.39 to 9.66) dB.
+   6. Halves w=6 l=18.15, 20-unit tails with the matched master, kept:
+      6.73 (6.53 to 6.85), 6.99 (6.80 to 7.12) and 9.47 (9.35 to 9.61) dB.
+
+   On the merged design with the core extracted (signoff sim, 10 seeds,
+   commit 63e7919), the seeds give 6.52 to 6.74 dB at ss_hot_lowrc and
+   9.41 to 9.56 dB at ff_cold_highrc, so the limit is met at both ends
+   with 0.52 and 0.44 dB to spare.
+
+Tails short of saturation at three crossings
+   With 22 units compensating a master at 0.73 V of Vds, the tails kept
+   only 36.7, 47.3 and 48.7 mV over Vdsat at ss_hot_lowrc, ff_hot_lv and
+   ss_cold_lowrc (margins bench, schematic, 0d55f36), and carried 0.948
+   to 1.005 mA. A device of one pair finger gated from VBG now holds the
+   master's drain at SP's level, and the tails are 20 units.
+
+VBG replica fed 10 percent high
+   After the master moved to a low Vds, VTAIL rose 5 to 9 mV and the IREF
+   copy that feeds the VBG replica, whose drain sits near 1 V, carried 50
+   to 55 uA. That lifted SP by about 25 mV by accident. The copy is now
+   cascoded like the master, and the tails lost their extra margin (29 mV
+   at ss_hot_lowrc). The replica's resistor went from 5.2 to 5.7 kohm (46
+   mV) and then to 6.2 kohm, where the tails keep 62 mV and the pair 103 mV
+   or more at every crossing (margins bench, schematic, 63e7919).
 
 IREF and VTAIL joined without an element
    A subcircuit cannot join two of its ports without an element. A
    one-square poly strip (res_generic_po) links IREF to VTAIL and drops
    2.5 mV.
+
+Layout
+------
+
+Generator cells of zero size
+   The generator printed "Mcon width must be at least 0.17um" and drew a
+   0.002 um device, because the script had set ``units microns`` before
+   calling it. The script now switches units only around reading the
+   cell's fixed box.
+
+Metal1 under its minimum area
+   KLayout's deck found 78 m1.6 errors and Magic 234, all on the
+   generator's lone gate contact pads. Every unit and dummy now has a
+   metal1 strap along both rows of gate contacts.
+
+Wire loads in the drawn schematic
+   LVS refused spice/upmix_core.spice while it held the estimated wire
+   capacitors, because an ideal element can't be drawn. They were removed
+   once the core was extracted. The estimated poly capacitance of the
+   wider degeneration halves went with them, because Magic extracts no
+   capacitance under a resistor body. That is about 12 fF a half, against
+   the 99 fF of wiring and the tails' junctions on SP and SN.
+
+Magic exits 0 after a script error
+   A script error prints "Error parsing" and writes no GDS, but the exit
+   status is 0. ``make layout`` deletes the old GDS first and fails when no
+   new one is written.
+
+Tank detuned on the extracted core
+   Each RF node carries about 20 fF more wiring than the schematic's
+   estimate, mostly coupling from the metal1 strips of the quad to the
+   tracks that cross them. Flatness on the extracted core went from 0.07
+   to 0.25 dB at tt, and XCtune went from 9.0 to 8.7 um square, which
+   gives 0.076 dB (flatness bench, tt, extracted core).
 
 LO bias and tank
 ----------------

@@ -190,8 +190,8 @@ set tailTop [expr {$tailY + $halfHeight(tail)}]
 row tail $tailRow $tailY $tail $tailTracks [list VTAIL [expr {$tailTop + 0.6}]]
 
 # Degeneration halves either side of the switch, 1 um clear of its guard ring, with their lower
-# contact heads on the switch row's tracks. The generator's contact head on a 2 um wide resistor
-# is about 2.1 um long and starts at the end of the body.
+# contact heads on the switch row's tracks. The generator's contact head starts at the end of
+# the body and its middle lies 1.08 um beyond it.
 set switchY [expr {$tailTop + $gap + $halfHeight(switch)}]
 set switchTop [expr {$switchY + $halfHeight(switch)}]
 set head [expr {[dict get $degeneration l] / 2.0 + 1.08}]

@@ -1,5 +1,6 @@
 # Writes the README's results table from a sign-off run's report and values
 #   tclsh scripts/results_table.tcl build/signoff/upmix signoff/upmix.limits.toml signoff/upmix.toml
+#   tclsh scripts/results_table.tcl build/signoff/core signoff/core.limits.toml signoff/core.toml
 package require json
 
 set corners {tt ss_cold ss_hot ff_cold}
@@ -70,6 +71,32 @@ foreach line [lrange [split [string trim [Slurp [file join $folder spec values.c
     lassign [split $line ,] name where value
     dict lappend values $name [list $where $value]
 }
+
+# Netlist of each cell, from the files the run simulated
+set extracted {}
+set schematic {}
+foreach path [lsort [glob -nocomplain -directory [file join $folder netlists] *.spice]] {
+    set name [file rootname [file tail $path]]
+    if {[string match *.schematic $name]} {
+        lappend schematic [file rootname $name]
+    } elseif {[string match "*extracted by Magic*" [lindex [split [Slurp $path] \n] 0]]} {
+        lappend extracted $name
+    } else {
+        error "results_table: can't tell how $path was made"
+    }
+}
+if {[llength $extracted] + [llength $schematic] == 0} {
+    error "results_table: no netlists in [file join $folder netlists]"
+}
+set parts {}
+if {[llength $extracted]} {
+    lappend parts "extracted from the layout: [join $extracted {, }]"
+}
+if {[llength $schematic]} {
+    lappend parts "schematic: [join $schematic {, }]"
+}
+puts "Netlists of this run ([join $parts {; }])."
+puts ""
 
 puts "| row | limit | tt | ss_cold | ss_hot | ff_cold | status |"
 puts "|---|---|---|---|---|---|---|"
