@@ -45,10 +45,23 @@ column   commit   netlists
 before   0d55f36  schematic of every cell, unchanged since 4c8a9a1
 step     f697f6f  schematic of every cell, after the repair of the step and
                   the tails
+merged   3f0ea62  upmix_core extracted from its layout (capacitance only),
+                  every other cell schematic, with the IF amplifier's
+                  constant-gm head and the bias of the merged design; the
+                  margins bench keeps the schematic core
 =======  =======  ==========================================================
 
-A third column will hold the run on the merged design, in which upmix_core
-is drawn and extracted. The margins bench keeps the schematic core there.
+Conversion gain
+---------------
+
+Before the repairs cg_high ran from 9.82 dB (ff_hot_lv) to 18.55 dB
+(ff_cold_highrc). The IF amplifier's gain followed the poly corner, because
+its gm was fixed by IREF while its feedback resistor was not. In the merged
+design the head source is fed by a constant-gm reference built on copies of
+the feedback resistor, and cg_high runs from 11.70 dB (ff_hot_lv) to
+16.99 dB (ff_cold_highrc). The sign-off run of 3f0ea62 gives 14.65 dB at tt
+on the extracted core, so the worst crossing lies 2.95 dB under typical. The
+attempts that led there are in doc/failures.rst.
 
 Gain step
 ---------
@@ -89,11 +102,20 @@ Both ends now keep about 0.53 dB, judged on the lowest seed at ss_hot_lowrc
 (6.53 dB) and the nominal step at ff_cold_highrc (9.47 dB). The highest
 seed at ff_cold_highrc keeps 0.39 dB.
 
+On the merged design the nominal step runs from 6.68 dB (ss_hot_lowrc) to
+9.48 dB (ff_cold_highrc), merged column. Over the 10 seeds
+(``signoff sim bench/crossings.toml conversion --corner C --samples 10``,
+extracted core, 63e7919, whose circuit 3f0ea62 keeps) ss_hot_lowrc gives
+6.52 to 6.74 dB and ff_cold_highrc 9.41 to 9.56 dB, which leaves 0.52 and
+0.44 dB. The seeds spread less than on the schematic (sigma 0.07 and 0.05
+dB).
+
 The project row gain_step_crossing in signoff/upmix.toml holds the step with
 its seeds at ff, 1.62 V and 85 C with low R and C, which a row can reach as
 ff_cold at the other end of both ranges. There,
 ``signoff sim signoff/upmix.toml conversion --corner ff_cold`` gives 6.80 to
-7.12 dB over the seeds (schematic, f697f6f). ss_hot_lowrc, the true low end,
+7.12 dB over the seeds (schematic, f697f6f), and the sign-off run of 3f0ea62
+gives 6.91 to 7.11 dB on the extracted core. ss_hot_lowrc, the true low end,
 pairs ss with low R and C, which no locked corner does, so only this record
 holds it.
 
@@ -114,238 +136,243 @@ SN. The master sees the tails' Vds at every corner, so the tails are back to
 column the master's Vds is 4 to 17 mV above SP, the tail currents run from
 0.985 to 1.006 mA, and the tails keep 54.7 mV or more.
 
-Part of the gain in margin does not come from the match itself. With the
-master at a low Vds, VTAIL rises by 5 to 9 mV, and the VPB branch, which
-mirrors VTAIL with its drain at VPB, carries more current. The IF
-amplifier's head current and the replica that sets VBG follow it, so SP and
-SN rise by 23 to 26 mV and the pair loses 24 to 29 mV of margin (110 mV at
-worst, at ss_hot_lowrc). The supply current at the operating point rises by
-0.14 to 0.31 mA (startup bench), of which the tails take at most 0.1 mA.
-A change of the VPB branch will move SP again, so the margins bench must be
-read again on the merged design.
+In the step column part of that margin came by accident. With the master at
+a low Vds, VTAIL rose by 5 to 9 mV, and the IREF copy that feeds the VBG
+replica, whose drain sits near 1 V, carried 10 percent more than IREF. SP
+and SN rose by 23 to 26 mV with it. In the merged design that copy is
+cascoded as the master is, so the replica carries IREF, and the replica's
+resistor is 6.2 kohm (from 5.2 kohm) to lift SP and SN on purpose. In the
+merged column the tails keep 62.1 mV or more (ss_hot_lowrc), the pair
+102.6 mV or more (ss_hot_lowrc), and the tail currents run from 0.986 to
+1.006 mA. SP runs from 0.175 V (ss_cold_lowrc) to 0.291 V (ff_cold_highrc).
 
 Other figures
 -------------
 
-Every other figure holds its limit at every crossing in both columns. The
-higher IF amplifier current moves S11 by up to 7 dB either way (worst
--21.7 dB, ss_cold_hv) and raises the conversion gain by 0.3 to 1.0 dB. The
-loop bench's crossing frequency is that of the crossing with the least
-margin, so from one corner to the next it moves between crossings from a
-few MHz to about 1 GHz, while the worst margin stays above 126 degrees.
+Every other figure holds its limit at every crossing in all three columns.
+In the merged column S11 is at most -18.0 dB (ff_hot_lv_highrc), flatness
+at most 0.53 dB, the start-up settles within 1025 ns and the IF loop keeps
+124.5 degrees of phase margin or more. The head current of the constant-gm
+reference grows as the poly resistance falls, so the supply current at the
+operating point reaches 4.96 mA at ff_hot_lv, just under the 5.0 mA bound of
+the project row startup_current, which runs at the locked corners only
+(4.56 mA at ff_cold in the sign-off run of 3f0ea62). The loop bench's
+crossing frequency is that of the crossing with the least margin, so from
+one corner to the next it moves between crossings from a few MHz to about
+1 GHz.
 
 Figures
 -------
 
 .. written by scripts/crossings.tcl
 
-==========  ===============  ================  =======  =======
-bench       figure           corner            before   step
-==========  ===============  ================  =======  =======
-conversion  cg_high_db       ss_cold_hv        18.526   18.998
-conversion  cg_low_db        ss_cold_hv        9.7091   9.6975
-conversion  step_db          ss_cold_hv        8.8168   9.3009
-conversion  idd_change_pct   ss_cold_hv        0.00813  0.00704
-conversion  power_mw         ss_cold_hv        8.1623   8.5207
-flatness    cg_50_db         ss_cold_hv        18.319   18.784
-flatness    cg_70_db         ss_cold_hv        18.171   18.636
-flatness    cg_100_db        ss_cold_hv        17.803   18.269
-flatness    flatness_db      ss_cold_hv        0.5156   0.5152
-s11         s11_high_db      ss_cold_hv        -24.386  -21.745
-s11         s11_low_db       ss_cold_hv        -24.388  -21.748
-startup     settle_ns        ss_cold_hv        869.5    779.5
-startup     idd_ma           ss_cold_hv        4.113    4.2949
-loop        dm_pm_deg        ss_cold_hv        163.18   153.04
-loop        dm_peak_db       ss_cold_hv        10.599   10.944
-loop        dm_crossing_mhz  ss_cold_hv        626.19   1030
-loop        cm_pm_deg        ss_cold_hv        136.8    138.78
-loop        cm_peak_db       ss_cold_hv        7.435    7.763
-loop        cm_crossing_mhz  ss_cold_hv        3.181    3.422
-loop        pm_deg           ss_cold_hv        136.8    138.78
-margins     m1_margin_mv     ss_cold_hv        318.9    292.49
-margins     m2_margin_mv     ss_cold_hv        318.9    292.49
-margins     m3_margin_mv     ss_cold_hv        146.26   168.45
-margins     m4_margin_mv     ss_cold_hv        146.26   168.45
-margins     m5_margin_mv     ss_cold_hv        1264     1264
-margins     m6_margin_mv     ss_cold_hv        1264     1264
-margins     m7_margin_mv     ss_cold_hv        1264     1264
-margins     m8_margin_mv     ss_cold_hv        1264     1264
-margins     m3_id_ma         ss_cold_hv        1.0048   1.0059
-margins     m4_id_ma         ss_cold_hv        1.0048   1.0059
-margins     sp_v             ss_cold_hv        0.23984  0.2653
-margins     sn_v             ss_cold_hv        0.23984  0.2653
-margins     vtail_v          ss_cold_hv        0.78238  0.78807
-margins     master_vds_v     ss_cold_hv        0.78184  0.26876
-conversion  cg_high_db       ss_cold_lowrc     12.61    13.634
-conversion  cg_low_db        ss_cold_lowrc     5.7593   6.2003
-conversion  step_db          ss_cold_lowrc     6.8503   7.4341
-conversion  idd_change_pct   ss_cold_lowrc     0.00967  0.00663
-conversion  power_mw         ss_cold_lowrc     6.0546   6.547
-flatness    cg_50_db         ss_cold_lowrc     12.493   13.523
-flatness    cg_70_db         ss_cold_lowrc     12.697   13.727
-flatness    cg_100_db        ss_cold_lowrc     12.884   13.913
-flatness    flatness_db      ss_cold_lowrc     0.3907   0.3896
-s11         s11_high_db      ss_cold_lowrc     -28.521  -23.09
-s11         s11_low_db       ss_cold_lowrc     -28.524  -23.092
-startup     settle_ns        ss_cold_lowrc     781.5    651.5
-startup     idd_ma           ss_cold_lowrc     3.713    4.0213
-loop        dm_pm_deg        ss_cold_lowrc     169      158.14
-loop        dm_peak_db       ss_cold_lowrc     10.235   10.761
-loop        dm_crossing_mhz  ss_cold_lowrc     16.241   924.75
-loop        cm_pm_deg        ss_cold_lowrc     133.47   136.35
-loop        cm_peak_db       ss_cold_lowrc     6.9      7.457
-loop        cm_crossing_mhz  ss_cold_lowrc     2.822    3.152
-loop        pm_deg           ss_cold_lowrc     133.47   136.35
-margins     m1_margin_mv     ss_cold_lowrc     163.07   134.17
-margins     m2_margin_mv     ss_cold_lowrc     163.07   134.17
-margins     m3_margin_mv     ss_cold_lowrc     48.669   67.564
-margins     m4_margin_mv     ss_cold_lowrc     48.669   67.564
-margins     m5_margin_mv     ss_cold_lowrc     1156.1   1157.2
-margins     m6_margin_mv     ss_cold_lowrc     1156.1   1157.2
-margins     m7_margin_mv     ss_cold_lowrc     1156.1   1157.2
-margins     m8_margin_mv     ss_cold_lowrc     1156.1   1157.2
-margins     m3_id_ma         ss_cold_lowrc     0.94828  0.99485
-margins     m4_id_ma         ss_cold_lowrc     0.94828  0.99485
-margins     sp_v             ss_cold_lowrc     0.14216  0.1657
-margins     sn_v             ss_cold_lowrc     0.14216  0.1657
-margins     vtail_v          ss_cold_lowrc     0.78238  0.79048
-margins     master_vds_v     ss_cold_lowrc     0.78184  0.18293
-conversion  cg_high_db       ss_hot_lowrc      10.147   10.935
-conversion  cg_low_db        ss_hot_lowrc      3.9188   4.2043
-conversion  step_db          ss_hot_lowrc      6.2284   6.7308
-conversion  idd_change_pct   ss_hot_lowrc      0.0063   0.00502
-conversion  power_mw         ss_hot_lowrc      6.6328   7.053
-flatness    cg_50_db         ss_hot_lowrc      10.074   10.863
-flatness    cg_70_db         ss_hot_lowrc      10.285   11.074
-flatness    cg_100_db        ss_hot_lowrc      10.476   11.264
-flatness    flatness_db      ss_hot_lowrc      0.4019   0.4012
-s11         s11_high_db      ss_hot_lowrc      -26.134  -32.991
-s11         s11_low_db       ss_hot_lowrc      -26.13   -32.965
-startup     settle_ns        ss_hot_lowrc      619.5    499.5
-startup     idd_ma           ss_hot_lowrc      4.072    4.3353
-loop        dm_pm_deg        ss_hot_lowrc      146.61   150.98
-loop        dm_peak_db       ss_hot_lowrc      8.669    9.108
-loop        dm_crossing_mhz  ss_hot_lowrc      4.552    5.433
-loop        cm_pm_deg        ss_hot_lowrc      126.54   127.9
-loop        cm_peak_db       ss_hot_lowrc      5.54     5.956
-loop        cm_crossing_mhz  ss_hot_lowrc      2.192    2.337
-loop        pm_deg           ss_hot_lowrc      126.54   127.9
-margins     m1_margin_mv     ss_hot_lowrc      138.51   110.27
-margins     m2_margin_mv     ss_hot_lowrc      138.51   110.27
-margins     m3_margin_mv     ss_hot_lowrc      36.728   54.653
-margins     m4_margin_mv     ss_hot_lowrc      36.728   54.653
-margins     m5_margin_mv     ss_hot_lowrc      1070.5   1071.2
-margins     m6_margin_mv     ss_hot_lowrc      1070.5   1071.2
-margins     m7_margin_mv     ss_hot_lowrc      1070.5   1071.2
-margins     m8_margin_mv     ss_hot_lowrc      1070.5   1071.2
-margins     m3_id_ma         ss_hot_lowrc      0.97121  0.99678
-margins     m4_id_ma         ss_hot_lowrc      0.97121  0.99678
-margins     sp_v             ss_hot_lowrc      0.17867  0.2025
-margins     sn_v             ss_hot_lowrc      0.17867  0.2025
-margins     vtail_v          ss_hot_lowrc      0.72884  0.73767
-margins     master_vds_v     ss_hot_lowrc      0.7283   0.21493
-conversion  cg_high_db       ff_hot_lv         9.8234   10.581
-conversion  cg_low_db        ff_hot_lv         3.3965   3.5868
-conversion  step_db          ff_hot_lv         6.4269   6.9946
-conversion  idd_change_pct   ff_hot_lv         0.005    0.00417
-conversion  power_mw         ff_hot_lv         6.8056   7.2155
-flatness    cg_50_db         ff_hot_lv         9.7436   10.502
-flatness    cg_70_db         ff_hot_lv         9.97     10.728
-flatness    cg_100_db        ff_hot_lv         10.189   10.947
-flatness    flatness_db      ff_hot_lv         0.4456   0.4449
-s11         s11_high_db      ff_hot_lv         -23.556  -27.55
-s11         s11_low_db       ff_hot_lv         -23.552  -27.539
-startup     settle_ns        ff_hot_lv         525.5    426.5
-startup     idd_ma           ff_hot_lv         4.1783   4.4353
-loop        dm_pm_deg        ff_hot_lv         141.55   144.5
-loop        dm_peak_db       ff_hot_lv         7.752    8.145
-loop        dm_crossing_mhz  ff_hot_lv         3.568    3.996
-loop        cm_pm_deg        ff_hot_lv         128.12   129.47
-loop        cm_peak_db       ff_hot_lv         5.673    6.062
-loop        cm_crossing_mhz  ff_hot_lv         2.25     2.394
-loop        pm_deg           ff_hot_lv         128.12   129.47
-margins     m1_margin_mv     ff_hot_lv         213.13   185.61
-margins     m2_margin_mv     ff_hot_lv         213.13   185.61
-margins     m3_margin_mv     ff_hot_lv         47.313   65.859
-margins     m4_margin_mv     ff_hot_lv         47.313   65.859
-margins     m5_margin_mv     ff_hot_lv         1011.7   1012.4
-margins     m6_margin_mv     ff_hot_lv         1011.7   1012.4
-margins     m7_margin_mv     ff_hot_lv         1011.7   1012.4
-margins     m8_margin_mv     ff_hot_lv         1011.7   1012.4
-margins     m3_id_ma         ff_hot_lv         0.96466  0.98538
-margins     m4_id_ma         ff_hot_lv         0.96466  0.98538
-margins     sp_v             ff_hot_lv         0.18537  0.20942
-margins     sn_v             ff_hot_lv         0.18537  0.20942
-margins     vtail_v          ff_hot_lv         0.6932   0.70154
-margins     master_vds_v     ff_hot_lv         0.69266  0.22447
-conversion  cg_high_db       ff_hot_lv_highrc  14.216   14.562
-conversion  cg_low_db        ff_hot_lv_highrc  6.247    6.0826
-conversion  step_db          ff_hot_lv_highrc  7.9693   8.4795
-conversion  idd_change_pct   ff_hot_lv_highrc  0.00611  0.00519
-conversion  power_mw         ff_hot_lv_highrc  6.8899   7.1128
-flatness    cg_50_db         ff_hot_lv_highrc  14.09    14.431
-flatness    cg_70_db         ff_hot_lv_highrc  13.943   14.284
-flatness    cg_100_db        ff_hot_lv_highrc  13.571   13.912
-flatness    flatness_db      ff_hot_lv_highrc  0.5195   0.5189
-s11         s11_high_db      ff_hot_lv_highrc  -20.187  -21.893
-s11         s11_low_db       ff_hot_lv_highrc  -20.186  -21.891
-startup     settle_ns        ff_hot_lv_highrc  758.5    686.5
-startup     idd_ma           ff_hot_lv_highrc  4.2386   4.3779
-loop        dm_pm_deg        ff_hot_lv_highrc  138.23   140.07
-loop        dm_peak_db       ff_hot_lv_highrc  7.256    7.54
-loop        dm_crossing_mhz  ff_hot_lv_highrc  3.147    3.373
-loop        cm_pm_deg        ff_hot_lv_highrc  127.11   128.07
-loop        cm_peak_db       ff_hot_lv_highrc  5.435    5.7
-loop        cm_crossing_mhz  ff_hot_lv_highrc  2.163    2.256
-loop        pm_deg           ff_hot_lv_highrc  127.11   128.07
-margins     m1_margin_mv     ff_hot_lv_highrc  148.53   124.83
-margins     m2_margin_mv     ff_hot_lv_highrc  148.53   124.83
-margins     m3_margin_mv     ff_hot_lv_highrc  105.24   124.83
-margins     m4_margin_mv     ff_hot_lv_highrc  105.24   124.83
-margins     m5_margin_mv     ff_hot_lv_highrc  1012.9   1012.5
-margins     m6_margin_mv     ff_hot_lv_highrc  1012.9   1012.5
-margins     m7_margin_mv     ff_hot_lv_highrc  1012.9   1012.5
-margins     m8_margin_mv     ff_hot_lv_highrc  1012.9   1012.5
-margins     m3_id_ma         ff_hot_lv_highrc  0.99885  0.98851
-margins     m4_id_ma         ff_hot_lv_highrc  0.99885  0.98851
-margins     sp_v             ff_hot_lv_highrc  0.24337  0.26708
-margins     sn_v             ff_hot_lv_highrc  0.24337  0.26708
-margins     vtail_v          ff_hot_lv_highrc  0.6932   0.69943
-margins     master_vds_v     ff_hot_lv_highrc  0.69266  0.28339
-conversion  cg_high_db       ff_cold_highrc    18.549   18.953
-conversion  cg_low_db        ff_cold_highrc    9.6418   9.487
-conversion  step_db          ff_cold_highrc    8.9068   9.4663
-conversion  idd_change_pct   ff_cold_highrc    0.00737  0.00665
-conversion  power_mw         ff_cold_highrc    8.3499   8.7159
-flatness    cg_50_db         ff_cold_highrc    18.341   18.738
-flatness    cg_70_db         ff_cold_highrc    18.213   18.611
-flatness    cg_100_db        ff_cold_highrc    17.873   18.271
-flatness    flatness_db      ff_cold_highrc    0.4677   0.4669
-s11         s11_high_db      ff_cold_highrc    -26.191  -23.329
-s11         s11_low_db       ff_cold_highrc    -26.192  -23.331
-startup     settle_ns        ff_cold_highrc    776.5    701.5
-startup     idd_ma           ff_cold_highrc    4.206    4.3918
-loop        dm_pm_deg        ff_cold_highrc    165.95   173.46
-loop        dm_peak_db       ff_cold_highrc    10.017   10.314
-loop        dm_crossing_mhz  ff_cold_highrc    12.166   219.64
-loop        cm_pm_deg        ff_cold_highrc    137.9    139.65
-loop        cm_peak_db       ff_cold_highrc    7.441    7.73
-loop        cm_crossing_mhz  ff_cold_highrc    3.213    3.429
-loop        pm_deg           ff_cold_highrc    137.9    139.65
-margins     m1_margin_mv     ff_cold_highrc    399.76   373.46
-margins     m2_margin_mv     ff_cold_highrc    399.76   373.46
-margins     m3_margin_mv     ff_cold_highrc    162.17   184.55
-margins     m4_margin_mv     ff_cold_highrc    162.17   184.55
-margins     m5_margin_mv     ff_cold_highrc    1190.7   1190.7
-margins     m6_margin_mv     ff_cold_highrc    1190.7   1190.7
-margins     m7_margin_mv     ff_cold_highrc    1190.7   1190.7
-margins     m8_margin_mv     ff_cold_highrc    1190.7   1190.7
-margins     m3_id_ma         ff_cold_highrc    0.99095  0.99126
-margins     m4_id_ma         ff_cold_highrc    0.99095  0.99126
-margins     sp_v             ff_cold_highrc    0.25265  0.27813
-margins     sn_v             ff_cold_highrc    0.25265  0.27813
-margins     vtail_v          ff_cold_highrc    0.74741  0.7529
-margins     master_vds_v     ff_cold_highrc    0.74687  0.2822
-==========  ===============  ================  =======  =======
+==========  ===============  ================  =======  =======  =======
+bench       figure           corner            before   step     merged
+==========  ===============  ================  =======  =======  =======
+conversion  cg_high_db       ss_cold_hv        18.526   18.998   16.933
+conversion  cg_low_db        ss_cold_hv        9.7091   9.6975   7.6977
+conversion  step_db          ss_cold_hv        8.8168   9.3009   9.235
+conversion  idd_change_pct   ss_cold_hv        0.00813  0.00704  0.00586
+conversion  power_mw         ss_cold_hv        8.1623   8.5207   7.4821
+flatness    cg_50_db         ss_cold_hv        18.319   18.784   16.743
+flatness    cg_70_db         ss_cold_hv        18.171   18.636   16.592
+flatness    cg_100_db        ss_cold_hv        17.803   18.269   16.22
+flatness    flatness_db      ss_cold_hv        0.5156   0.5152   0.5231
+s11         s11_high_db      ss_cold_hv        -24.386  -21.745  -64.942
+s11         s11_low_db       ss_cold_hv        -24.388  -21.748  -65.161
+startup     settle_ns        ss_cold_hv        869.5    779.5    1025.1
+startup     idd_ma           ss_cold_hv        4.113    4.2949   3.7709
+loop        dm_pm_deg        ss_cold_hv        163.18   153.04   156.86
+loop        dm_peak_db       ss_cold_hv        10.599   10.944   9.619
+loop        dm_crossing_mhz  ss_cold_hv        626.19   1030     7.154
+loop        cm_pm_deg        ss_cold_hv        136.8    138.78   129.98
+loop        cm_peak_db       ss_cold_hv        7.435    7.763    6.323
+loop        cm_crossing_mhz  ss_cold_hv        3.181    3.422    2.526
+loop        pm_deg           ss_cold_hv        136.8    138.78   129.98
+margins     m1_margin_mv     ss_cold_hv        318.9    292.49   277.48
+margins     m2_margin_mv     ss_cold_hv        318.9    292.49   277.48
+margins     m3_margin_mv     ss_cold_hv        146.26   168.45   183.11
+margins     m4_margin_mv     ss_cold_hv        146.26   168.45   183.11
+margins     m5_margin_mv     ss_cold_hv        1264     1264     1264
+margins     m6_margin_mv     ss_cold_hv        1264     1264     1264
+margins     m7_margin_mv     ss_cold_hv        1264     1264     1264
+margins     m8_margin_mv     ss_cold_hv        1264     1264     1264
+margins     m3_id_ma         ss_cold_hv        1.0048   1.0059   1.006
+margins     m4_id_ma         ss_cold_hv        1.0048   1.0059   1.006
+margins     sp_v             ss_cold_hv        0.23984  0.2653   0.2798
+margins     sn_v             ss_cold_hv        0.23984  0.2653   0.2798
+margins     vtail_v          ss_cold_hv        0.78238  0.78807  0.78779
+margins     master_vds_v     ss_cold_hv        0.78184  0.26876  0.28337
+conversion  cg_high_db       ss_cold_lowrc     12.61    13.634   14.027
+conversion  cg_low_db        ss_cold_lowrc     5.7593   6.2003   6.644
+conversion  step_db          ss_cold_lowrc     6.8503   7.4341   7.3831
+conversion  idd_change_pct   ss_cold_lowrc     0.00967  0.00663  0.00705
+conversion  power_mw         ss_cold_lowrc     6.0546   6.547    6.8496
+flatness    cg_50_db         ss_cold_lowrc     12.493   13.523   13.915
+flatness    cg_70_db         ss_cold_lowrc     12.697   13.727   14.095
+flatness    cg_100_db        ss_cold_lowrc     12.884   13.913   14.244
+flatness    flatness_db      ss_cold_lowrc     0.3907   0.3896   0.3293
+s11         s11_high_db      ss_cold_lowrc     -28.521  -23.09   -21.061
+s11         s11_low_db       ss_cold_lowrc     -28.524  -23.092  -21.063
+startup     settle_ns        ss_cold_lowrc     781.5    651.5    840.73
+startup     idd_ma           ss_cold_lowrc     3.713    4.0213   4.2096
+loop        dm_pm_deg        ss_cold_lowrc     169      158.14   150.77
+loop        dm_peak_db       ss_cold_lowrc     10.235   10.761   11.058
+loop        dm_crossing_mhz  ss_cold_lowrc     16.241   924.75   1223.1
+loop        cm_pm_deg        ss_cold_lowrc     133.47   136.35   139.99
+loop        cm_peak_db       ss_cold_lowrc     6.9      7.457    7.908
+loop        cm_crossing_mhz  ss_cold_lowrc     2.822    3.152    3.583
+loop        pm_deg           ss_cold_lowrc     133.47   136.35   139.99
+margins     m1_margin_mv     ss_cold_lowrc     163.07   134.17   124.58
+margins     m2_margin_mv     ss_cold_lowrc     163.07   134.17   124.58
+margins     m3_margin_mv     ss_cold_lowrc     48.669   67.564   76.829
+margins     m4_margin_mv     ss_cold_lowrc     48.669   67.564   76.829
+margins     m5_margin_mv     ss_cold_lowrc     1156.1   1157.2   1157.3
+margins     m6_margin_mv     ss_cold_lowrc     1156.1   1157.2   1157.3
+margins     m7_margin_mv     ss_cold_lowrc     1156.1   1157.2   1157.3
+margins     m8_margin_mv     ss_cold_lowrc     1156.1   1157.2   1157.3
+margins     m3_id_ma         ss_cold_lowrc     0.94828  0.99485  0.99599
+margins     m4_id_ma         ss_cold_lowrc     0.94828  0.99485  0.99599
+margins     sp_v             ss_cold_lowrc     0.14216  0.1657   0.17477
+margins     sn_v             ss_cold_lowrc     0.14216  0.1657   0.17477
+margins     vtail_v          ss_cold_lowrc     0.78238  0.79048  0.79011
+margins     master_vds_v     ss_cold_lowrc     0.78184  0.18293  0.19238
+conversion  cg_high_db       ss_hot_lowrc      10.147   10.935   12.054
+conversion  cg_low_db        ss_hot_lowrc      3.9188   4.2043   5.3773
+conversion  step_db          ss_hot_lowrc      6.2284   6.7308   6.677
+conversion  idd_change_pct   ss_hot_lowrc      0.0063   0.00502  0.00503
+conversion  power_mw         ss_hot_lowrc      6.6328   7.053    7.8594
+flatness    cg_50_db         ss_hot_lowrc      10.074   10.863   11.98
+flatness    cg_70_db         ss_hot_lowrc      10.285   11.074   12.166
+flatness    cg_100_db        ss_hot_lowrc      10.476   11.264   12.318
+flatness    flatness_db      ss_hot_lowrc      0.4019   0.4012   0.3377
+s11         s11_high_db      ss_hot_lowrc      -26.134  -32.991  -32.573
+s11         s11_low_db       ss_hot_lowrc      -26.13   -32.965  -32.572
+startup     settle_ns        ss_hot_lowrc      619.5    499.5    615.5
+startup     idd_ma           ss_hot_lowrc      4.072    4.3353   4.8342
+loop        dm_pm_deg        ss_hot_lowrc      146.61   150.98   160.91
+loop        dm_peak_db       ss_hot_lowrc      8.669    9.108    9.84
+loop        dm_crossing_mhz  ss_hot_lowrc      4.552    5.433    8.818
+loop        cm_pm_deg        ss_hot_lowrc      126.54   127.9    133.33
+loop        cm_peak_db       ss_hot_lowrc      5.54     5.956    6.916
+loop        cm_crossing_mhz  ss_hot_lowrc      2.192    2.337    2.841
+loop        pm_deg           ss_hot_lowrc      126.54   127.9    133.33
+margins     m1_margin_mv     ss_hot_lowrc      138.51   110.27   102.57
+margins     m2_margin_mv     ss_hot_lowrc      138.51   110.27   102.57
+margins     m3_margin_mv     ss_hot_lowrc      36.728   54.653   62.096
+margins     m4_margin_mv     ss_hot_lowrc      36.728   54.653   62.096
+margins     m5_margin_mv     ss_hot_lowrc      1070.5   1071.2   1071.2
+margins     m6_margin_mv     ss_hot_lowrc      1070.5   1071.2   1071.2
+margins     m7_margin_mv     ss_hot_lowrc      1070.5   1071.2   1071.2
+margins     m8_margin_mv     ss_hot_lowrc      1070.5   1071.2   1071.2
+margins     m3_id_ma         ss_hot_lowrc      0.97121  0.99678  0.9974
+margins     m4_id_ma         ss_hot_lowrc      0.97121  0.99678  0.9974
+margins     sp_v             ss_hot_lowrc      0.17867  0.2025   0.2097
+margins     sn_v             ss_hot_lowrc      0.17867  0.2025   0.2097
+margins     vtail_v          ss_hot_lowrc      0.72884  0.73767  0.73729
+margins     master_vds_v     ss_hot_lowrc      0.7283   0.21493  0.22245
+conversion  cg_high_db       ff_hot_lv         9.8234   10.581   11.696
+conversion  cg_low_db        ff_hot_lv         3.3965   3.5868   4.6625
+conversion  step_db          ff_hot_lv         6.4269   6.9946   7.0338
+conversion  idd_change_pct   ff_hot_lv         0.005    0.00417  0.00415
+conversion  power_mw         ff_hot_lv         6.8056   7.2155   8.0577
+flatness    cg_50_db         ff_hot_lv         9.7436   10.502   11.614
+flatness    cg_70_db         ff_hot_lv         9.97     10.728   11.814
+flatness    cg_100_db        ff_hot_lv         10.189   10.947   11.993
+flatness    flatness_db      ff_hot_lv         0.4456   0.4449   0.3793
+s11         s11_high_db      ff_hot_lv         -23.556  -27.55   -45.321
+s11         s11_low_db       ff_hot_lv         -23.552  -27.539  -44.709
+startup     settle_ns        ff_hot_lv         525.5    426.5    542.5
+startup     idd_ma           ff_hot_lv         4.1783   4.4353   4.9566
+loop        dm_pm_deg        ff_hot_lv         141.55   144.5    149.84
+loop        dm_peak_db       ff_hot_lv         7.752    8.145    8.747
+loop        dm_crossing_mhz  ff_hot_lv         3.568    3.996    4.954
+loop        cm_pm_deg        ff_hot_lv         128.12   129.47   134
+loop        cm_peak_db       ff_hot_lv         5.673    6.062    6.877
+loop        cm_crossing_mhz  ff_hot_lv         2.25     2.394    2.834
+loop        pm_deg           ff_hot_lv         128.12   129.47   134
+margins     m1_margin_mv     ff_hot_lv         213.13   185.61   177.81
+margins     m2_margin_mv     ff_hot_lv         213.13   185.61   177.81
+margins     m3_margin_mv     ff_hot_lv         47.313   65.859   73.463
+margins     m4_margin_mv     ff_hot_lv         47.313   65.859   73.463
+margins     m5_margin_mv     ff_hot_lv         1011.7   1012.4   1012.5
+margins     m6_margin_mv     ff_hot_lv         1011.7   1012.4   1012.5
+margins     m7_margin_mv     ff_hot_lv         1011.7   1012.4   1012.5
+margins     m8_margin_mv     ff_hot_lv         1011.7   1012.4   1012.5
+margins     m3_id_ma         ff_hot_lv         0.96466  0.98538  0.98602
+margins     m4_id_ma         ff_hot_lv         0.96466  0.98538  0.98602
+margins     sp_v             ff_hot_lv         0.18537  0.20942  0.21681
+margins     sn_v             ff_hot_lv         0.18537  0.20942  0.21681
+margins     vtail_v          ff_hot_lv         0.6932   0.70154  0.7012
+margins     master_vds_v     ff_hot_lv         0.69266  0.22447  0.23202
+conversion  cg_high_db       ff_hot_lv_highrc  14.216   14.562   13.376
+conversion  cg_low_db        ff_hot_lv_highrc  6.247    6.0826   4.8689
+conversion  step_db          ff_hot_lv_highrc  7.9693   8.4795   8.5065
+conversion  idd_change_pct   ff_hot_lv_highrc  0.00611  0.00519  0.00354
+conversion  power_mw         ff_hot_lv_highrc  6.8899   7.1128   6.6902
+flatness    cg_50_db         ff_hot_lv_highrc  14.09    14.431   13.258
+flatness    cg_70_db         ff_hot_lv_highrc  13.943   14.284   13.108
+flatness    cg_100_db        ff_hot_lv_highrc  13.571   13.912   12.733
+flatness    flatness_db      ff_hot_lv_highrc  0.5195   0.5189   0.5256
+s11         s11_high_db      ff_hot_lv_highrc  -20.187  -21.893  -18.037
+s11         s11_low_db       ff_hot_lv_highrc  -20.186  -21.891  -18.037
+startup     settle_ns        ff_hot_lv_highrc  758.5    686.5    827.5
+startup     idd_ma           ff_hot_lv_highrc  4.2386   4.3779   4.1179
+loop        dm_pm_deg        ff_hot_lv_highrc  138.23   140.07   135.56
+loop        dm_peak_db       ff_hot_lv_highrc  7.256    7.54     6.805
+loop        dm_crossing_mhz  ff_hot_lv_highrc  3.147    3.373    2.844
+loop        cm_pm_deg        ff_hot_lv_highrc  127.11   128.07   124.5
+loop        cm_peak_db       ff_hot_lv_highrc  5.435    5.7      4.892
+loop        cm_crossing_mhz  ff_hot_lv_highrc  2.163    2.256    1.979
+loop        pm_deg           ff_hot_lv_highrc  127.11   128.07   124.5
+margins     m1_margin_mv     ff_hot_lv_highrc  148.53   124.83   104.67
+margins     m2_margin_mv     ff_hot_lv_highrc  148.53   124.83   104.67
+margins     m3_margin_mv     ff_hot_lv_highrc  105.24   124.83   144.22
+margins     m4_margin_mv     ff_hot_lv_highrc  105.24   124.83   144.22
+margins     m5_margin_mv     ff_hot_lv_highrc  1012.9   1012.5   1012.5
+margins     m6_margin_mv     ff_hot_lv_highrc  1012.9   1012.5   1012.5
+margins     m7_margin_mv     ff_hot_lv_highrc  1012.9   1012.5   1012.5
+margins     m8_margin_mv     ff_hot_lv_highrc  1012.9   1012.5   1012.5
+margins     m3_id_ma         ff_hot_lv_highrc  0.99885  0.98851  0.98898
+margins     m4_id_ma         ff_hot_lv_highrc  0.99885  0.98851  0.98898
+margins     sp_v             ff_hot_lv_highrc  0.24337  0.26708  0.28616
+margins     sn_v             ff_hot_lv_highrc  0.24337  0.26708  0.28616
+margins     vtail_v          ff_hot_lv_highrc  0.6932   0.69943  0.69891
+margins     master_vds_v     ff_hot_lv_highrc  0.69266  0.28339  0.30299
+conversion  cg_high_db       ff_cold_highrc    18.549   18.953   16.988
+conversion  cg_low_db        ff_cold_highrc    9.6418   9.487    7.5068
+conversion  step_db          ff_cold_highrc    8.9068   9.4663   9.4816
+conversion  idd_change_pct   ff_cold_highrc    0.00737  0.00665  0.00537
+conversion  power_mw         ff_cold_highrc    8.3499   8.7159   7.6682
+flatness    cg_50_db         ff_cold_highrc    18.341   18.738   16.808
+flatness    cg_70_db         ff_cold_highrc    18.213   18.611   16.676
+flatness    cg_100_db        ff_cold_highrc    17.873   18.271   16.332
+flatness    flatness_db      ff_cold_highrc    0.4677   0.4669   0.4755
+s11         s11_high_db      ff_cold_highrc    -26.191  -23.329  -37.412
+s11         s11_low_db       ff_cold_highrc    -26.192  -23.331  -37.349
+startup     settle_ns        ff_cold_highrc    776.5    701.5    905.7
+startup     idd_ma           ff_cold_highrc    4.206    4.3918   3.8629
+loop        dm_pm_deg        ff_cold_highrc    165.95   173.46   151.09
+loop        dm_peak_db       ff_cold_highrc    10.017   10.314   9.036
+loop        dm_crossing_mhz  ff_cold_highrc    12.166   219.64   5.373
+loop        cm_pm_deg        ff_cold_highrc    137.9    139.65   130.87
+loop        cm_peak_db       ff_cold_highrc    7.441    7.73     6.293
+loop        cm_crossing_mhz  ff_cold_highrc    3.213    3.429    2.524
+loop        pm_deg           ff_cold_highrc    137.9    139.65   130.87
+margins     m1_margin_mv     ff_cold_highrc    399.76   373.46   359.74
+margins     m2_margin_mv     ff_cold_highrc    399.76   373.46   359.74
+margins     m3_margin_mv     ff_cold_highrc    162.17   184.55   197.97
+margins     m4_margin_mv     ff_cold_highrc    162.17   184.55   197.97
+margins     m5_margin_mv     ff_cold_highrc    1190.7   1190.7   1190.7
+margins     m6_margin_mv     ff_cold_highrc    1190.7   1190.7   1190.7
+margins     m7_margin_mv     ff_cold_highrc    1190.7   1190.7   1190.7
+margins     m8_margin_mv     ff_cold_highrc    1190.7   1190.7   1190.7
+margins     m3_id_ma         ff_cold_highrc    0.99095  0.99126  0.99133
+margins     m4_id_ma         ff_cold_highrc    0.99095  0.99126  0.99133
+margins     sp_v             ff_cold_highrc    0.25265  0.27813  0.29141
+margins     sn_v             ff_cold_highrc    0.25265  0.27813  0.29141
+margins     vtail_v          ff_cold_highrc    0.74741  0.7529   0.75265
+margins     master_vds_v     ff_cold_highrc    0.74687  0.2822   0.29548
+==========  ===============  ================  =======  =======  =======
 
 .. end of the written table

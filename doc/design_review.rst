@@ -161,7 +161,8 @@ run with ``signoff sim`` or in the sign-off run named in the README.
        over the poly corners. The reference's nodes are held by the
        startup rows. Attempts and their figures are in doc/failures.rst.
      - function_corners on the extracted core; doc/crossings.rst. The
-       worst crossing of cg_high is now 3.1 dB under tt rather than 4.7 dB.
+       worst crossing of cg_high (11.70 dB) is now 2.95 dB under tt
+       (14.65 dB, sign-off run of 3f0ea62) rather than 4.7 dB.
    * - 15
      - The pair's sources sat at 0.185 V at the weak crossing, and the
        22-unit tails matched the master only while they stayed saturated

@@ -61,8 +61,10 @@ Gain spread with the poly corner
       and 1.15 dB of tt, but the head's saturation margin fell to 20, -3
       and -18 mV at ss_cold_lowrc. Dropped.
 
-   The aim of about 3 dB between tt and the worst crossing is met only
-   roughly (3.13 dB). The IF amplifier still gives up about 1.5 dB at
+   On the schematic the aim of about 3 dB between tt and the worst
+   crossing was met only roughly (3.13 dB). On the merged design with the
+   core extracted it is 2.95 dB: 14.65 dB at tt (sign-off run of 3f0ea62)
+   against 11.70 dB at ff_hot_lv (crossing run of 3f0ea62). The IF amplifier still gives up about 1.5 dB at
    ff_hot_lv, half through the PMOS gm at ff and 85 C and half through
    gds (gds·Rf of 0.30 against 0.21 at tt). The rest is the pair's fixed
    tail current and the tank.

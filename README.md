@@ -1,6 +1,6 @@
 # upmix
 
-upmix is the transmit up-conversion mixer of a 2 GHz transceiver in SKY130 at 1.8 V. It takes a 50 to 100 MHz differential IF and delivers 1950 to 2000 MHz to the PA driver. Two gain modes about 7.5 dB apart are set by a switch across the source degeneration of a split-tail NMOS pair. The switch sees no DC voltage between its terminals, so the bias is the same in both modes.
+upmix is the transmit up-conversion mixer of a 2 GHz transceiver in SKY130 at 1.8 V. It takes a 50 to 100 MHz differential IF and delivers 1950 to 2000 MHz to the PA driver. Two gain modes about 8 dB apart are set by a switch across the source degeneration of a split-tail NMOS pair. The switch sees no DC voltage between its terminals, so the bias is the same in both modes.
 
 ```
           IFP/IFN                 GP/GN                                       RFP/RFN
@@ -10,38 +10,61 @@ upmix is the transmit up-conversion mixer of a 2 GHz transceiver in SKY130 at 1.
                         upmix_bias ◄── IREF 50 uA                upmix_lobias ◄── LOP/LON, 50 ohm per side
 ```
 
-The IF amplifier is a pair of low-threshold CMOS inverters with resistive feedback, matched to 100 ohm differential. Both inverters draw their 2 mA from one PMOS head source mirrored from IREF, so gm follows the reference rather than the supply. The inverter outputs are AC coupled to the gates of the pair (M1, M2 in upmix_core). Each pair device has its own 1 mA tail mirror, and a 268 ohm res_generic_po links the two sources. In high mode an nfet_01v8 switch shorts that resistor. Gain control by switched source degeneration of an inverter transconductor is described in J.-J. Wang et al., "Low power up-conversion mixer with gain control function", AEÜ International Journal of Electronics and Communications, 2016, Section 2. Here the inverters form a separate matched IF amplifier, and the switched degeneration sits in the split-tail pair. The quad (M5 to M8) is driven by a 1900 MHz LO through on-chip coupling with its gates biased at 7/9 of VDD, and the load is a 7 nH parallel tank with a loaded Q near 5, centred at 1975 MHz.
+The IF amplifier is a pair of low-threshold CMOS inverters with resistive feedback, matched to 100 ohm differential. Both inverters draw their 2 mA from one PMOS head source. We feed that head from a constant-gm reference in upmix_bias, a beta multiplier whose resistor is a string of copies of the feedback resistor, so the inverters' gm follows 1/Rf over the poly corners and the amplifier's gain holds. The inverter outputs are AC coupled to the gates of the pair (M1, M2 in upmix_core). Each pair device has its own 1 mA tail, a 20-unit mirror of IREF whose master is held at the tails' drain voltage, and a 294 ohm res_generic_po in two 147 ohm halves links the two sources. In high mode an nfet_01v8 switch shorts that resistor. Gain control by switched source degeneration of an inverter transconductor is described in J.-J. Wang et al., "Low power up-conversion mixer with gain control function", AEÜ International Journal of Electronics and Communications, 2016, Section 2. Here the inverters form a separate matched IF amplifier, and the switched degeneration sits in the split-tail pair. The quad (M5 to M8) is driven by a 1900 MHz LO through on-chip coupling with its gates biased at 7/9 of VDD, and the load is a 7 nH parallel tank with a loaded Q near 5, centred at 1975 MHz.
+
+## Layout
+
+upmix_core (the pair, the degeneration resistor and its switch, the tails and the quad) is drawn by layout/upmix_core.tcl, one Magic script that places the kit's device generators and draws straight wires between them. The pair (D M1 M2 M2 M1 D) and the quad (D M5 M6 M8 M7 M7 M8 M6 M5 D) are common-centroid rows with dummies, the tails are interdigitated (M3 M4 M4 M3 M3 M4 M4 M3), and the two resistor halves stand either side of the switch. The pair's sources, the quad's drains and the LO gates run mirror-symmetric about the centre line. Every port and the inner nets SP, SN, DP and DN are labelled on metal in the top cell, so benches can probe them on the extracted netlist. The core measures 73.3 by 48.6 um (3560 um²). `make layout` writes build/layout/upmix_core.gds, which is never committed. The picture below is drawn from it by scripts/layout_png.py (`make layout-png`).
+
+![upmix_core layout](doc/upmix_core_layout.png)
+
+The tank, the bias, the LO coupling and the IF amplifier stay schematic. Every whole-circuit row runs with the core extracted by Magic (capacitance only), and the tank's MIM is tuned to the extracted capacitance of RFP and RFN.
 
 ## Results
 
-The table comes from `.ci/run` on a clean clone of commit 89bc077 (2026-12-24), which ran `signoff run signoff/upmix.toml` on the schematic netlists of every cell with the PDK's device models. scripts/results_table.tcl wrote it from that run's report. Rows with several runs give their range: the mismatch rows run 10 fixed seeds at tt, and function_corners runs each process corner at both ends of supply and temperature. A dash marks a corner at which the row is not run. The rows after model_agreement (stability_emf, startup_current, loop_margin) are the project's own. The whole CI run took 82 s of wall time on 8 cores.
+The tables come from `.ci/run` on a clean clone of commit 3f0ea62 (2026-12-24), which ran `signoff run` on signoff/core.toml and signoff/upmix.toml with the PDK's device models. scripts/results_table.tcl wrote them from that run's report and from the netlists it simulated. Rows with several runs give their range: the mismatch rows run 10 fixed seeds at tt, gain_step_crossing 10 seeds at ff with 1.62 V and 85 C, and function_corners runs each process corner at both ends of supply and temperature. A dash marks a corner at which the row is not run. The rows after model_agreement (stability_emf, startup_current, loop_margin, gain_step_crossing) are the project's own. The whole CI run took 744 s of wall time on 8 cores, with `make crossings` running beside it on one core. `signoff run` ended SIGNOFF PASS on core.toml and SIGNOFF OPEN on upmix.toml, where only the model rows stand open.
+
+The drawn core alone (bench/core.spice), from signoff/core.toml. DRC has zero errors in KLayout's deck and Magic's rules, LVS matches, and the layout fault is caught.
 
 <!-- written by scripts/results_table.tcl -->
+Netlists of this run (extracted from the layout: upmix_core).
+
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| cg_high | at least 5 dB | 14.55 | 17.07 | 14.57 | 14.3 | met |
-| gain_step | at least 6, at most 10 dB | 7.543 | 8.447 | 7.767 | 7.382 | met |
-| gain_step_mismatch | at least 6, at most 10 dB | 7.181 to 7.88 (10 runs) | - | - | - | met |
-| idd_change | at most 2 % | 0.00512 | 0.01142 | 0.00698 | 0.00505 | met |
-| idd_change_mismatch | at most 2 % | 0.00306 to 0.00803 (10 runs) | - | - | - | met |
-| power | at most 12 mW | 7.537 | - | - | - | met |
-| s11_high | at most -10 dB | -52.54 | -34.76 | -23.05 | -22.26 | met |
-| s11_low | at most -10 dB | -50.59 | -34.77 | -23.06 | -22.26 | met |
-| flatness | at most 1 dB | 0.0713 | 0.5382 | 0.5746 | 0.4493 | met |
-| iip3_low | at least -5 dBm | - | - | - | - | not built (pending) |
-| iip3_high | at least -8 dBm | - | - | - | - | stretch, not built |
-| nf_high | at most 15 dB | 13.36 | 11.04 | 12.9 | 14.05 | stretch, met |
-| function_typical | at least 5 dB | 14.55 | - | - | - | met |
-| function_corners | at least 5 dB | 12.77 to 16.75 (4 runs) | - | 14.57 to 18.53 (4 runs) | 9.823 to 14.3 (4 runs) | met |
-| stability | at most 1 dB | 0 | 0 | 0 | 0 | met |
-| startup | at most 2000 ns | 700.5 | 1018 | 833.5 | 526.5 | met |
-| model_agreement | at most 1 dB | - | - | - | - | not built (pending) |
-| stability_emf | at most 1 dB | 0.001391 | 0.001108 | 0.0008021 | 0.002002 | met |
-| startup_current | at least 3.3, at most 5.0 mA | 4.174 | 3.773 | 4.136 | 4.167 | met |
-| loop_margin | at least 45 deg | 131.9 | 132.6 | 125.9 | 139.6 | met |
+| core_step | at least 6, at most 10 dB | 8.029 | 8.898 | 8.116 | 7.973 | met |
 <!-- end of the written table -->
 
-No row misses its limit on the schematic. The model rows (iip3_low, model_agreement and the stretch row iip3_high) have no figure until the Verilog-A model is built, and cg_high is judged on the schematic until the core is drawn and extracted. signoff/pending lists both. Outside the rows, the gain step is thinnest at ff, 85 C and 1.62 V, where the conversion bench of the function_corners run gives 6.43 dB against the 6 dB limit. The crossings of the specification's ranges have not yet been run block by block.
+The whole mixer, from signoff/upmix.toml. Note that signoff labels these rows "met on the schematic" although the run's netlist of upmix_core is Magic's extraction, which signoff/pending lists as a fault of the tool.
+
+<!-- written by scripts/results_table.tcl -->
+Netlists of this run (extracted from the layout: upmix_core; schematic: upmix_bias, upmix_ifamp, upmix_lobias, upmix_tank).
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|---|
+| cg_high | at least 5 dB | 14.65 | 15.85 | 13.69 | 15.05 | met |
+| gain_step | at least 6, at most 10 dB | 8.029 | 8.894 | 8.113 | 7.978 | met |
+| gain_step_mismatch | at least 6, at most 10 dB | 7.956 to 8.094 (10 runs) | - | - | - | met |
+| idd_change | at most 2 % | 0.00447 | 0.00682 | 0.00321 | 0.00424 | met |
+| idd_change_mismatch | at most 2 % | 0.00377 to 0.00596 (10 runs) | - | - | - | met |
+| power | at most 12 mW | 7.817 | - | - | - | met |
+| s11_high | at most -10 dB | -44.78 | -31.86 | -20.51 | -19.95 | met |
+| s11_low | at most -10 dB | -44.4 | -31.86 | -20.52 | -19.95 | met |
+| flatness | at most 1 dB | 0.076 | 0.5457 | 0.5815 | 0.3861 | met |
+| iip3_low | at least -5 dBm | - | - | - | - | not built (pending) |
+| iip3_high | at least -8 dBm | - | - | - | - | stretch, not built |
+| nf_high | at most 15 dB | 13.27 | 11.69 | 13.35 | 13.67 | stretch, met |
+| function_typical | at least 5 dB | 14.65 | - | - | - | met |
+| function_corners | at least 5 dB | 13.24 to 16.34 (4 runs) | - | 13.69 to 16.93 (4 runs) | 11.7 to 15.05 (4 runs) | met |
+| stability | at most 1 dB | 0 | 0 | 0 | 0 | met |
+| startup | at most 2000 ns | 719 | 1266 | 928.1 | 561.1 | met |
+| model_agreement | at most 1 dB | - | - | - | - | not built (pending) |
+| stability_emf | at most 1 dB | 0.00135 | 0.0007965 | 0.0006107 | 0.002126 | met |
+| startup_current | at least 3.3, at most 5.0 mA | 4.332 | 3.611 | 4.016 | 4.564 | met |
+| loop_margin | at least 45 deg | 132.3 | 128.1 | 123.7 | 142.4 | met |
+| gain_step_crossing | at least 6, at most 10 dB | - | - | - | 6.908 to 7.105 (10 runs) | met |
+<!-- end of the written table -->
+
+No row misses its limit. The model rows (iip3_low, model_agreement and the stretch row iip3_high) have no figure until the Verilog-A model is built, and signoff/pending lists them. Both planted faults are caught in that run: the switch tied to VSS in the layout script and the schematic fails idd_change on the extracted core, and a quad gate strapped to the wrong LO net in the layout script fails LVS. Outside the rows, the crossings of the specification's ranges are recorded in doc/crossings.rst. There the gain step is lowest at ss, 1.62 V, 85 C with low R and C (6.52 dB on the lowest of 10 seeds) and highest at ff, 1.98 V, -40 C with high R and C (9.56 dB), and cg_high is lowest at ff, 1.62 V, 85 C with low R and C (11.70 dB, 2.95 dB under tt).
 
 ## Ports
 
@@ -56,10 +79,10 @@ No row misses its limit on the schematic. The model rows (iip3_low, model_agreem
 
 ## Cells and benches
 
-Each cell is one hand-written SPICE subcircuit under spice/, and spice/upmix.spice only connects them. The benches under bench/ are plain ngspice decks that print their figures as `name = number`. The conversion and flatness benches write their waveforms, and scripts/conversion.tcl and scripts/flatness.tcl take the tones from them with the DFT in scripts/tone.tcl. The loop bench (scripts/loopgain.tcl) breaks the IF amplifier's loop at the inverter inputs and measures the loop gain by Tian's double injection. The design review's findings and their coverage are in doc/design_review.rst, and the failures met on the way are in doc/failures.rst.
+Each cell is one hand-written SPICE subcircuit under spice/, and spice/upmix.spice only connects them. The benches under bench/ are plain ngspice decks that print their figures as `name = number`. The conversion, flatness and core benches write their waveforms, and scripts/conversion.tcl and scripts/flatness.tcl take the tones from them with the DFT in scripts/tone.tcl. The core bench (bench/core.spice) drives the drawn core alone, its gates through the IF amplifier's output resistance and coupling, with upmix_bias, upmix_lobias and upmix_tank around it. The loop bench (scripts/loopgain.tcl) breaks the IF amplifier's loop at the inverter inputs and measures the loop gain by Tian's double injection. The crossings of the specification's ranges are recorded in doc/crossings.rst, the design review's findings and their coverage in doc/design_review.rst, and the failures met on the way in doc/failures.rst.
 
 ## Use
 
-`make sim` runs the whole mixer at the typical corner (`signoff sim signoff/upmix.toml conversion --corner tt`) and prints its figures. `make check` runs the unit tests (`tclsh tests/all.tcl`) and then `signoff run` on every configuration in signoff/. This is the test command that CI runs through .ci/run.
+`make sim` runs the whole mixer at the typical corner (`signoff sim signoff/upmix.toml conversion --corner tt`) and prints its figures. `make check` runs the unit tests (`tclsh tests/all.tcl`), builds the layout and then runs `signoff run` on every configuration in signoff/: core.toml signs off the drawn core alone, and upmix.toml the whole mixer with the core extracted. This is the test command that CI runs through .ci/run. `make crossings` runs each block's shortest bench at the crossings of bench/crossings.toml, which CI does not run, and `make layout-png` redraws the layout picture.
 
-The project needs these tools on PATH: ngspice 45, tclsh 8.6 with tcllib and tcltest, GNU make, and `signoff`, the sign-off command of the design flow. `signoff` judges every row of the specification, and the IP is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that every failing item stands in signoff/pending, the list of rows not yet met and parts not yet built, which CI prints. signoff/upmix.limits.toml is an unchanged copy of the locked rows, and `signoff run` checks it against the lock.
+The project needs these tools on PATH: ngspice 45, Magic with the sky130A PDK under $PDK_ROOT, tclsh 8.6 with tcllib and tcltest, GNU make, and `signoff`, the sign-off command of the design flow. `make layout-png` also needs KLayout's Python module ($PYTHON_EXE). `signoff` judges every row of the specification, and the IP is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that every failing item stands in signoff/pending, the list of rows not yet met and parts not yet built, which CI prints. signoff/upmix.limits.toml and signoff/core.limits.toml are unchanged copies of the locked rows, and `signoff run` checks them against the lock.
