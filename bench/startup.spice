@@ -30,7 +30,7 @@ xdut ifp ifn lop lon mode iref rfp rfn vdd 0 upmix
 * reaches 90 percent at 900 ns.
 .control
 set num_threads=1
-set nodes = ( xdut.vtail xdut.vbg xdut.vpb xdut.xbias.mirror xdut.xbias.gate xdut.xbias.replica xdut.xbias.shift xdut.xbias.degeneration xdut.xifamp.head ifp ifn xdut.xifamp.outp xdut.xifamp.outn xdut.gp xdut.gn xdut.logp xdut.logn xdut.xcore.sp xdut.xcore.sn xdut.xcore.dp xdut.xcore.dn rfp rfn )
+set nodes = ( xdut.vtail xdut.vbg xdut.vpb xdut.xbias.master xdut.xbias.copy xdut.xbias.mirror xdut.xbias.gate xdut.xbias.replica xdut.xbias.shift xdut.xbias.degeneration xdut.xifamp.head ifp ifn xdut.xifamp.outp xdut.xifamp.outn xdut.gp xdut.gn xdut.logp xdut.logn xdut.xcore.sp xdut.xcore.sn xdut.xcore.dp xdut.xcore.dn rfp rfn )
 
 op
 let current = -i(vdd)

@@ -21,7 +21,7 @@ XMP1 MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.35 nf=6 as=5.8 ad=4.
 * VBG branch
 XMP2 VBG MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.35 nf=6 as=5.8 ad=4.35 ps=42.32 pd=31.74 $ one head source unit
 XMN3 VBG VBG RS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ one pair finger, pair current density
-XRS RS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=12 $ 6.2 kohm, pair sources near 0.26 V, the tails keep 50 mV at ss with low R
+XRS RS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=12 $ 6.2 kohm, pair sources near 0.26 V, the tails keep 60 mV at ss, 85 C with low R
 
 * constant-gm reference for the head source
 * A beta multiplier on the feedback resistor's own poly, so the inverters' gm follows 1/Rf.
