@@ -22,7 +22,7 @@ The tank, the bias, the LO coupling and the IF amplifier stay schematic. Every w
 
 ## Results
 
-The tables come from `.ci/run` on a clean clone of commit 3f0ea62 (2026-12-24), which ran `signoff run` on signoff/core.toml and signoff/upmix.toml with the PDK's device models. scripts/results_table.tcl wrote them from that run's report and from the netlists it simulated. Rows with several runs give their range: the mismatch rows run 10 fixed seeds at tt, gain_step_crossing 10 seeds at ff with 1.62 V and 85 C, and function_corners runs each process corner at both ends of supply and temperature. A dash marks a corner at which the row is not run. The rows after model_agreement (stability_emf, startup_current, loop_margin, gain_step_crossing) are the project's own. The whole CI run took 744 s of wall time on 8 cores, with `make crossings` running beside it on one core. `signoff run` ended SIGNOFF PASS on core.toml and SIGNOFF OPEN on upmix.toml, where only the model rows stand open.
+The tables come from `.ci/run` on a clean clone of commit 537d195 (2026-12-24), which ran `signoff run` on signoff/core.toml and signoff/upmix.toml with the PDK's device models. scripts/results_table.tcl wrote them from that run's report and from the netlists it simulated. Rows with several runs give their range: the mismatch rows run 10 fixed seeds at tt, gain_step_crossing 10 seeds at ff with 1.62 V and 85 C, and function_corners runs each process corner at both ends of supply and temperature. A dash marks a corner at which the row is not run. The rows after model_agreement (stability_emf, startup_current, loop_margin, gain_step_crossing) are the project's own. The whole CI run took 675 s of wall time on 8 cores, and an earlier run of 3f0ea62 gave the same tables. `signoff run` ended SIGNOFF PASS on core.toml and SIGNOFF OPEN on upmix.toml, where only the model rows stand open.
 
 The drawn core alone (bench/core.spice), from signoff/core.toml. DRC has zero errors in KLayout's deck and Magic's rules, LVS matches, and the layout fault is caught.
 
