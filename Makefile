@@ -2,11 +2,13 @@
 
 SIGNOFF ?= signoff
 MAGIC ?= magic
+OPENVAF ?= openvaf
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT := build/layout/upmix_core.gds
+MODEL := build/model/upmix.osdi
 
-.PHONY: all sim test layout layout-png check crossings clean
+.PHONY: all sim test layout layout-png model check linearity crossings clean
 
 all: check
 
@@ -24,15 +26,28 @@ layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/upmix_core.tcl </dev/null >build/layout.log 2>&1 || true
 	@test -s $(LAYOUT) || { tail -n 20 build/layout.log; echo "layout: $(LAYOUT) was not written"; exit 1; }
 
+# the behavioural model that signoff/upmix.toml loads into every simulation
+model:
+	mkdir -p build/model
+	rm -f $(MODEL)
+	$(OPENVAF) model/upmix.va -o $(MODEL)
+	@test -s $(MODEL) || { echo "model: $(MODEL) was not written"; exit 1; }
+
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) doc/upmix_core_layout.png
 
-check: test layout
+check: test layout model
 	@status=0; \
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; \
 	exit $$status
+
+# transistor and model two-tone at tt, outside CI, recorded in doc/linearity.rst
+linearity: layout model
+	$(SIGNOFF) sim bench/linearity.toml twotone --corner tt --out build/signoff/linearity
+	$(SIGNOFF) sim signoff/upmix.toml model --corner tt --out build/signoff/linearity-model
+	tclsh scripts/linearity.tcl build/signoff/linearity/spec/twotone/tt build/signoff/linearity-model/spec/model/tt doc/linearity.rst
 
 # each block's shortest bench at every crossing of bench/crossings.toml, outside CI
 crossings:
