@@ -5,7 +5,7 @@ The plan was reviewed before design work from the specification and the
 plan alone, and a second time later from the same two documents. The first
 cut was then reviewed as built, with runs at crossings of the
 specification's ranges, and the plan for the drawn core and the model was
-reviewed once more (rows 13 to 18). Each finding below was worked through a concrete case. The
+reviewed once more (rows 13 to 20). Each finding below was worked through a concrete case. The
 figures in the last column come from the schematic netlist of every cell,
 run with ``signoff sim`` or in the sign-off run named in the README.
 
@@ -55,11 +55,14 @@ run with ``signoff sim`` or in the sign-off run named in the README.
      - serious
      - The noise bench reads the quad gate levels of upmix_lobias at a flat
        part of the LO from a transient of the whole mixer, then drives the
-       quad gates of a second copy with those levels. The model's fits will
-       read the IF amplifier at its inverter outputs.
+       quad gates of a second copy with those levels. The model's fits
+       read the IF amplifier at its inverter outputs and hold the quad
+       gates at the same kind of static levels (row 19).
      - noise bench: gate levels 1.773 V and 1.036 V at tt, nf_dsb_high_db
-       13.36 dB (tt) to 14.05 dB (ff_cold). The model is not built yet and
-       is on the pending list.
+       13.36 dB (tt) to 14.05 dB (ff_cold). model bench: the IF amplifier
+       reads a gain of -2.12 at its inverter outputs at tt, and the fitted
+       model gives iip3_low and model_agreement at every corner in the
+       sign-off run named in the README.
    * - 5
      - The tails fix the total current, so the signed current change is of
        order 0.01 percent with a random sign, and half the mismatch samples
@@ -81,10 +84,12 @@ run with ``signoff sim`` or in the sign-off run named in the README.
      - A model with an ideal current output drops the quad drain
        capacitance and reads 0.3 to 0.7 dB low at 1950 MHz.
      - moderate
-     - The model will carry an output capacitance and conductance per side
-       from an .ac of the quad drains.
-     - Not built yet. The core puts 83 fF on each RF node at tt (.ac of the
-       core alone), which the model must carry.
+     - The model carries an output capacitance and conductance per side
+       from an .ac of the quad drains at 1950 MHz, driven differentially
+       with the quad gates at the flat-part levels in both LO states.
+     - model bench: the extracted core gives 104 fF and 54 uS (high mode)
+       or 35 uS (low mode) per side at tt. model_agreement holds the model
+       within 0.25 to 0.54 dB of the transistors at the four corners.
    * - 8
      - Flatness tones at 50, 75 and 100 MHz land third-order products on
        every measured tone.
@@ -203,3 +208,23 @@ run with ``signoff sim`` or in the sign-off run named in the README.
      - doc/crossings.rst: 0.52 dB to the minimum at the lowest seed of ss,
        1.62 V, 85 C with low R and C, and 0.44 dB to the maximum at the
        highest seed of ff, 1.98 V, -40 C with high R and C.
+   * - 19
+     - The model's fits would read a balanced quad. In .dc and .ac the LO
+       coupling is open, so LOGP and LOGN sit at the same level, the pair's
+       current splits evenly and the drains' conductance reads about 14
+       times too high.
+     - serious
+     - Every fit holds LOGP and LOGN at the two static levels that a
+       transient of the whole mixer reads at a flat part of the LO, in
+       both states, and the model bench averages the two states. Only the
+       quad's split sweeps LOGP - LOGN, about the mean of those levels.
+     - model_agreement at every corner; the model bench prints the levels
+       it used (1.769 V and 1.040 V at tt on the extracted core).
+   * - 20
+     - A fixed quad-loss factor of about 0.85 comes from no simulation and
+       would put the model 1.4 to 1.75 dB low.
+     - moderate
+     - None is used. The model's tanh(vLO/vsw) carries the switching, with
+       vsw fitted from the quad's current split (157 mV at tt).
+     - model_agreement: the model reads 0.25 to 0.54 dB above the
+       transistors at the four corners, in both modes within 0.6 dB.

@@ -196,6 +196,29 @@ Tank centred low
    9.42 to 9.0 um square, and flatness is now 0.07 dB at tt and 0.57 dB at
    ss_hot.
 
+Model and its faults
+--------------------
+
+Drain admittance of the wrong sign on RFN
+   The model bench drives RFP and RFN in antiphase for the drains' .ac, but
+   first divided both sides' currents by the drive of RFP. The RFN side then
+   read -100 fF and -45 uS at tt, and the bench's own check, which fails on
+   an admittance that is not positive, stopped the run. Each side is now
+   divided by its own drive, and both read 100 to 108 fF.
+
+Resistor fault shorted the middle node to MODE
+   The first patch of the resistor fault drew the degeneration halves
+   0.6 um long. The layout script puts the track of the halves' middle node
+   SM a contact head above each half, so with so short a body SM landed on
+   the switch row's MODE track. The extracted core then had SP and SN tied
+   to MODE through about 5 ohm, the quad's split in high mode read zero and
+   the model bench stopped on its switching-voltage fit, which is a crash
+   and not a catch. Lengths down to 2 um keep every other net as drawn (LVS
+   then differs only in the resistor's length), so the patch now draws 2 um
+   halves of about 16 ohm, and the model fails iip3_low at ss_cold with
+   -6.54 dBm. The layout script is not safe below about 2 um, which the
+   drawn 18.15 um is far from.
+
 Benches and tools
 -----------------
 

@@ -34,6 +34,15 @@ proc Figures {folder names} {
     return $result
 }
 
+proc Verdict {high low} {
+    set worst [expr {max(abs($high), abs($low))}]
+    if {$worst > 2.0} {
+        return [format "The model is %.2f dB from the transistors, more than the 2 dB that we allow, so a term is missing from it." $worst]
+    }
+    set side [expr {$high < 0 && $low < 0 ? "below" : "about"}]
+    return [format "The model lies %s the transistors by at most %.2f dB in both modes, within the 2 dB that we allow, so no term was added." $side $worst]
+}
+
 if {[catch {
     if {[llength $argv] != 3} {
         error "usage: tclsh scripts/linearity.tcl TRANSISTOR_RUN MODEL_RUN OUTPUT"
@@ -82,7 +91,9 @@ if {[catch {
         {*}$rows \
         $rule \
         "" \
-        [format "The fitted third-order coefficients were %.4g A/V3 in high mode and %.4g A/V3 in low mode." $g3High $g3Low] \
+        [Verdict [expr {$modelHigh - $transistorHigh}] [expr {$modelLow - $transistorLow}]] \
+        "The model's third-order terms include the IF amplifier's own, fitted at its inverter" \
+        [format "outputs: g3 came out at %.4g A/V3 in high mode and %.4g A/V3 in low mode." $g3High $g3Low] \
         ""] \n]
     set channel [open $output w]
     puts -nonewline $channel $text

@@ -2,6 +2,7 @@
 #
 #   tclsh scripts/model.tcl            fit, model two-tone and conversion, transistor conversion
 #   tclsh scripts/model.tcl twotone    transistor two-tone at the model's tones and windows
+#   tclsh scripts/model.tcl sweep      model two-tone over input level, for the datasheet
 source [file join [file dirname [info script]] fit.tcl]
 
 set root [pwd]
@@ -468,6 +469,51 @@ proc Intercepts {name} {
     return $result
 }
 
+# Output amplitude of every 5 MHz bin from LO + 30 to LO + 75 MHz, in dBV
+proc Spectrum {name mode} {
+    set data [tone::read_table $name.dat]
+    lassign [dict get $::twoToneWindows $mode] start stop
+    set rows {}
+    for {set offset 30} {$offset <= 75} {incr offset 5} {
+        set frequency [expr {$::lo + $offset * 1e6}]
+        set amplitude [lindex [tone::phasor [dict get $data time] [dict get $data vrf] \
+            $frequency $start $stop] 0]
+        lappend rows [list [expr {$frequency / 1e6}] [expr {20.0 * log10(max($amplitude, 1e-12))}]]
+    }
+    return $rows
+}
+
+# Fundamental and lower IM3 output in dBV against the input level, each mode
+proc LevelSweep {mixer levels} {
+    set rows {}
+    foreach level $levels {
+        set ::toneDbm $level
+        TwoToneDeck model_sweep $mixer
+        Run model_sweep
+        set data [tone::read_table model_sweep.dat]
+        set row [list $level]
+        foreach mode {high low} {
+            lassign [dict get $::twoToneWindows $mode] start stop
+            foreach frequency [list [lindex $::tones 0] [lindex $::products 0]] {
+                set amplitude [lindex [tone::phasor [dict get $data time] [dict get $data vrf] \
+                    [expr {$::lo + $frequency}] $start $stop] 0]
+                lappend row [expr {20.0 * log10($amplitude)}]
+            }
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc WriteRows {path header rows} {
+    set channel [open $path w]
+    puts $channel $header
+    foreach row $rows {
+        puts $channel [join [lmap value $row {format %.6g $value}] " "]
+    }
+    close $channel
+}
+
 proc Print {name value {format %.4f}} {
     puts [format "%s = $format" $name $value]
 }
@@ -490,6 +536,22 @@ if {[catch {
         Print tone_dbm $toneDbm
         Print transistor_iip3_high_dbm [dict get $intercepts high]
         Print transistor_iip3_low_dbm [dict get $intercepts low]
+    } elseif {$task eq "sweep"} {
+        lassign [FitModel] parameters figures
+        set mixer [ModelMixer $parameters]
+        TwoToneDeck model_twotone $mixer
+        Run model_twotone
+        set intercepts [Intercepts model_twotone]
+        set high [Spectrum model_twotone high]
+        set low [Spectrum model_twotone low]
+        WriteRows spectrum.dat "frequency_mhz high_dbv low_dbv" \
+            [lmap a $high b $low {list [lindex $a 0] [lindex $a 1] [lindex $b 1]}]
+        WriteRows levels.dat "tone_dbm fundamental_high_dbv im3_high_dbv fundamental_low_dbv im3_low_dbv" \
+            [LevelSweep $mixer {-35 -30 -25 -20 -15}]
+        WriteRows intercepts.dat "mode_high iip3_high_dbm iip3_low_dbm" \
+            [list [list 1 [dict get $intercepts high] [dict get $intercepts low]]]
+        Print iip3_high_dbm [dict get $intercepts high]
+        Print iip3_low_dbm [dict get $intercepts low]
     } elseif {$task eq ""} {
         lassign [FitModel] parameters figures
         foreach {name value} $figures {
