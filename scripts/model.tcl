@@ -507,7 +507,7 @@ proc LevelSweep {mixer levels} {
 
 proc WriteRows {path header rows} {
     set channel [open $path w]
-    puts $channel $header
+    puts $channel [join $header \n]
     foreach row $rows {
         puts $channel [join [lmap value $row {format %.6g $value}] " "]
     }
@@ -537,6 +537,15 @@ if {[catch {
         Print transistor_iip3_high_dbm [dict get $intercepts high]
         Print transistor_iip3_low_dbm [dict get $intercepts low]
     } elseif {$task eq "sweep"} {
+        if {![regexp -line {^\* upmix_core, extracted by Magic} [Slurp $env(SIGNOFF_NETLIST)]]} {
+            error "the run's upmix_core is not the extracted one"
+        }
+        set heading [list "# bench model_sweep, corner $env(SIGNOFF_CORNER),\
+            netlist: model fitted on the extracted core"]
+        set tables [file join $root build datasheet model]
+        file delete -force $tables
+        file mkdir $tables
+
         lassign [FitModel] parameters figures
         set mixer [ModelMixer $parameters]
         TwoToneDeck model_twotone $mixer
@@ -544,12 +553,15 @@ if {[catch {
         set intercepts [Intercepts model_twotone]
         set high [Spectrum model_twotone high]
         set low [Spectrum model_twotone low]
-        WriteRows spectrum.dat "frequency_mhz high_dbv low_dbv" \
+        WriteRows [file join $tables spectrum.txt] \
+            [concat $heading [list "# frequency_mhz high_dbv low_dbv"]] \
             [lmap a $high b $low {list [lindex $a 0] [lindex $a 1] [lindex $b 1]}]
-        WriteRows levels.dat "tone_dbm fundamental_high_dbv im3_high_dbv fundamental_low_dbv im3_low_dbv" \
+        WriteRows [file join $tables levels.txt] \
+            [concat $heading [list "# tone_dbm fundamental_high_dbv im3_high_dbv fundamental_low_dbv im3_low_dbv"]] \
             [LevelSweep $mixer {-35 -30 -25 -20 -15}]
-        WriteRows intercepts.dat "mode_high iip3_high_dbm iip3_low_dbm" \
-            [list [list 1 [dict get $intercepts high] [dict get $intercepts low]]]
+        WriteRows [file join $tables intercepts.txt] \
+            [concat $heading [list "# iip3_high_dbm iip3_low_dbm"]] \
+            [list [list [dict get $intercepts high] [dict get $intercepts low]]]
         Print iip3_high_dbm [dict get $intercepts high]
         Print iip3_low_dbm [dict get $intercepts low]
     } elseif {$task eq ""} {
