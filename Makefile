@@ -6,7 +6,12 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT := build/layout/upmix_core.gds
 
-.PHONY: all sim test layout layout-png check crossings clean
+DATASHEET_RUN ?= local sign-off run in build/signoff
+DATASHEET_UPMIX ?= build/signoff/upmix
+DATASHEET_CORE ?= build/signoff/core
+PLOTS := plots/conversion_gain.gp plots/s11.gp
+
+.PHONY: all sim test layout layout-png check crossings datasheet datasheet-plots datasheet-tables clean
 
 all: check
 
@@ -37,6 +42,24 @@ check: test layout
 # each block's shortest bench at every crossing of bench/crossings.toml, outside CI
 crossings:
 	SIGNOFF=$(SIGNOFF) tclsh scripts/crossings.tcl run
+
+# curves at tt and ss_hot, their plots and the tables of a sign-off run, outside CI
+datasheet: layout
+	$(SIGNOFF) sim bench/datasheet.toml curves --corner tt
+	$(SIGNOFF) sim bench/datasheet.toml curves --corner ss_hot
+	$(MAKE) datasheet-plots datasheet-tables
+
+datasheet-plots:
+	@command -v gnuplot >/dev/null || { \
+		echo "datasheet: installing gnuplot-nox"; \
+		export DEBIAN_FRONTEND=noninteractive; \
+		apt-get update -q && apt-get install -y -q gnuplot-nox; \
+	} || { echo "datasheet: gnuplot is missing and gnuplot-nox could not be installed"; exit 1; }
+	@command -v gnuplot >/dev/null || { echo "datasheet: gnuplot is still not on PATH"; exit 1; }
+	for plot in $(PLOTS); do gnuplot $$plot || exit 1; done
+
+datasheet-tables:
+	tclsh scripts/datasheet.tcl "$(DATASHEET_RUN)" $(DATASHEET_UPMIX) $(DATASHEET_CORE)
 
 clean:
 	rm -rf build
