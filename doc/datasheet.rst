@@ -107,9 +107,34 @@ of the same CI run to within 0.002 dB at both corners.
 Two-tone linearity of the model
 -------------------------------
 
-The two-tone plots (the model's output spectrum, and IM3 against input power
-with the intercept) are added with the Verilog-A model. Until then the IIP3
-rows have no figure and stand as not run in the tables above.
+The IIP3 rows are judged on the behavioural model (model/upmix.va), whose
+parameters the model bench fits at each corner from block simulations of the
+extracted core. The plots below come from the model_sweep bench of
+bench/datasheet.toml at tt, which makes the same fit and then runs the
+model's two-tone transient at input levels from -35 to -15 dBm per tone
+(tones at 50 and 55 MHz, IM3 at LO + 45 and LO + 60 MHz, high mode from 500
+to 700 ns and low mode from 800 to 1000 ns). The intercepts are read at
+-25 dBm per tone, as in the model bench, and referred to the available power
+of the 100 ohm source: -5.97 dBm in high mode and 0.82 dBm in low mode at tt.
+
+The model's third-order term is a plain cubic, so it describes the mixer
+only well below the intercept. The high-mode fundamental already compresses
+at -15 dBm per tone. A transistor two-tone at tt with the same tones and
+windows gives -4.70 dBm in high mode and 2.23 dBm in low mode, so the model
+reads 1.3 and 1.4 dB low (doc/linearity.rst, ``make linearity``).
+
+.. figure:: datasheet_model_twotone.png
+
+   Output of the model around the upper sideband with two tones of -25 dBm,
+   both modes. Bench model_sweep, corner tt, netlist: model fitted on the
+   extracted core. Drawn by plots/model_twotone.gp.
+
+.. figure:: datasheet_model_im3.png
+
+   Fundamental and IM3 per tone against input level, both modes, with the
+   lines of slope 1 and 3 through the -25 dBm point meeting at the
+   intercept. Bench model_sweep, corner tt, netlist: model fitted on the
+   extracted core. Drawn by plots/model_im3.gp.
 
 Layout
 ------
@@ -127,8 +152,8 @@ layout/upmix_core.tcl writes (``make layout-png``).
 Regenerating
 ------------
 
-``make datasheet`` builds the layout, runs the curves bench at tt and then
-at ss_hot, draws the plots with the gnuplot scripts in plots/ and writes
+``make datasheet`` builds the layout and the model, runs the curves bench at
+tt and then at ss_hot and the model_sweep bench at tt, draws the plots with the gnuplot scripts in plots/ and writes
 datasheet_tables.rst with scripts/datasheet.tcl. It installs gnuplot-nox
 when gnuplot is missing, and CI never runs it. The tables are read from the
 sign-off run in build/signoff/upmix and build/signoff/core, named by
