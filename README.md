@@ -20,6 +20,25 @@ upmix_core (the pair, the degeneration resistor and its switch, the tails and th
 
 The tank, the bias, the LO coupling and the IF amplifier stay schematic. Every whole-circuit row runs with the core extracted by Magic (capacitance only), and the tank's MIM is tuned to the extracted capacitance of RFP and RFN.
 
+## Model
+
+The linearity rows and the model's agreement are judged on a behavioural model, model/upmix.va, which OpenVAF compiles (`make model` writes build/model/upmix.osdi, which is never committed, and signoff/upmix.toml loads it into every simulation). It stands for everything between the IF port and the tank: a resistor rin across the IF port, and a differential output current
+
+    i(RFP) - i(RFN) = (g1·v + g3·v³) · tanh(v_LO / v_sw)
+
+where v is the IF port voltage, v_LO the voltage between the quad gates, and g1 and g3 are those of the selected mode. Each output also carries a capacitance and a conductance, and each quad gate a capacitance. The model drives the real upmix_tank with 0.5 pF on each output, and its LO comes through the real upmix_lobias. It has no fixed quad-loss factor, because the tanh carries the switching.
+
+The model bench (scripts/model.tcl) fits these parameters at each corner from block simulations through the run's own netlists, so the core is the extracted one and is read only at its ports. A short transient of the whole mixer gives the quad gate levels at a flat part of the LO (1.769 and 1.040 V at tt) and the IF port's DC level. The coupling capacitors are open in .dc and .ac, so every fit then holds LOGP and LOGN at those two levels, in both LO states:
+
+| fit | simulation | gives |
+|---|---|---|
+| IF amplifier | .dc of the port voltage against the inverter outputs | rin, and a1, a3 of the amplifier |
+| pair | .dc of GP - GN against i(RFP) - i(RFN), each mode | b1, b3 of the pair, each mode |
+| quad | .dc of LOGP - LOGN about the levels' mean, with 20 mV on the pair | v_sw |
+| drains | .ac at 1950 MHz of RFP and RFN, and of LOGP and LOGN, driven differentially | output C and G, gate C |
+
+g1 = a1·b1 and g3 = b1·a3 + b3·a1³, so the IF amplifier's own third-order term is in the model. The fitting and intercept code is in scripts/fit.tcl and tested in tests/fit.test. The bench then runs the model's two-tone transient (50 and 55 MHz at -25 dBm each, IM3 at LO + 45 and LO + 60 MHz) and prints iip3_high_dbm and iip3_low_dbm, referred to the available power of the 100 ohm source. In the same run it simulates the transistor conversion gain at 50 MHz as the conversion bench does and prints cg_error_db (high mode) and cg_error_low_db. No parameter is fitted to that gain. `make linearity` runs a transistor two-tone at tt with the same tones and windows, outside CI, and doc/linearity.rst records it against the model.
+
 ## Results
 
 The tables come from `.ci/run` on a clean clone of commit 537d195 (2026-12-24), which ran `signoff run` on signoff/core.toml and signoff/upmix.toml with the PDK's device models. scripts/results_table.tcl wrote them from that run's report and from the netlists it simulated. Rows with several runs give their range: the mismatch rows run 10 fixed seeds at tt, gain_step_crossing 10 seeds at ff with 1.62 V and 85 C, and function_corners runs each process corner at both ends of supply and temperature. A dash marks a corner at which the row is not run. The rows after model_agreement (stability_emf, startup_current, loop_margin, gain_step_crossing) are the project's own. The whole CI run took 675 s of wall time on 8 cores, and an earlier run of 3f0ea62 gave the same tables. `signoff run` ended SIGNOFF PASS on core.toml and SIGNOFF OPEN on upmix.toml, where only the model rows stand open.
@@ -79,10 +98,17 @@ No row misses its limit. The model rows (iip3_low, model_agreement and the stret
 
 ## Cells and benches
 
-Each cell is one hand-written SPICE subcircuit under spice/, and spice/upmix.spice only connects them. The benches under bench/ are plain ngspice decks that print their figures as `name = number`. The conversion, flatness and core benches write their waveforms, and scripts/conversion.tcl and scripts/flatness.tcl take the tones from them with the DFT in scripts/tone.tcl. The core bench (bench/core.spice) drives the drawn core alone, its gates through the IF amplifier's output resistance and coupling, with upmix_bias, upmix_lobias and upmix_tank around it. The loop bench (scripts/loopgain.tcl) breaks the IF amplifier's loop at the inverter inputs and measures the loop gain by Tian's double injection. The crossings of the specification's ranges are recorded in doc/crossings.rst, the design review's findings and their coverage in doc/design_review.rst, and the failures met on the way in doc/failures.rst.
+Each cell is one hand-written SPICE subcircuit under spice/, and spice/upmix.spice only connects them. The benches under bench/ are plain ngspice decks that print their figures as `name = number`. The conversion, flatness and core benches write their waveforms, and scripts/conversion.tcl and scripts/flatness.tcl take the tones from them with the DFT in scripts/tone.tcl. The core bench (bench/core.spice) drives the drawn core alone, its gates through the IF amplifier's output resistance and coupling, with upmix_bias, upmix_lobias and upmix_tank around it. The loop bench (scripts/loopgain.tcl) breaks the IF amplifier's loop at the inverter inputs and measures the loop gain by Tian's double injection. The model bench (scripts/model.tcl) is described under Model. The datasheet is doc/datasheet.rst. The crossings of the specification's ranges are recorded in doc/crossings.rst, the design review's findings and their coverage in doc/design_review.rst, and the failures met on the way in doc/failures.rst.
 
 ## Use
 
-`make sim` runs the whole mixer at the typical corner (`signoff sim signoff/upmix.toml conversion --corner tt`) and prints its figures. `make check` runs the unit tests (`tclsh tests/all.tcl`), builds the layout and then runs `signoff run` on every configuration in signoff/: core.toml signs off the drawn core alone, and upmix.toml the whole mixer with the core extracted. This is the test command that CI runs through .ci/run. `make crossings` runs each block's shortest bench at the crossings of bench/crossings.toml, which CI does not run, and `make layout-png` redraws the layout picture.
+`make sim` runs the whole mixer at the typical corner (`signoff sim signoff/upmix.toml conversion --corner tt`) and prints its figures. `make check` runs the unit tests (`tclsh tests/all.tcl`), builds the layout and the model and then runs `signoff run` on every configuration in signoff/: core.toml signs off the drawn core alone, and upmix.toml the whole mixer with the core extracted. This is the test command that CI runs through .ci/run. These targets run outside CI:
 
-The project needs these tools on PATH: ngspice 45, Magic with the sky130A PDK under $PDK_ROOT, tclsh 8.6 with tcllib and tcltest, GNU make, and `signoff`, the sign-off command of the design flow. `make layout-png` also needs KLayout's Python module ($PYTHON_EXE). `signoff` judges every row of the specification, and the IP is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that every failing item stands in signoff/pending, the list of rows not yet met and parts not yet built, which CI prints. signoff/upmix.limits.toml and signoff/core.limits.toml are unchanged copies of the locked rows, and `signoff run` checks them against the lock.
+| target | does |
+|---|---|
+| `make datasheet` | curves at tt and ss_hot, the model's two-tone sweep, the plots and the tables of doc/datasheet.rst |
+| `make linearity` | transistor and model two-tone at tt, written to doc/linearity.rst |
+| `make crossings` | each block's shortest bench at the crossings of bench/crossings.toml, recorded in doc/crossings.rst |
+| `make layout-png` | the layout picture |
+
+The project needs these tools on PATH: ngspice 45, Magic with the sky130A PDK under $PDK_ROOT, OpenVAF (`openvaf`), tclsh 8.6 with tcllib and tcltest, GNU make, and `signoff`, the sign-off command of the design flow. `make layout-png` also needs KLayout's Python module ($PYTHON_EXE), and `make datasheet` needs gnuplot, which it installs (Debian package gnuplot-nox) when it is missing. `signoff` judges every row of the specification, and the IP is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that every failing item stands in signoff/pending, the list of rows not yet met and parts not yet built, which CI prints. signoff/upmix.limits.toml and signoff/core.limits.toml are unchanged copies of the locked rows, and `signoff run` checks them against the lock.
