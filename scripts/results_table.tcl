@@ -98,8 +98,11 @@ if {[llength $schematic]} {
 puts "Netlists of this run ([join $parts {; }])."
 puts ""
 
-puts "| row | limit | tt | ss_cold | ss_hot | ff_cold | status |"
-puts "|---|---|---|---|---|---|---|"
+# Source of a transistor figure: the core's netlist decides, because every row runs the core.
+set transistors [expr {[llength $extracted] ? "extracted layout" : "schematic"}]
+
+puts "| row | limit | tt | ss_cold | ss_hot | ff_cold | source | status |"
+puts "|---|---|---|---|---|---|---|---|"
 foreach row [Rows [lrange $argv 1 end]] {
     set name [dict get $row name]
     set cells {}
@@ -142,5 +145,6 @@ foreach row [Rows [lrange $argv 1 end]] {
     } else {
         set status "missed (pending)"
     }
-    puts "| $name | [Limit $row] | [join $cells { | }] | $status |"
+    set source [expr {[string match model.* [dict get $row figure]] ? "model" : $transistors}]
+    puts "| $name | [Limit $row] | [join $cells { | }] | $source | $status |"
 }
