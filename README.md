@@ -41,16 +41,16 @@ g1 = a1·b1 and g3 = b1·a3 + b3·a1³, so the IF amplifier's own third-order te
 
 ## Results
 
-The tables come from `.ci/run` on a clean clone of commit 537d195 (2026-12-24), which ran `signoff run` on signoff/core.toml and signoff/upmix.toml with the PDK's device models. scripts/results_table.tcl wrote them from that run's report and from the netlists it simulated. Rows with several runs give their range: the mismatch rows run 10 fixed seeds at tt, gain_step_crossing 10 seeds at ff with 1.62 V and 85 C, and function_corners runs each process corner at both ends of supply and temperature. A dash marks a corner at which the row is not run. The rows after model_agreement (stability_emf, startup_current, loop_margin, gain_step_crossing) are the project's own. The whole CI run took 675 s of wall time on 8 cores, and an earlier run of 3f0ea62 gave the same tables. `signoff run` ended SIGNOFF PASS on core.toml and SIGNOFF OPEN on upmix.toml, where only the model rows stand open.
+The tables come from `.ci/run` on a clean clone of commit 5e8f5e9 (2026-12-24), which ran `signoff run` on signoff/core.toml and signoff/upmix.toml with the PDK's device models. scripts/results_table.tcl wrote them from that run's report and from the netlists it simulated. The source column names the netlist of each figure: "extracted layout" is the whole circuit with upmix_core extracted by Magic and the other cells schematic, and "model" is the behavioural model fitted in the same run from block simulations of that netlist. Rows with several runs give their range: the mismatch rows run 10 fixed seeds at tt, gain_step_crossing 10 seeds at ff with 1.62 V and 85 C, and function_corners runs each process corner at both ends of supply and temperature. A dash marks a corner at which the row is not run. The rows after model_agreement (stability_emf, startup_current, loop_margin, gain_step_crossing) are the project's own. The whole CI run took 766 s of wall time on 8 cores. `signoff run` ended SIGNOFF PASS on both configurations.
 
 The drawn core alone (bench/core.spice), from signoff/core.toml. DRC has zero errors in KLayout's deck and Magic's rules, LVS matches, and the layout fault is caught.
 
 <!-- written by scripts/results_table.tcl -->
 Netlists of this run (extracted from the layout: upmix_core).
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | status |
-|---|---|---|---|---|---|---|
-| core_step | at least 6, at most 10 dB | 8.029 | 8.898 | 8.116 | 7.973 | met |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | source | status |
+|---|---|---|---|---|---|---|---|
+| core_step | at least 6, at most 10 dB | 8.029 | 8.898 | 8.116 | 7.973 | extracted layout | met |
 <!-- end of the written table -->
 
 The whole mixer, from signoff/upmix.toml. Note that signoff labels these rows "met on the schematic" although the run's netlist of upmix_core is Magic's extraction, which signoff/pending lists as a fault of the tool.
@@ -58,32 +58,32 @@ The whole mixer, from signoff/upmix.toml. Note that signoff labels these rows "m
 <!-- written by scripts/results_table.tcl -->
 Netlists of this run (extracted from the layout: upmix_core; schematic: upmix_bias, upmix_ifamp, upmix_lobias, upmix_tank).
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | status |
-|---|---|---|---|---|---|---|
-| cg_high | at least 5 dB | 14.65 | 15.85 | 13.69 | 15.05 | met |
-| gain_step | at least 6, at most 10 dB | 8.029 | 8.894 | 8.113 | 7.978 | met |
-| gain_step_mismatch | at least 6, at most 10 dB | 7.956 to 8.094 (10 runs) | - | - | - | met |
-| idd_change | at most 2 % | 0.00447 | 0.00682 | 0.00321 | 0.00424 | met |
-| idd_change_mismatch | at most 2 % | 0.00377 to 0.00596 (10 runs) | - | - | - | met |
-| power | at most 12 mW | 7.817 | - | - | - | met |
-| s11_high | at most -10 dB | -44.78 | -31.86 | -20.51 | -19.95 | met |
-| s11_low | at most -10 dB | -44.4 | -31.86 | -20.52 | -19.95 | met |
-| flatness | at most 1 dB | 0.076 | 0.5457 | 0.5815 | 0.3861 | met |
-| iip3_low | at least -5 dBm | - | - | - | - | not built (pending) |
-| iip3_high | at least -8 dBm | - | - | - | - | stretch, not built |
-| nf_high | at most 15 dB | 13.27 | 11.69 | 13.35 | 13.67 | stretch, met |
-| function_typical | at least 5 dB | 14.65 | - | - | - | met |
-| function_corners | at least 5 dB | 13.24 to 16.34 (4 runs) | - | 13.69 to 16.93 (4 runs) | 11.7 to 15.05 (4 runs) | met |
-| stability | at most 1 dB | 0 | 0 | 0 | 0 | met |
-| startup | at most 2000 ns | 719 | 1266 | 928.1 | 561.1 | met |
-| model_agreement | at most 1 dB | - | - | - | - | not built (pending) |
-| stability_emf | at most 1 dB | 0.00135 | 0.0007965 | 0.0006107 | 0.002126 | met |
-| startup_current | at least 3.3, at most 5.0 mA | 4.332 | 3.611 | 4.016 | 4.564 | met |
-| loop_margin | at least 45 deg | 132.3 | 128.1 | 123.7 | 142.4 | met |
-| gain_step_crossing | at least 6, at most 10 dB | - | - | - | 6.908 to 7.105 (10 runs) | met |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | source | status |
+|---|---|---|---|---|---|---|---|
+| cg_high | at least 5 dB | 14.65 | 15.85 | 13.69 | 15.05 | extracted layout | met |
+| gain_step | at least 6, at most 10 dB | 8.029 | 8.894 | 8.113 | 7.978 | extracted layout | met |
+| gain_step_mismatch | at least 6, at most 10 dB | 7.956 to 8.094 (10 runs) | - | - | - | extracted layout | met |
+| idd_change | at most 2 % | 0.00447 | 0.00682 | 0.00321 | 0.00424 | extracted layout | met |
+| idd_change_mismatch | at most 2 % | 0.00377 to 0.00596 (10 runs) | - | - | - | extracted layout | met |
+| power | at most 12 mW | 7.817 | - | - | - | extracted layout | met |
+| s11_high | at most -10 dB | -44.78 | -31.86 | -20.51 | -19.95 | extracted layout | met |
+| s11_low | at most -10 dB | -44.4 | -31.86 | -20.52 | -19.95 | extracted layout | met |
+| flatness | at most 1 dB | 0.076 | 0.5457 | 0.5815 | 0.3861 | extracted layout | met |
+| iip3_low | at least -5 dBm | - | -1.536 | 0.2899 | - | model | met |
+| iip3_high | at least -8 dBm | -5.972 | -7.865 | -5.503 | -6.699 | model | stretch, met |
+| nf_high | at most 15 dB | 13.27 | 11.69 | 13.35 | 13.67 | extracted layout | stretch, met |
+| function_typical | at least 5 dB | 14.65 | - | - | - | extracted layout | met |
+| function_corners | at least 5 dB | 13.24 to 16.34 (4 runs) | - | 13.69 to 16.93 (4 runs) | 11.7 to 15.05 (4 runs) | extracted layout | met |
+| stability | at most 1 dB | 0 | 0 | 0 | 0 | extracted layout | met |
+| startup | at most 2000 ns | 719 | 1266 | 928.1 | 561.1 | extracted layout | met |
+| model_agreement | at most 1 dB | 0.4104 | 0.2689 | 0.2494 | 0.5405 | model | met |
+| stability_emf | at most 1 dB | 0.00135 | 0.0007965 | 0.0006107 | 0.002126 | extracted layout | met |
+| startup_current | at least 3.3, at most 5.0 mA | 4.332 | 3.611 | 4.016 | 4.564 | extracted layout | met |
+| loop_margin | at least 45 deg | 132.3 | 128.1 | 123.7 | 142.4 | extracted layout | met |
+| gain_step_crossing | at least 6, at most 10 dB | - | - | - | 6.908 to 7.105 (10 runs) | extracted layout | met |
 <!-- end of the written table -->
 
-No row misses its limit. The model rows (iip3_low, model_agreement and the stretch row iip3_high) have no figure until the Verilog-A model is built, and signoff/pending lists them. Both planted faults are caught in that run: the switch tied to VSS in the layout script and the schematic fails idd_change on the extracted core, and a quad gate strapped to the wrong LO net in the layout script fails LVS. Outside the rows, the crossings of the specification's ranges are recorded in doc/crossings.rst. There the gain step is lowest at ss, 1.62 V, 85 C with low R and C (6.52 dB on the lowest of 10 seeds) and highest at ff, 1.98 V, -40 C with high R and C (9.56 dB), and cg_high is lowest at ff, 1.62 V, 85 C with low R and C (11.70 dB, 2.95 dB under tt).
+No row misses its limit. The model meets iip3_low with -1.54 dBm at ss_cold and 0.29 dBm at ss_hot, and agrees with the transistors within 0.25 to 0.54 dB in high mode (and 0.09 to 0.34 dB in low mode) at the four corners, reading high at each. The stretch row iip3_high is lowest at ss_cold, -7.87 dBm against -8 dBm. All three planted faults are caught in that run. The switch tied to VSS in the layout script and the schematic fails idd_change on the extracted core (98 to 126 percent). The degeneration halves drawn 2 um long in the layout script fail iip3_low at ss_cold (-6.54 dBm). A quad gate strapped to the wrong LO net in the layout script fails LVS. The transistor two-tone at tt (doc/linearity.rst) gives IIP3 of -4.70 dBm in high mode and 2.23 dBm in low mode, 1.3 and 1.4 dB above the model. Outside the rows, the crossings of the specification's ranges are recorded in doc/crossings.rst. There the gain step is lowest at ss, 1.62 V, 85 C with low R and C (6.52 dB on the lowest of 10 seeds) and highest at ff, 1.98 V, -40 C with high R and C (9.56 dB), and cg_high is lowest at ff, 1.62 V, 85 C with low R and C (11.70 dB, 2.95 dB under tt).
 
 ## Ports
 
