@@ -1,5 +1,6 @@
 # Datasheet tables from a sign-off run of signoff/upmix.toml and signoff/core.toml
 #   tclsh scripts/datasheet.tcl LABEL [UPMIX_FOLDER CORE_FOLDER]
+source [file join [file dirname [info script]] netlists.tcl]
 
 namespace eval datasheet {
     variable output doc/datasheet_tables.rst
@@ -244,20 +245,17 @@ proc datasheet::read_values {path cornerNames} {
 # upmix_core. signoff writes "schematic" in the netlist column of values.csv
 # for an extracted core as well, so that column is never read.
 proc datasheet::source_of {folder} {
-    set netlists [file join $folder netlists]
-    set extracted [file join $netlists upmix_core.spice]
-    set schematic [file join $netlists upmix_core.schematic.spice]
-    if {[file isfile $extracted]} {
-        set first [lindex [split [Slurp $extracted] \n] 0]
-        if {[string match "*extracted by Magic*" $first]} {
-            return "extracted layout"
-        }
-        error "$extracted: can't tell how it was made from its first line \"$first\""
+    if {[catch {netlists::sources $folder} sources]} {
+        error "$sources, so the run has no netlist of upmix_core"
     }
-    if {[file isfile $schematic]} {
+    lassign $sources extracted schematic
+    if {"upmix_core" in $extracted} {
+        return "extracted layout"
+    }
+    if {"upmix_core" in $schematic} {
         return schematic
     }
-    error "$netlists: no netlist of upmix_core"
+    error "[file join $folder netlists]: no netlist of upmix_core"
 }
 
 # Cell text
@@ -484,23 +482,9 @@ proc datasheet::generate {label upmixFolder coreFolder upmixLimits coreLimits} {
     list [join $lines \n]\n $warnings
 }
 
-# The netlists of a run in words, as scripts/results_table.tcl reads them
+# The netlists of a run in words
 proc datasheet::Netlists {folder} {
-    set extracted {}
-    set schematic {}
-    foreach path [lsort [glob -nocomplain -directory [file join $folder netlists] *.spice]] {
-        set name [file rootname [file tail $path]]
-        if {[string match *.schematic $name]} {
-            lappend schematic [file rootname $name]
-        } elseif {[string match "*extracted by Magic*" [lindex [split [Slurp $path] \n] 0]]} {
-            lappend extracted $name
-        } else {
-            error "$path: can't tell how it was made"
-        }
-    }
-    if {[llength $extracted] + [llength $schematic] == 0} {
-        error "[file join $folder netlists]: no netlists"
-    }
+    lassign [netlists::sources $folder] extracted schematic
     set parts {}
     if {[llength $extracted]} {
         lappend parts "[join $extracted {, }] extracted by Magic (capacitance only)"

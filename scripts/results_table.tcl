@@ -2,6 +2,7 @@
 #   tclsh scripts/results_table.tcl build/signoff/upmix signoff/upmix.limits.toml signoff/upmix.toml
 #   tclsh scripts/results_table.tcl build/signoff/core signoff/core.limits.toml signoff/core.toml
 package require json
+source [file join [file dirname [info script]] netlists.tcl]
 
 set corners {tt ss_cold ss_hot ff_cold}
 
@@ -73,21 +74,7 @@ foreach line [lrange [split [string trim [Slurp [file join $folder spec values.c
 }
 
 # Netlist of each cell, from the files the run simulated
-set extracted {}
-set schematic {}
-foreach path [lsort [glob -nocomplain -directory [file join $folder netlists] *.spice]] {
-    set name [file rootname [file tail $path]]
-    if {[string match *.schematic $name]} {
-        lappend schematic [file rootname $name]
-    } elseif {[string match "*extracted by Magic*" [lindex [split [Slurp $path] \n] 0]]} {
-        lappend extracted $name
-    } else {
-        error "results_table: can't tell how $path was made"
-    }
-}
-if {[llength $extracted] + [llength $schematic] == 0} {
-    error "results_table: no netlists in [file join $folder netlists]"
-}
+lassign [netlists::sources $folder] extracted schematic
 set parts {}
 if {[llength $extracted]} {
     lappend parts "extracted from the layout: [join $extracted {, }]"
