@@ -219,6 +219,16 @@ Resistor fault shorted the middle node to MODE
    -6.54 dBm. The layout script is not safe below about 2 um, which the
    drawn 18.15 um is far from.
 
+Model decks with a floating IREF
+   The model bench first typed its own copy of the conversion bench's
+   source, LO and supply lines, and kept IREF in the model's decks, where
+   nothing takes it, so 50 uA flowed into a node held only by gmin. The
+   figures were not moved by it, but a copy of the bench could drift from
+   the bench itself. The conversion runs of the model bench are now built
+   from bench/conversion.spice (scripts/decks.tcl, shared with the curves
+   bench), the model's lines take the place of the mixer's instance, and
+   IREF goes with it. The figures at tt came out the same to the last digit.
+
 Benches and tools
 -----------------
 

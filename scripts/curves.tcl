@@ -1,5 +1,6 @@
 # Curves bench of bench/datasheet.toml: conversion gain against IF frequency and S11 against frequency
 source [file join [file dirname [info script]] tone.tcl]
+source [file join [file dirname [info script]] decks.tcl]
 
 namespace eval curves {
     variable loFrequency 1900e6
@@ -67,48 +68,6 @@ proc curves::windows {ifFrequency} {
 
 # Decks
 
-# The circuit part of a sign-off deck (between its title line and .control),
-# with the top cell typed in from spice/upmix.spice in place of its include.
-proc curves::circuit {deckText upmixText header netlist} {
-    set lines [split $deckText \n]
-    set stop [lsearch -exact $lines .control]
-    if {$stop < 1} {
-        error "the deck has no .control line"
-    }
-    # comments go, because some name the sign-off deck's own windows
-    set body {}
-    foreach line [lrange $lines 1 [expr {$stop - 1}]] {
-        if {![string match "\\**" $line]} {
-            lappend body $line
-        }
-    }
-    set body [join $body \n]
-
-    set top {}
-    set inside 0
-    foreach line [split $upmixText \n] {
-        if {[string match -nocase ".subckt upmix *" $line]} {
-            set inside 1
-        }
-        if {$inside} {
-            lappend top $line
-        }
-        if {$inside && [string match -nocase ".ends*" $line]} {
-            break
-        }
-    }
-    if {![string match -nocase ".ends*" [lindex $top end]]} {
-        error "spice/upmix.spice holds no whole subcircuit upmix"
-    }
-    set top [join $top \n]
-
-    set include [join [list ".include $header" ".include $netlist" $top] \n]
-    if {[regsub -all -line {^\.include \.\./spice/upmix\.spice$} $body $include body] != 1} {
-        error "the deck does not include ../spice/upmix.spice exactly once"
-    }
-    return $body
-}
-
 proc curves::conversion_deck {deckText upmixText header netlist ifFrequency} {
     variable modeLine
     variable tranLine
@@ -117,7 +76,7 @@ proc curves::conversion_deck {deckText upmixText header netlist ifFrequency} {
             error "bench/conversion.spice has no line \"$line\", which the windows follow"
         }
     }
-    set body [circuit $deckText $upmixText $header $netlist]
+    set body [decks::circuit $deckText $upmixText $header $netlist]
     set megahertz [format %g [expr {$ifFrequency / 1e6}]]
     if {[regsub -all {(sin\(0 -?[0-9.]+m) 50meg\)} $body "\\1 ${megahertz}meg)" body] != 2} {
         error "bench/conversion.spice does not hold two IF sources at 50 MHz"
@@ -148,7 +107,7 @@ proc curves::conversion_deck {deckText upmixText header netlist ifFrequency} {
 # The port current is read from the 50 ohm source resistor, as in bench/s11.spice.
 proc curves::s11_deck {deckText upmixText header netlist} {
     variable s11Sweep
-    set body [circuit $deckText $upmixText $header $netlist]
+    set body [decks::circuit $deckText $upmixText $header $netlist]
     if {![regexp -line {^vmode modectl 0 \{vdd\}$} $body]} {
         error "bench/s11.spice does not hold MODE high from vmode"
     }

@@ -4,6 +4,7 @@
 #   tclsh scripts/model.tcl twotone    transistor two-tone at the model's tones and windows
 #   tclsh scripts/model.tcl sweep      model two-tone over input level, for the datasheet
 source [file join [file dirname [info script]] fit.tcl]
+source [file join [file dirname [info script]] decks.tcl]
 
 set root [pwd]
 
@@ -20,10 +21,10 @@ set twoToneStop 1000e-9
 set twoToneModeFall 750e-9
 set twoToneWindows {high {500e-9 700e-9} low {800e-9 1000e-9}}
 
-# Conversion runs as the conversion bench does: 50 MHz at -30 dBm, high mode
-# from 500 to 540 ns, low mode from 600 to 640 ns.
+# Conversion runs on the circuit of bench/conversion.spice: 50 MHz at -30 dBm,
+# high mode from 500 to 540 ns, low mode from 600 to 640 ns.
 set conversionFrequency 50e6
-set conversionEmf 28.284e-3
+set conversionTran "tran 5p 640n 480n 10p"
 set conversionWindows {high {500e-9 540e-9} low {600e-9 640e-9}}
 
 # Fit ranges, differential
@@ -80,18 +81,6 @@ proc Head {title} {
     return [list "* $title" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
 }
 
-# The top cell as spice/upmix.spice writes it, without its includes, because
-# the run's netlist supplies the leaf cells.
-proc TopCell {} {
-    set lines {}
-    foreach line [split [Slurp [file join $::root spice upmix.spice]] \n] {
-        if {![string match -nocase .include* [string trim $line]]} {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
-
 # IF source, 100 ohm differential through the 1 nF DC blocks. Each tone is
 # {frequency emf}, the differential EMF amplitude.
 proc IfSource {tones} {
@@ -130,10 +119,15 @@ proc LoSource {} {
     }
 }
 
-proc Supply {modeFall} {
-    return [list "vdd vdd 0 {vdd}" "iref vdd iref 50u" \
+# IREF only where the transistor bias takes it, because the model has no IREF pin.
+proc Supply {modeFall reference} {
+    set lines [list "vdd vdd 0 {vdd}"]
+    if {$reference} {
+        lappend lines "iref vdd iref 50u"
+    }
+    return [concat $lines [list \
         "vmode modectl 0 pwl(0 {vdd} $modeFall {vdd} [expr {$modeFall + 1e-9}] 0)" \
-        "rmode modectl mode 1k"]
+        "rmode modectl mode 1k"]]
 }
 
 proc Load {} {
@@ -141,7 +135,8 @@ proc Load {} {
 }
 
 proc TransistorMixer {} {
-    return [concat [TopCell] [list "xdut ifp ifn lop lon mode iref rfp rfn vdd 0 upmix"]]
+    return [list [decks::top_cell [Slurp [file join $::root spice upmix.spice]]] \
+        "xdut ifp ifn lop lon mode iref rfp rfn vdd 0 upmix"]
 }
 
 # The model stands for everything between the IF port and the tank. It drives
@@ -158,10 +153,10 @@ proc ModelMixer {parameters} {
         "xtank rfp rfn vdd 0 upmix_tank"]
 }
 
-proc Transient {file stop} {
+proc Transient {file tran} {
     return [list ".control" "set num_threads=1" \
         "save v(ifp) v(ifn) v(rfp) v(rfn)" \
-        "tran 5p $stop 480n 10p" \
+        $tran \
         "let vif = v(ifp) - v(ifn)" \
         "let vrf = v(rfp) - v(rfn)" \
         "linearize vif vrf" \
@@ -172,21 +167,41 @@ proc Transient {file stop} {
 
 # Decks
 
-proc ConversionDeck {name mixer} {
-    WriteDeck $name [concat [Head "upmix $name: 50 MHz at -30 dBm, high mode then low mode"] \
-        [Supply 550e-9] [IfSource [list [list $::conversionFrequency $::conversionEmf]]] \
-        [LoSource] [Load] $mixer [Transient $name.dat 640n]]
+# The conversion bench's own circuit, so that the transistor gain is the one
+# that bench measures. For the model, its lines take the place of the mixer's
+# instance and IREF goes.
+proc ConversionDeck {name {model {}}} {
+    global env
+    set text [Slurp [file join $::root bench conversion.spice]]
+    if {[lsearch -exact [split $text \n] $::conversionTran] < 0} {
+        error "bench/conversion.spice has no line \"$::conversionTran\", which the windows follow"
+    }
+    set lines [split [decks::circuit $text [Slurp [file join $::root spice upmix.spice]] \
+        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] \n]
+    if {$model ne ""} {
+        foreach {line replacement} [list \
+                "xdut ifp ifn lop lon mode iref rfp rfn vdd 0 upmix" $model \
+                "iref vdd iref 50u" {}] {
+            set index [lsearch -exact $lines $line]
+            if {$index < 0 || [lsearch -exact -start [expr {$index + 1}] $lines $line] >= 0} {
+                error "bench/conversion.spice does not hold the line \"$line\" once"
+            }
+            set lines [lreplace $lines $index $index {*}$replacement]
+        }
+    }
+    WriteDeck $name [concat [list "* upmix $name: 50 MHz at -30 dBm, high mode then low mode"] \
+        $lines [Transient $name.dat $::conversionTran]]
 }
 
-proc TwoToneDeck {name mixer} {
+proc TwoToneDeck {name mixer reference} {
     set emf [ToneEmf]
     set tones {}
     foreach frequency $::tones {
         lappend tones [list $frequency $emf]
     }
     WriteDeck $name [concat [Head "upmix $name: two tones, high mode then low mode"] \
-        [Supply $::twoToneModeFall] [IfSource $tones] \
-        [LoSource] [Load] $mixer [Transient $name.dat $::twoToneStop]]
+        [Supply $::twoToneModeFall $reference] [IfSource $tones] \
+        [LoSource] [Load] $mixer [Transient $name.dat "tran 5p $::twoToneStop 480n 10p"]]
 }
 
 # EMF amplitude of one tone at the two-tone input level
@@ -198,7 +213,7 @@ proc ToneEmf {} {
 # Period 37 of the LO has LOGP high from 19.50 to 19.71 ns.
 proc LevelsDeck {} {
     WriteDeck levels [concat [Head "upmix levels: quad gates at the LO's flat parts"] \
-        [Supply 1] [IfSource {{50e6 0}}] [LoSource] [Load] [TransistorMixer] [list \
+        [Supply 1 1] [IfSource {{50e6 0}}] [LoSource] [Load] [TransistorMixer] [list \
         ".control" "set num_threads=1" \
         "tran 5p 20.4n 0 10p" \
         "meas tran gatehigh avg v(xdut.logp) from=19.52n to=19.69n" \
@@ -488,7 +503,7 @@ proc LevelSweep {mixer levels} {
     set rows {}
     foreach level $levels {
         set ::toneDbm $level
-        TwoToneDeck model_sweep $mixer
+        TwoToneDeck model_sweep $mixer 0
         Run model_sweep
         set data [tone::read_table model_sweep.dat]
         set row [list $level]
@@ -530,7 +545,7 @@ if {[catch {
     set task [lindex $argv 0]
 
     if {$task eq "twotone"} {
-        TwoToneDeck transistor_twotone [TransistorMixer]
+        TwoToneDeck transistor_twotone [TransistorMixer] 1
         Run transistor_twotone
         set intercepts [Intercepts transistor_twotone]
         Print tone_dbm $toneDbm
@@ -548,7 +563,7 @@ if {[catch {
 
         lassign [FitModel] parameters figures
         set mixer [ModelMixer $parameters]
-        TwoToneDeck model_twotone $mixer
+        TwoToneDeck model_twotone $mixer 0
         Run model_twotone
         set intercepts [Intercepts model_twotone]
         set high [Spectrum model_twotone high]
@@ -571,7 +586,7 @@ if {[catch {
         }
         set mixer [ModelMixer $parameters]
 
-        TwoToneDeck model_twotone $mixer
+        TwoToneDeck model_twotone $mixer 0
         Run model_twotone
         set intercepts [Intercepts model_twotone]
 
@@ -579,7 +594,7 @@ if {[catch {
         Run model_conversion
         lassign [ConversionGains model_conversion] modelHigh modelLow
 
-        ConversionDeck transistor_conversion [TransistorMixer]
+        ConversionDeck transistor_conversion
         Run transistor_conversion
         lassign [ConversionGains transistor_conversion] transistorHigh transistorLow
 

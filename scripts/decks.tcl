@@ -1,0 +1,49 @@
+# Decks built from the sign-off benches, for the project's command benches
+
+namespace eval decks {}
+
+# The subcircuit upmix of spice/upmix.spice, without the includes around it,
+# because a run's netlist supplies the leaf cells.
+proc decks::top_cell {upmixText} {
+    set top {}
+    set inside 0
+    foreach line [split $upmixText \n] {
+        if {[string match -nocase ".subckt upmix *" $line]} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend top $line
+        }
+        if {$inside && [string match -nocase ".ends*" $line]} {
+            break
+        }
+    }
+    if {![string match -nocase ".ends*" [lindex $top end]]} {
+        error "spice/upmix.spice holds no whole subcircuit upmix"
+    }
+    return [join $top \n]
+}
+
+# The circuit part of a sign-off deck (between its title line and .control),
+# with the run's header and netlist and the top cell in place of its include.
+proc decks::circuit {deckText upmixText header netlist} {
+    set lines [split $deckText \n]
+    set stop [lsearch -exact $lines .control]
+    if {$stop < 1} {
+        error "the deck has no .control line"
+    }
+    # comments go, because some name the sign-off deck's own windows
+    set body {}
+    foreach line [lrange $lines 1 [expr {$stop - 1}]] {
+        if {![string match "\\**" $line]} {
+            lappend body $line
+        }
+    }
+    set body [join $body \n]
+
+    set include [join [list ".include $header" ".include $netlist" [top_cell $upmixText]] \n]
+    if {[regsub -all -line {^\.include \.\./spice/upmix\.spice$} $body $include body] != 1} {
+        error "the deck does not include ../spice/upmix.spice exactly once"
+    }
+    return $body
+}
