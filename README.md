@@ -37,7 +37,7 @@ The model bench (scripts/model.tcl) fits these parameters at each corner from bl
 | quad | .dc of LOGP - LOGN about the levels' mean, with 20 mV on the pair | v_sw |
 | drains | .ac at 1950 MHz of RFP and RFN, and of LOGP and LOGN, driven differentially | output C and G, gate C |
 
-g1 = a1·b1 and g3 = b1·a3 + b3·a1³, so the IF amplifier's own third-order term is in the model. The fitting and intercept code is in scripts/fit.tcl and tested in tests/fit.test. The bench then runs the model's two-tone transient (50 and 55 MHz at -25 dBm each, IM3 at LO + 45 and LO + 60 MHz) and prints iip3_high_dbm and iip3_low_dbm, referred to the available power of the 100 ohm source. In the same run it simulates the transistor conversion gain at 50 MHz as the conversion bench does and prints cg_error_db (high mode) and cg_error_low_db. No parameter is fitted to that gain. `make linearity` runs a transistor two-tone at tt with the same tones and windows, outside CI, and doc/linearity.rst records it against the model.
+g1 = a1·b1 and g3 = b1·a3 + b3·a1³, so the IF amplifier's own third-order term is in the model. The fitting and intercept code is in scripts/fit.tcl and tested in tests/fit.test. The bench then runs the model's two-tone transient (50 and 55 MHz at -25 dBm each, IM3 at LO + 45 and LO + 60 MHz) and prints iip3_high_dbm and iip3_low_dbm, referred to the available power of the 100 ohm source. In the same run it simulates the transistor conversion gain at 50 MHz on the circuit of bench/conversion.spice, and the model on that circuit with the model in place of the mixer, and prints cg_error_db (high mode) and cg_error_low_db. No parameter is fitted to that gain. `make linearity` runs a transistor two-tone at tt with the same tones and windows, outside CI, and doc/linearity.rst records it against the model.
 
 ## Results
 
