@@ -41,7 +41,7 @@ g1 = a1·b1 and g3 = b1·a3 + b3·a1³, so the IF amplifier's own third-order te
 
 ## Results
 
-The tables come from `.ci/run` on a clean clone of commit 5d1b6d0 (2026-12-24), which ran `signoff run` on signoff/core.toml and signoff/upmix.toml with the PDK's device models. scripts/results_table.tcl wrote them from that run's report and from the netlists it simulated. The source column names the netlist of each figure: "extracted layout" is the whole circuit with upmix_core extracted by Magic and the other cells schematic, and "model" is the behavioural model fitted in the same run from block simulations of that netlist. Rows with several runs give their range: the mismatch rows run 10 fixed seeds at tt, gain_step_crossing 10 seeds at ff with 1.62 V and 85 C, and function_corners runs each process corner at both ends of supply and temperature. A dash marks a corner at which the row is not run. The rows after model_agreement (stability_emf, startup_current, loop_margin, gain_step_crossing) are the project's own. The whole CI run took 825 s of wall time on 8 cores, and an earlier run of 5e8f5e9 gave the same tables in 766 s. `signoff run` ended SIGNOFF PASS on both configurations. In a clean clone of 5e8f5e9, `signoff run --release`, which allows nothing open, ended with these last lines:
+The tables come from `.ci/run` on a clean clone of commit 0175b6c (2026-12-24), which ran `signoff run` on signoff/core.toml and signoff/upmix.toml with the PDK's device models. scripts/results_table.tcl wrote them from that run's report and from the netlists it simulated. The source column names the netlist of each figure: "extracted layout" is the whole circuit with upmix_core extracted by Magic and the other cells schematic, and "model" is the behavioural model fitted in the same run from block simulations of that netlist. Rows with several runs give their range: the mismatch rows run 10 fixed seeds at tt, gain_step_crossing 10 seeds at ff with 1.62 V and 85 C, and function_corners runs each process corner at both ends of supply and temperature. A dash marks a corner at which the row is not run. The rows after model_agreement (stability_emf, startup_current, loop_margin, gain_step_crossing) are the project's own. The whole CI run took 829 s of wall time on 8 cores, and earlier runs of 5e8f5e9 and 5d1b6d0 gave the same tables. `signoff run` ended SIGNOFF PASS on both configurations. In a clean clone of 5e8f5e9, `signoff run --release`, which allows nothing open, ended with these last lines:
 
     SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals
     SIGNOFF PASS upmix: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
