@@ -6,6 +6,7 @@ OPENVAF ?= openvaf
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT := build/layout/upmix_core.gds
+MERGED := build/merged/upmix_core.spice
 MODEL := build/model/upmix.osdi
 
 DATASHEET_RUN ?= local sign-off run in build/signoff
@@ -13,7 +14,7 @@ DATASHEET_UPMIX ?= build/signoff/upmix
 DATASHEET_CORE ?= build/signoff/core
 PLOTS := plots/conversion_gain.gp plots/s11.gp plots/model_twotone.gp plots/model_im3.gp
 
-.PHONY: all sim test layout layout-png model check linearity crossings datasheet datasheet-plots datasheet-tables clean
+.PHONY: all sim test layout merged layout-png model check linearity crossings datasheet datasheet-plots datasheet-tables clean
 
 all: check
 
@@ -30,6 +31,14 @@ layout:
 	rm -f $(LAYOUT)
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/upmix_core.tcl </dev/null >build/layout.log 2>&1 || true
 	@test -s $(LAYOUT) || { tail -n 20 build/layout.log; echo "layout: $(LAYOUT) was not written"; exit 1; }
+	$(MAKE) merged
+
+# the extraction that the whole-circuit rows simulate, each device's fingers merged into one
+merged:
+	rm -rf build/merged
+	CELL=upmix_core $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl </dev/null >build/merged.log 2>&1 || true
+	@test -s build/merged/upmix_core.fingers.spice || { tail -n 20 build/merged.log; echo "merged: Magic wrote no extraction"; exit 1; }
+	tclsh scripts/merge_fingers.tcl spice/upmix_core.spice build/merged/upmix_core.fingers.spice $(MERGED)
 
 # the behavioural model that signoff/upmix.toml loads into every simulation
 model:
