@@ -6,6 +6,7 @@ set highWindow {500e-9 540e-9}
 set lowWindow {600e-9 640e-9}
 set ifFrequency 50e6
 set rfFrequency 1950e6
+set loFrequency 1900e6
 
 proc conversionGain {data window} {
     lassign $window start stop
@@ -13,6 +14,13 @@ proc conversionGain {data window} {
     set rf [lindex [tone::phasor $time [dict get $data vrf] $::rfFrequency $start $stop] 0]
     set if [lindex [tone::phasor $time [dict get $data vif] $::ifFrequency $start $stop] 0]
     return [tone::db [expr {$rf / $if}]]
+}
+
+# LO at the output, differential peak in mV
+proc carrier {data window} {
+    lassign $window start stop
+    set time [dict get $data time]
+    return [expr {1e3 * [lindex [tone::phasor $time [dict get $data vrf] $::loFrequency $start $stop] 0]}]
 }
 
 if {[catch {
@@ -33,6 +41,8 @@ if {[catch {
     puts [format "step_db = %.4f" [expr {$gainHigh - $gainLow}]]
     puts [format "idd_change_pct = %.5f" [tone::change_pct $currentHigh $currentLow]]
     puts [format "power_mw = %.4f" [expr {$env(SIGNOFF_VDD) * $currentHigh * 1e3}]]
+    puts [format "lo_high_mv = %.4f" [carrier $data $highWindow]]
+    puts [format "lo_low_mv = %.4f" [carrier $data $lowWindow]]
 } message]} {
     puts stderr "conversion: $message"
     exit 1
