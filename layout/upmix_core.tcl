@@ -26,7 +26,9 @@ set switchRow {MSa MSb}
 set tailRow   {M3 M4 M4 M3 M3 M4 M4 M3}
 
 # Tracks inside each row, as heights from its centre line
-set quadTracks   {RFP 1.2 DP 0.6 VSS 0 DN -0.6 RFN -1.2}
+# The RF tracks run inside the quad's source tracks. With RFP at the top edge it sat next to the
+# LOGP track alone and took 1.6 fF more from LOGP than from LOGN, which put LO on the output.
+set quadTracks   {DP 1.2 RFP 0.6 VSS 0 RFN -0.6 DN -1.2}
 set pairTracks   {DP 1.2 SP 0.6 VSS 0 SN -0.6 DN -1.2}
 set switchTracks {SP 0.6 VSS 0 SN -0.6}
 set tailTracks   {SP 1.2 VSS 0 SN -1.2}
