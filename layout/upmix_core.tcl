@@ -4,7 +4,7 @@
 # Every device is drawn as equal units, and the placement patterns below give the number of
 # units, so units times fingers times finger width must give the schematic's w and nf
 # (M1 w=60 nf=20 is two units of 10 fingers of 3 um, M3 w=240 nf=40 four units of 10 of 6 um).
-set pair   {w 3 l 0.15 nf 10}
+set pair   {w 6 l 0.3 nf 10}
 set quad   {w 3 l 0.15 nf 10}
 set switch {w 3 l 0.15 nf 10}
 set tail   {w 6 l 0.5 nf 10}

@@ -8,19 +8,19 @@
 XRI IREF VTAIL sky130_fd_pr__res_generic_po w=1 l=1 $ one square
 * The master's drain is held one pair Vgs below VBG, which is where the pair puts SP and SN,
 * so the master sees the tails' Vds at every corner and the ratio stays a plain 20.
-XMC VTAIL VBG MASTER VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ one pair finger at the pair's current density
+XMC VTAIL VBG MASTER VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ one pair finger at the pair's current density
 XMN1 MASTER VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58 $ one tail unit, drain at the tails' Vds
 
 * IREF copy for the VBG branch
 * Cascoded as the master is, because its drain would otherwise sit near 1 V against the
 * master's 0.2 V and carry 10 percent more than IREF into the VBG replica.
-XMC2 MIRROR VBG COPY VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ as XMC
+XMC2 MIRROR VBG COPY VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ as XMC
 XMN2 COPY VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58 $ one tail unit
 XMP1 MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.35 nf=6 as=5.8 ad=4.35 ps=42.32 pd=31.74 $ one head source unit
 
 * VBG branch
 XMP2 VBG MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.35 nf=6 as=5.8 ad=4.35 ps=42.32 pd=31.74 $ one head source unit
-XMN3 VBG VBG RS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ one pair finger, pair current density
+XMN3 VBG VBG RS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ one pair finger, pair current density
 XRS RS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=12 $ 6.2 kohm, pair sources near 0.26 V, the tails keep 60 mV at ss, 85 C with low R
 
 * constant-gm reference for the head source

@@ -3,8 +3,8 @@
 .subckt upmix_core GP GN MODE VTAIL LOGP LOGN RFP RFN VSS
 
 * input pair
-XM1 DP GP SP VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 as=9.57 ad=8.7 ps=72.38 pd=65.8 $ 1.0 mA at gm/ID near 11, low Vdsat for the LO crossing
-XM2 DN GN SN VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 as=9.57 ad=8.7 ps=72.38 pd=65.8 $ same as XM1
+XM1 DP GP SP VSS sky130_fd_pr__nfet_01v8 w=120 l=0.3 nf=20 as=19.14 ad=17.4 ps=138.38 pd=125.8 $ 1.0 mA at gm/ID near 11, four times the area of a minimum pair to quarter the offset's LO leakage
+XM2 DN GN SN VSS sky130_fd_pr__nfet_01v8 w=120 l=0.3 nf=20 as=19.14 ad=17.4 ps=138.38 pd=125.8 $ same as XM1
 
 * degeneration, two halves about the switch
 * Each half is 6 um wide because its mismatch set most of the step's spread over the seeds.
