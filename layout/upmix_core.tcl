@@ -9,7 +9,7 @@ set quad   {w 3 l 0.15 nf 10}
 set switch {w 3 l 0.15 nf 10}
 set tail   {w 6 l 0.5 nf 10}
 set dummyFingers 2
-set degeneration {w 6 l 18.15}
+set degeneration {w 6 l 16.3}
 
 # Nets of each device: even strips, odd strips, gate
 array set nets {

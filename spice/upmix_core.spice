@@ -8,8 +8,8 @@ XM2 DN GN SN VSS sky130_fd_pr__nfet_01v8 w=120 l=0.3 nf=20 as=19.14 ad=17.4 ps=1
 
 * degeneration, two halves about the switch
 * Each half is 6 um wide because its mismatch set most of the step's spread over the seeds.
-XR1 SP SM sky130_fd_pr__res_generic_po w=6 l=18.15 $ 147 ohm at tt, equal margin at both ends of the step
-XR2 SM SN sky130_fd_pr__res_generic_po w=6 l=18.15 $ same as XR1
+XR1 SP SM sky130_fd_pr__res_generic_po w=6 l=16.3 $ 132 ohm at tt, equal margin at both ends of the step over the crossings
+XR2 SM SN sky130_fd_pr__res_generic_po w=6 l=16.3 $ same as XR1
 
 * gain switch
 XMS SP MODE SN VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 as=9.57 ad=8.7 ps=72.38 pd=65.8 $ 14 ohm at ss_cold
