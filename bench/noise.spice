@@ -1,4 +1,4 @@
-* upmix noise bench: DSB noise figure estimate, high mode, from .noise at static LO states
+* upmix noise bench: DSB noise figure estimate in each mode, from .noise at static LO states
 
 vdd vdd 0 {vdd}
 
@@ -30,7 +30,8 @@ cifp ifap ifps 1n
 cifn ifan ifns 1n
 xifamp ifps ifns gps gns vbgs vpbs vdd 0 upmix_ifamp
 xbias irefs vtails vbgs vpbs vdd 0 upmix_bias
-xcore gps gns vdd vtails logps logns rfcp rfcn 0 upmix_core
+vmodes modes 0 {vdd}
+xcore gps gns modes vtails logps logns rfcp rfcn 0 upmix_core
 vgatep logps 0 1.4
 vgaten logns 0 1.0
 vsensep rfcp rfps 0
@@ -64,45 +65,53 @@ set kelvin = "$&kelvin"
 echo "gate_high_v = $gatehigh"
 echo "gate_low_v = $gatelow"
 set boltzmann = 1.380649e-23
-set worst = -1000
-
-foreach state 1 2
-  if $state = 1
-    alter vgatep dc = $gatehigh
-    alter vgaten dc = $gatelow
-  else
-    alter vgatep dc = $gatelow
-    alter vgaten dc = $gatehigh
+* high mode first, with MODE at the supply as the bench starts
+set mode = high
+foreach low 0 1
+  if $low = 1
+    alter vmodes dc = 0
+    set mode = low
   end
+  set worst = -1000
 
-  alter iinj ac = 0
-  alter vemf ac = 1
-  ac lin 1 50meg 50meg
-  let gain = mag(v(sense))
-  set gain = "$&gain"
+  foreach state 1 2
+    if $state = 1
+      alter vgatep dc = $gatehigh
+      alter vgaten dc = $gatelow
+    else
+      alter vgatep dc = $gatelow
+      alter vgaten dc = $gatehigh
+    end
 
-  alter vemf ac = 0
-  alter iinj ac = 1
-  ac lin 1 1950meg 1950meg
-  let zreal = real(v(rfps) - v(rfns))
-  let zside = mag(v(rfps) - v(rfns)) / 2
-  set zreal = "$&zreal"
-  set zside = "$&zside"
+    alter iinj ac = 0
+    alter vemf ac = 1
+    ac lin 1 50meg 50meg
+    let gain = mag(v(sense))
+    set gain = "$&gain"
 
-  alter iinj ac = 0
-  alter vemf ac = 1
-  noise v(sense) vemf lin 1 50meg 50meg
-  let source = 4 * $boltzmann * 290 * 100
-  let fconv = 1 + (inoise_spectrum^2 - 4 * $boltzmann * $kelvin * 100) / source
-  let ftank = 4 * $boltzmann * $kelvin * $zreal / (source * (2 / pi)^2 * $gain^2 * $zside^2)
-  let nf = 10 * log10(fconv + ftank)
-  let nfconv = 10 * log10(fconv)
-  echo "nf_state{$state}_db = $&nf"
-  echo "nf_state{$state}_conv_db = $&nfconv"
-  if nf > $worst
-    set worst = "$&nf"
+    alter vemf ac = 0
+    alter iinj ac = 1
+    ac lin 1 1950meg 1950meg
+    let zreal = real(v(rfps) - v(rfns))
+    let zside = mag(v(rfps) - v(rfns)) / 2
+    set zreal = "$&zreal"
+    set zside = "$&zside"
+
+    alter iinj ac = 0
+    alter vemf ac = 1
+    noise v(sense) vemf lin 1 50meg 50meg
+    let source = 4 * $boltzmann * 290 * 100
+    let fconv = 1 + (inoise_spectrum^2 - 4 * $boltzmann * $kelvin * 100) / source
+    let ftank = 4 * $boltzmann * $kelvin * $zreal / (source * (2 / pi)^2 * $gain^2 * $zside^2)
+    let nf = 10 * log10(fconv + ftank)
+    let nfconv = 10 * log10(fconv)
+    echo "nf_{$mode}_state{$state}_db = $&nf"
+    echo "nf_{$mode}_state{$state}_conv_db = $&nfconv"
+    if nf > $worst
+      set worst = "$&nf"
+    end
   end
+  echo "nf_dsb_{$mode}_db = $worst"
 end
-echo "nf_dsb_high_db = $worst"
 .endc
 .end
