@@ -10,8 +10,8 @@ namespace eval datasheet {
 
     # tables of the datasheet, in order; a row of no table goes to the last
     variable tables {
-        {{High mode} upmix {cg_high s11_high flatness iip3_high nf_high}}
-        {{Low mode} upmix {cg_low s11_low iip3_low}}
+        {{High mode} upmix {cg_high s11_high flatness iip3_high nf_high lo_high carrier_leakage_high}}
+        {{Low mode} upmix {cg_low s11_low flatness_low iip3_low iip3_low_every nf_low lo_low carrier_leakage_low}}
         {{Both modes} upmix {gain_step idd_change power}}
         {{Whole circuit} upmix {function_typical function_corners stability startup model_agreement}}
         {{Mismatch} upmix {gain_step_mismatch idd_change_mismatch}}
@@ -44,6 +44,17 @@ namespace eval datasheet {
         loop_margin {IF amplifier loop phase margin}
         gain_step_crossing {gain step at ff, 1.62 V, 85 C over mismatch seeds}
         core_step {gain step of the core alone}
+        carrier_leakage_high {LO at the output over mismatch seeds}
+        carrier_leakage_low {LO at the output over mismatch seeds}
+    }
+
+    # figures that no row holds, read from the bench's log at each corner
+    variable benchFigures {
+        lo_high {conversion.lo_high_mv mV {LO at the output, differential peak}}
+        lo_low {conversion.lo_low_mv mV {LO at the output, differential peak}}
+        flatness_low {flatness.flatness_low_db dB {gain flatness over IF 50, 70 and 100 MHz}}
+        iip3_low_every {model.iip3_low_dbm dBm {IIP3 at every corner}}
+        nf_low {noise.nf_dsb_low_db dB {noise figure, DSB estimate}}
     }
 }
 
@@ -258,6 +269,30 @@ proc datasheet::source_of {folder} {
     error "[file join $folder netlists]: no netlist of upmix_core"
 }
 
+# A figure that a bench printed at one corner, or "" if the corner's run
+# folder holds no log. post.log is read ahead of run.log. A log that names
+# the figure with no finite number fails.
+proc datasheet::bench_figure {folder figure corner} {
+    lassign [split $figure .] bench name
+    set runFolder [file join $folder spec $bench $corner]
+    foreach log {post.log run.log} {
+        set path [file join $runFolder $log]
+        if {![file isfile $path]} {
+            continue
+        }
+        foreach line [split [Slurp $path] \n] {
+            if {[regexp {^\s*(\w+)\s*=\s*(.*)$} $line -> key value] && $key eq $name} {
+                set value [string trim $value]
+                if {![Finite $value]} {
+                    error "$path: $name = \"$value\" is not a finite number"
+                }
+                return [expr {double($value)}]
+            }
+        }
+    }
+    return ""
+}
+
 # Cell text
 
 proc datasheet::Number {value} {
@@ -341,6 +376,23 @@ proc datasheet::RowCells {row values corners} {
     list $cells $missing
 }
 
+# A bench figure at each corner, as {cells missing}
+proc datasheet::BenchCells {folder figure corners} {
+    set cells {}
+    set missing {}
+    foreach corner $corners {
+        set name [lindex $corner 0]
+        set value [bench_figure $folder $figure $name]
+        if {$value eq ""} {
+            lappend cells "not run"
+            lappend missing $name
+        } else {
+            lappend cells [Number $value]
+        }
+    }
+    list $cells $missing
+}
+
 # Low-mode conversion gain, cg_high less gain_step at each corner
 proc datasheet::LowGainCells {values corners} {
     set cells {}
@@ -363,6 +415,7 @@ proc datasheet::LowGainCells {values corners} {
 proc datasheet::generate {label upmixFolder coreFolder upmixLimits coreLimits} {
     variable tables
     variable quantities
+    variable benchFigures
     foreach folder [list $upmixFolder $coreFolder] {
         if {![file isdirectory $folder]} {
             error "$folder: no such folder"
@@ -421,6 +474,7 @@ proc datasheet::generate {label upmixFolder coreFolder upmixLimits coreLimits} {
         "The whole mixer ran on [Netlists $upmixFolder], and the core alone on [Netlists $coreFolder]." \
         "The source column gives the netlist of each figure (schematic or extracted layout) or names the model." \
         "A figure marked n/a is not run at that corner, because its row names fewer corners." \
+        "A line whose row is bench holds a figure that no row judges, as the bench printed it at each corner's own supply and temperature, with no mismatch." \
         "Where a row holds several runs at a corner (mismatch seeds, supply and temperature ends)," \
         "the table gives the lowest and highest figure and the count of runs."]
     set heading [list row quantity limit {*}$cornerNames source]
@@ -435,6 +489,19 @@ proc datasheet::generate {label upmixFolder coreFolder upmixLimits coreLimits} {
         set body [list $heading]
         set notes {}
         foreach name $names {
+            if {[dict exists $benchFigures $name]} {
+                lassign [dict get $benchFigures $name] figure unit quantity
+                set info [dict get $runs $run]
+                lassign [BenchCells [dict get $info folder] $figure $corners] cells missing
+                set source [expr {[string match model.* $figure] ? "model" : [dict get $info source]}]
+                lappend body [list bench "$quantity ($unit)" none {*}$cells $source]
+                if {[llength $missing]} {
+                    set reason "no log of bench [lindex [split $figure .] 0] there holds it"
+                    lappend notes "The figure $figure is not run at [join $missing {, }], because $reason."
+                    lappend warnings "$figure: not run at [join $missing {, }], $reason"
+                }
+                continue
+            }
             if {$name eq "cg_low"} {
                 if {![dict exists $byName cg_high] || ![dict exists $byName gain_step]} {
                     continue

@@ -174,6 +174,64 @@ test table-unit {a figure in another unit than its limit fails} -body {
     file delete -force [file join [temporaryDirectory] unit]
 } -returnCodes error -match glob -result {*row power is in W, its limit in mW}
 
+# Figures from the benches' logs
+
+proc BenchLine {text quantity} {
+    foreach line [split $text \n] {
+        if {[string match "bench  *$quantity*" $line]} {
+            return [regexp -all -inline {\S+(?: \S+)*} $line]
+        }
+    }
+    error "no bench line of $quantity"
+}
+
+test bench-figure-corners {a figure at each corner from its own log} -body {
+    set folder [file join $cases upmix]
+    list [datasheet::bench_figure $folder conversion.lo_high_mv tt] \
+        [datasheet::bench_figure $folder conversion.lo_high_mv ss_hot] \
+        [datasheet::bench_figure $folder conversion.lo_low_mv tt]
+} -result {0.125 0.5 0.0625}
+
+test bench-figure-post-first {post.log is read ahead of run.log} -body {
+    datasheet::bench_figure [file join $cases upmix] flatness.flatness_low_db tt
+} -result 0.2
+
+test bench-figure-run-log {a figure that only run.log holds, among ngspice's own lines} -body {
+    datasheet::bench_figure [file join $cases upmix] noise.nf_dsb_low_db ss_hot
+} -result 17.5
+
+test bench-figure-absent {no log at a corner gives no figure} -body {
+    datasheet::bench_figure [file join $cases upmix] noise.nf_dsb_low_db ff_cold
+} -result {}
+
+test bench-figure-garbled {a figure that is not a number fails} -setup {
+    set folder [file join [temporaryDirectory] garbled]
+    file mkdir [file join $folder spec conversion tt]
+    set channel [open [file join $folder spec conversion tt post.log] w]
+    puts $channel "lo_high_mv = nan"
+    close $channel
+} -body {
+    datasheet::bench_figure $folder conversion.lo_high_mv tt
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*lo_high_mv = "nan" is not a finite number}
+
+test table-bench-line {a bench figure at each corner, named as the model's where the model printed it} -body {
+    set text [lindex [Generate] 0]
+    list [BenchLine $text {IIP3 at every corner}] [BenchLine $text {noise figure}]
+} -result {{bench {IIP3 at every corner (dBm)} none 2.25 0.5 model} {bench {noise figure, DSB estimate (dB)} none 16.25 17.5 {extracted layout}}}
+
+test table-bench-missing {a corner without the bench's log is not run, with a warning} -setup {
+    set folder [file join [temporaryDirectory] nonoise]
+    file copy -force [file join $cases upmix] $folder
+    file delete -force [file join $folder spec noise ss_hot]
+} -body {
+    lassign [datasheet::generate "test run" $folder [file join $cases core] $upmixLimits $coreLimits] text warnings
+    list [BenchLine $text {noise figure}] [lsearch -inline -glob $warnings noise.*]
+} -cleanup {
+    file delete -force $folder
+} -result {{bench {noise figure, DSB estimate (dB)} none 16.25 {not run} {extracted layout}} {noise.nf_dsb_low_db: not run at ss_hot, no log of bench noise there holds it}}
+
 # Command line
 
 test main-warning {warnings go to stderr and the file is written} -setup {
