@@ -137,6 +137,33 @@ VBG replica fed 10 percent high
    mV) and then to 6.2 kohm, where the tails keep 62 mV and the pair 103 mV
    or more at every crossing (margins bench, schematic, 63e7919).
 
+Carrier leakage from the pair's offset
+   The quad commutates the pair's offset current straight to the LO
+   frequency, so the LO at the output follows the pair's Vt mismatch. With
+   the 60 um by 0.15 um pair and the mended quad row (below), the ten fixed
+   seeds at tt gave 5.8 to 17.4 mV in high mode and 0.07 to 9.6 mV in low
+   mode (conversion bench, extracted core), against the 13 mV that the
+   carrier-leakage rows allow. Attempts, on the schematic core over the same
+   seeds at tt:
+
+   1. Pair w=120 l=0.3 nf=20 (6 um fingers, four times the area), its
+      replicas in the bias one such finger: 1.0 to 5.4 mV (high) and 0.4 to
+      5.4 mV (low), cg_high 13.8 to 15.8 dB, but the step rose by 0.45 dB.
+   2. Pair w=240 l=0.6: 0.15 to 2.9 mV and 0.3 to 4.5 mV, but cg_high fell
+      by 2 dB and the step to 7.6 dB, because the long pair runs at a
+      lower gm/ID.
+   3. The first, with the degeneration halves shortened from 18.15 to
+      16.3 um (132 ohm at tt) to re-centre the step, kept. The step is 6.49
+      dB at ss_hot_lowrc and 9.50 dB at ff_cold_highrc (schematic, nominal
+      seed), and the ten seeds on the extracted core give 1.1 to 7.7 mV in
+      high mode and 0.4 to 4.7 mV in low mode (commit 2324caa).
+
+   The longer pair follows mobility more than the velocity-saturated one,
+   so the step's spread over the crossings grew from 2.8 to 3.0 dB and each
+   end now has about 0.5 dB to its limit. The pair keeps 54.5 mV over its
+   Vdsat at the LO crossing at ff_hot_lv_highrc, its lowest (margins bench,
+   schematic).
+
 IREF and VTAIL joined without an element
    A subcircuit cannot join two of its ports without an element. A
    one-square poly strip (res_generic_po) links IREF to VTAIL and drops
@@ -163,6 +190,19 @@ Wire loads in the drawn schematic
    wider degeneration halves went with them, because Magic extracts no
    capacitance under a resistor body. That is about 12 fF a half, against
    the 99 fF of wiring and the tails' junctions on SP and SN.
+
+LO on the output from the quad row
+   The extracted core put 6.7 mV of LO (differential peak) across the tank
+   at tt with no mismatch, against 0.05 mV for the schematic, because each
+   RF track ran beside one LO gate track. The couplings were C(LOGP,RFP) =
+   C(LOGN,RFN) = 3.56 fF and C(LOGP,RFN) = C(LOGN,RFP) = 1.97 fF. The quad
+   row's tracks are now ordered DP, RFP, VSS, RFN, DN from the top, so both
+   RF tracks sit between the source tracks and see the gate tracks alike.
+   All four couplings are now 1.66 fF, and the LO at the output is 0.09 mV
+   in high mode and 0.06 mV in low mode (conversion bench, tt, extracted
+   core, commit 55aa665). LOGP now couples more to DP than LOGN does (3.53
+   against 2.05 fF), which the pair's drains see as a common-mode LO and
+   the quad's symmetry cancels.
 
 Magic exits 0 after a script error
    A script error prints "Error parsing" and writes no GDS, but the exit
