@@ -201,8 +201,8 @@ LO on the output from the quad row
    All four couplings are now 1.66 fF, and the LO at the output is 0.09 mV
    in high mode and 0.06 mV in low mode (conversion bench, tt, extracted
    core, commit 55aa665). LOGP now couples more to DP than LOGN does (3.53
-   against 2.05 fF), which the pair's drains see as a common-mode LO and
-   the quad's symmetry cancels.
+   against 2.05 fF). DP feeds both RF nets through the quad in turn, so
+   that coupling is part of the 0.09 mV above.
 
 Magic exits 0 after a script error
    A script error prints "Error parsing" and writes no GDS, but the exit
