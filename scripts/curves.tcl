@@ -159,7 +159,7 @@ proc curves::Column {data name path} {
 
 # The cells of the run, named as in the datasheet
 proc curves::netlist_words {text} {
-    if {[regexp -line {^\* upmix_core, extracted by Magic} $text]} {
+    if {[regexp -line {^\* upmix_core, extracted by (Magic|the project)} $text]} {
         return "extracted core"
     }
     if {[regexp -line {^\.subckt upmix_core } $text]} {

@@ -551,10 +551,14 @@ proc datasheet::generate {label upmixFolder coreFolder upmixLimits coreLimits} {
 
 # The netlists of a run in words
 proc datasheet::Netlists {folder} {
-    lassign [netlists::sources $folder] extracted schematic
+    lassign [netlists::sources $folder] extracted schematic merged
     set parts {}
-    if {[llength $extracted]} {
-        lappend parts "[join $extracted {, }] extracted by Magic (capacitance only)"
+    set magic [lmap cell $extracted {expr {$cell in $merged ? [continue] : $cell}}]
+    if {[llength $magic]} {
+        lappend parts "[join $magic {, }] extracted by Magic (capacitance only)"
+    }
+    if {[llength $merged]} {
+        lappend parts "[join $merged {, }] extracted by Magic with each device's fingers merged (capacitance only)"
     }
     if {[llength $schematic]} {
         lappend parts "the schematic of [join $schematic {, }]"

@@ -122,6 +122,10 @@ test netlist-extracted {an extracted core} -body {
     curves::netlist_words "* The cells of bench curves\n* upmix_core, extracted by Magic\n.subckt upmix_core GP GN\n"
 } -result {extracted core}
 
+test netlist-merged {the merged extraction, which signoff marks as the project's} -body {
+    curves::netlist_words "* The cells of bench curves\n* upmix_core, extracted by the project\n* upmix_core\n.subckt upmix_core GP GN\n"
+} -result {extracted core}
+
 test netlist-schematic {a schematic core} -body {
     curves::netlist_words "* upmix_core\n.subckt upmix_core GP GN\n"
 } -result schematic

@@ -98,6 +98,15 @@ test source-extracted {an extracted core is named so, whatever the netlist colum
     datasheet::source_of [file join $cases upmix]
 } -result {extracted layout}
 
+test source-merged {the merged extraction, which signoff marks as the project's} -body {
+    list [datasheet::source_of [file join $cases merged]] [netlists::sources [file join $cases merged]] \
+        [datasheet::Netlists [file join $cases merged]]
+} -result {{extracted layout} {upmix_core upmix_tank upmix_core} {upmix_core extracted by Magic with each device's fingers merged (capacitance only) and the schematic of upmix_tank}}
+
+test source-unknown {a netlist whose first line names no extraction fails} -body {
+    netlists::sources [file join $cases unknown]
+} -returnCodes error -match glob -result {*can't tell how it was made from its first line "\* upmix_core"}
+
 test source-schematic {a schematic core} -body {
     datasheet::source_of [file join $cases schematic]
 } -result schematic

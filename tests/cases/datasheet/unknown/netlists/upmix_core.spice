@@ -1,0 +1,3 @@
+* upmix_core
+.subckt upmix_core GP GN MODE VTAIL LOGP LOGN RFP RFN VSS
+.ends upmix_core
