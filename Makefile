@@ -57,11 +57,12 @@ check: test layout model
 	done; \
 	exit $$status
 
-# transistor and model two-tone at tt, outside CI, recorded in doc/linearity.rst
+# transistor and model two-tone at tt and both slow corners, outside CI, recorded in doc/linearity.rst
+LINEARITY_CORNERS := tt,ss_cold,ss_hot
 linearity: layout model
-	$(SIGNOFF) sim bench/linearity.toml twotone --corner tt --out build/signoff/linearity
-	$(SIGNOFF) sim signoff/upmix.toml model --corner tt --out build/signoff/linearity-model
-	tclsh scripts/linearity.tcl build/signoff/linearity/spec/twotone/tt build/signoff/linearity-model/spec/model/tt doc/linearity.rst
+	$(SIGNOFF) sim bench/linearity.toml twotone --corner $(LINEARITY_CORNERS) -j 2 --out build/signoff/linearity
+	$(SIGNOFF) sim signoff/upmix.toml model --corner $(LINEARITY_CORNERS) -j 2 --out build/signoff/linearity-model
+	tclsh scripts/linearity.tcl build/signoff/linearity/spec/twotone build/signoff/linearity-model/spec/model doc/linearity.rst $(LINEARITY_CORNERS)
 
 # each block's shortest bench at every crossing of bench/crossings.toml, outside CI
 crossings:

@@ -1,6 +1,12 @@
-# Writes doc/linearity.rst from a transistor two-tone run and a model bench run
+# Writes doc/linearity.rst from the transistor two-tone runs and the model bench runs
 #
-#   tclsh scripts/linearity.tcl TRANSISTOR_RUN MODEL_RUN OUTPUT
+#   tclsh scripts/linearity.tcl TRANSISTOR_RUNS MODEL_RUNS OUTPUT CORNERS
+#
+# TRANSISTOR_RUNS and MODEL_RUNS hold one folder per corner, and CORNERS is a
+# list with commas between the names (tt,ss_cold,ss_hot).
+
+# The model must come within this many dB of the transistors in every row.
+set allowedDb 1.0
 
 proc Slurp {path} {
     if {![file exists $path]} {
@@ -34,37 +40,61 @@ proc Figures {folder names} {
     return $result
 }
 
-proc Verdict {high low} {
-    set worst [expr {max(abs($high), abs($low))}]
-    if {$worst > 2.0} {
-        return [format "The model is %.2f dB from the transistors, more than the 2 dB that we allow, so a term is missing from it." $worst]
+proc Verdict {differences} {
+    global allowedDb
+    set worst 0.0
+    set where ""
+    foreach {corner mode difference} $differences {
+        if {abs($difference) >= abs($worst)} {
+            set worst $difference
+            set where "$mode mode at $corner"
+        }
     }
-    set side [expr {$high < 0 && $low < 0 ? "below" : "about"}]
-    return [format "The model lies %s the transistors by at most %.2f dB in both modes, within the 2 dB that we allow, so no term was added." $side $worst]
+    set side [expr {$worst < 0 ? "under" : "over"}]
+    if {abs($worst) > $allowedDb} {
+        return [format "The model misses by %.2f dB (%s the transistors, %s), more than the %.1f dB that we allow." \
+            [expr {abs($worst)}] $side $where $allowedDb]
+    }
+    return [format "The model lies within %.2f dB of the transistors in every row (furthest %s them, %s), inside the %.1f dB that we allow." \
+        [expr {abs($worst)}] $side $where $allowedDb]
 }
 
 if {[catch {
-    if {[llength $argv] != 3} {
-        error "usage: tclsh scripts/linearity.tcl TRANSISTOR_RUN MODEL_RUN OUTPUT"
+    if {[llength $argv] != 4} {
+        error "usage: tclsh scripts/linearity.tcl TRANSISTOR_RUNS MODEL_RUNS OUTPUT CORNERS"
     }
-    lassign $argv transistorRun modelRun output
-    lassign [Figures $transistorRun {tone_dbm transistor_iip3_high_dbm transistor_iip3_low_dbm}] \
-        toneTransistor transistorHigh transistorLow
-    lassign [Figures $modelRun {tone_dbm iip3_high_dbm iip3_low_dbm g3_high g3_low}] \
-        toneModel modelHigh modelLow g3High g3Low
-    if {$toneTransistor != $toneModel} {
-        error "the runs used different tone levels ($toneTransistor and $toneModel dBm)"
+    lassign $argv transistorRuns modelRuns output cornerList
+    set corners [split $cornerList ,]
+    if {[llength $corners] == 0 || [lsearch -exact $corners ""] >= 0} {
+        error "no corner list in \"$cornerList\""
     }
+
+    set rows {}
+    set differences {}
+    set tone ""
+    foreach corner $corners {
+        lassign [Figures [file join $transistorRuns $corner] \
+            {tone_dbm transistor_iip3_high_dbm transistor_iip3_low_dbm}] \
+            toneTransistor transistorHigh transistorLow
+        lassign [Figures [file join $modelRuns $corner] {tone_dbm iip3_high_dbm iip3_low_dbm}] \
+            toneModel modelHigh modelLow
+        if {$toneTransistor != $toneModel || ($tone ne "" && $tone != $toneModel)} {
+            error "the runs at $corner used another tone level ($toneTransistor and $toneModel dBm)"
+        }
+        set tone $toneModel
+        foreach {mode transistor model} [list high $transistorHigh $modelHigh low $transistorLow $modelLow] {
+            set difference [expr {$model - $transistor}]
+            lappend differences $corner $mode $difference
+            lappend rows [format "   %-8s %-6s %11.2f %9.2f %12.2f" $corner $mode $transistor $model $difference]
+        }
+    }
+
     set commit [string trim [exec git rev-parse --short HEAD]]
     if {[string trim [exec git status --porcelain -- spice layout model scripts bench signoff]] ne ""} {
         append commit " with uncommitted changes"
     }
 
-    set rows {}
-    foreach {mode transistor model} [list high $transistorHigh $modelHigh low $transistorLow $modelLow] {
-        lappend rows [format "   %-6s %11.2f %9.2f %12.2f" $mode $transistor $model [expr {$model - $transistor}]]
-    }
-    set rule "   ====== =========== ========= ============"
+    set rule "   ======== ====== =========== ========= ============"
     set text [join [list \
         ".. Written by scripts/linearity.tcl (make linearity); do not edit by hand." \
         "" \
@@ -72,34 +102,33 @@ if {[catch {
         "================" \
         "" \
         "The specification's intercept rows are judged on the behavioural model, so we check the" \
-        "model's IIP3 against one transistor two-tone per mode at tt. Both runs use the tones and" \
-        "windows of the model bench (scripts/model.tcl): two tones at 50 and 55 MHz of [format %.0f $toneModel] dBm" \
-        "available power each from the 100 ohm source, the LO at 1900 MHz, high mode in the window" \
-        "from 500 to 700 ns and low mode from 800 to 1000 ns, and IM3 read at LO + 45 and LO + 60 MHz." \
-        "Each intercept is the lower of the two products' and is referred to the source's available" \
-        "power." \
+        "model's IIP3 against a transistor two-tone in each mode at tt and at both slow corners." \
+        "Both runs use the tones and windows of the model bench (scripts/model.tcl): two tones at" \
+        [format "50 and 55 MHz of %.0f dBm available power each from the 100 ohm source, the LO at 1900 MHz," $tone] \
+        "high mode in the window from 500 to 700 ns and low mode from 800 to 1000 ns, and IM3 read" \
+        "at LO + 45 and LO + 60 MHz. Each intercept is the lower of the two products' and is referred" \
+        "to the source's available power." \
         "" \
-        "The transistor figures come from bench twotone of bench/linearity.toml at tt, with the core" \
+        "The transistor figures come from bench twotone of bench/linearity.toml, with the core" \
         "extracted from its layout and the other blocks as schematics. The model figures come from" \
-        "bench model of signoff/upmix.toml at tt, whose fits read the same extracted core. Both runs" \
-        "were made from commit $commit." \
+        "bench model of signoff/upmix.toml at the same corner, whose fits read the same extracted" \
+        "core. Every run was made from commit $commit." \
         "" \
         $rule \
-        "   mode   transistor  model     model less" \
-        "          IIP3 (dBm)  IIP3      transistor" \
+        "   corner   mode   transistor  model     model less" \
+        "                   IIP3 (dBm)  IIP3      transistor" \
         $rule \
         {*}$rows \
         $rule \
         "" \
-        [Verdict [expr {$modelHigh - $transistorHigh}] [expr {$modelLow - $transistorLow}]] \
-        "The model's third-order terms include the IF amplifier's own, fitted at its inverter" \
-        [format "outputs: g3 came out at %.4g A/V3 in high mode and %.4g A/V3 in low mode." $g3High $g3Low] \
+        [Verdict $differences] \
         ""] \n]
     set channel [open $output w]
     puts -nonewline $channel $text
     close $channel
-    puts [format "transistor IIP3 %.2f / %.2f dBm, model %.2f / %.2f dBm (high / low)" \
-        $transistorHigh $transistorLow $modelHigh $modelLow]
+    foreach {corner mode difference} $differences {
+        puts [format "%s %s: model less transistor %.2f dB" $corner $mode $difference]
+    }
 } message]} {
     puts stderr "linearity: $message"
     exit 1
