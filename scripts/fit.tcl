@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] tone.tcl]
 
 namespace eval fit {
-    namespace export read_columns odd_polynomial slope cascade \
+    namespace export read_columns odd_polynomial slope linear_port cascade \
         switching_voltage available_dbm iip3_dbm lowest
 }
 
@@ -121,14 +121,16 @@ proc fit::Powers {xs ys powers caller} {
     return $coefficients
 }
 
-# Odd part {c1 c3 c5} of a fifth-order fit. The offset and the even terms are
-# fitted too, so that a sweep a little off centre leaves c1 and c3 alone, and
-# the fifth-order term takes up the curvature beyond the cubic, so that c3
-# stays the small-signal coefficient over a sweep wide enough to show it.
+# Odd part {c1 c3 c5 c7} of a seventh-order fit. The offset and the even terms
+# are fitted too, so that a sweep a little off centre leaves the odd ones alone.
+# The terms above the cubic take up the curvature beyond it, so that c3 stays
+# the small-signal coefficient over a sweep wide enough to show it. Seventh
+# order is needed for the pair in high mode, whose c3 read 6 to 11 percent
+# strong from a fifth-order fit over its sweep.
 proc fit::odd_polynomial {xs ys} {
-    lassign [Pairs $xs $ys fit::odd_polynomial 6] xs ys
-    lassign [Powers $xs $ys {0 1 2 3 4 5} fit::odd_polynomial] c0 c1 c2 c3 c4 c5
-    return [list $c1 $c3 $c5]
+    lassign [Pairs $xs $ys fit::odd_polynomial 8] xs ys
+    lassign [Powers $xs $ys {0 1 2 3 4 5 6 7} fit::odd_polynomial] c0 c1 c2 c3 c4 c5 c6 c7
+    return [list $c1 $c3 $c5 $c7]
 }
 
 # Slope of the straight line through the points
@@ -137,13 +139,34 @@ proc fit::slope {xs ys} {
     return [lindex [Powers $xs $ys {0 1} fit::slope] 1]
 }
 
-# Two blocks in a row: the first gives u = a1 x + a3 x^3, the second
-# y = b1 u + b3 u^3. Returns {g1 g3} of y against x up to third order.
-proc fit::cascade {a1 a3 b1 b3} {
-    foreach name {a1 a3 b1 b3} {
+# Port voltage that a linear input of resistance rin would show for each
+# source EMF behind the source resistance
+proc fit::linear_port {emfs rin source} {
+    set caller fit::linear_port
+    set rin [Number $rin "$caller: rin"]
+    set source [Number $source "$caller: source resistance"]
+    if {$rin <= 0 || $source < 0} {
+        error "$caller: rin $rin must be positive and the source resistance $source not negative"
+    }
+    set result {}
+    foreach emf $emfs {
+        lappend result [expr {[Number $emf "$caller: EMF"] * $rin / ($rin + $source)}]
+    }
+    return $result
+}
+
+# Two blocks in a row with a linear coupling between them: the first gives
+# u = coupling·(a1 x + a3 x^3), the second y = b1 u + b3 u^3. Returns {g1 g3}
+# of y against x up to third order.
+proc fit::cascade {a1 a3 b1 b3 coupling} {
+    foreach name {a1 a3 b1 b3 coupling} {
         set $name [Number [set $name] "fit::cascade: $name"]
     }
-    return [list [expr {$a1 * $b1}] [expr {$b1 * $a3 + $b3 * $a1 ** 3}]]
+    if {$coupling <= 0} {
+        error "fit::cascade: coupling $coupling is not positive"
+    }
+    set k $coupling
+    return [list [expr {$k * $a1 * $b1}] [expr {$k * $b1 * $a3 + $b3 * ($k * $a1) ** 3}]]
 }
 
 # Switching function

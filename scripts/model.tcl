@@ -21,6 +21,10 @@ set twoToneStop 1000e-9
 set twoToneModeFall 750e-9
 set twoToneWindows {high {500e-9 700e-9} low {800e-9 1000e-9}}
 
+# The model's steps are held to 5 ps. At 10 ps its own time steps added IM3 of
+# their own, and low mode read 0.6 dB under its polynomial at ss_hot.
+set twoToneTran "tran 5p $twoToneStop 480n 5p"
+
 # Conversion runs on the circuit of bench/conversion.spice: 50 MHz at -30 dBm,
 # high mode from 500 to 540 ns, low mode from 600 to 640 ns.
 set conversionFrequency 50e6
@@ -201,7 +205,7 @@ proc TwoToneDeck {name mixer reference} {
     }
     WriteDeck $name [concat [Head "upmix $name: two tones, high mode then low mode"] \
         [Supply $::twoToneModeFall $reference] [IfSource $tones] \
-        [LoSource] [Load] $mixer [Transient $name.dat "tran 5p $::twoToneStop 480n 10p"]]
+        [LoSource] [Load] $mixer [Transient $name.dat $::twoToneTran]]
 }
 
 # EMF amplitude of one tone at the two-tone input level
@@ -239,12 +243,44 @@ proc AmplifierDeck {portcm} {
         "xifamp ifp ifn gp gn vbg vpb vdd 0 upmix_ifamp" \
         ".control" "set num_threads=1" \
         "dc vhalf -$half $half [expr {$half / 40.0}]" \
+        "let emf = v(emfp) - v(emfn)" \
         "let vport = v(ifp) - v(ifn)" \
         "let iport = (v(emfp) - v(ifp)) / 50" \
         "let vout = v(xifamp.outp) - v(xifamp.outn)" \
         "set wr_singlescale" "set wr_vecnames" \
-        "wrdata amplifier.dat vport iport vout" \
+        "wrdata amplifier.dat emf vport iport vout" \
         ".endc" ".end"]]
+}
+
+# Coupling: the IF amplifier and the core in each mode, the quad gates at the
+# flat levels and the drains held at VDD, driven differentially at the IF.
+# The MIMs into the pair's gate capacitance lose about 1 dB in high mode, where
+# the pair is barely degenerated, and the DC fits cannot see it.
+proc CouplingDeck {portcm high low} {
+    set lines [concat [Head "upmix coupling: inverter outputs to the pair gates"] [list "vdd vdd 0 {vdd}"]]
+    foreach {mode modeLevel} {high {{vdd}} low 0} {
+        lappend lines \
+            "iref$mode vdd iref$mode 50u" \
+            "xbias$mode iref$mode vtail$mode vbg$mode vpb$mode vdd 0 upmix_bias" \
+            "vcm$mode cm$mode 0 $portcm" \
+            "vhalf$mode emfp$mode cm$mode dc 0 ac 0.5" \
+            "ehalf$mode emfn$mode cm$mode emfp$mode cm$mode -1" \
+            "rifp$mode emfp$mode ifp$mode 50" "rifn$mode emfn$mode ifn$mode 50" \
+            "xifamp$mode ifp$mode ifn$mode gp$mode gn$mode vbg$mode vpb$mode vdd 0 upmix_ifamp" \
+            "vmode$mode mode$mode 0 $modeLevel" \
+            "xcore$mode gp$mode gn$mode mode$mode vtail$mode logp$mode logn$mode rfp$mode rfn$mode 0 upmix_core" \
+            "vsensep$mode vdd rfp$mode 0" "vsensen$mode vdd rfn$mode 0" \
+            "vlogp$mode logp$mode 0 $high" "vlogn$mode logn$mode 0 $low"
+    }
+    lappend lines ".control" "set num_threads=1" \
+        "ac lin 1 $::conversionFrequency $::conversionFrequency"
+    foreach mode {high low} {
+        lappend lines \
+            "let coupling_$mode = mag(v(gp$mode) - v(gn$mode)) / mag(v(xifamp$mode.outp) - v(xifamp$mode.outn))" \
+            "echo value coupling_$mode \$&coupling_$mode"
+    }
+    lappend lines ".endc" ".end"
+    WriteDeck coupling $lines
 }
 
 # One copy of the bias and the core with the gates at VBG plus and minus half
@@ -374,11 +410,20 @@ proc FitModel {} {
     }
     set flat [expr {$high - $low}]
 
+    # The amplifier's input conductance falls as it compresses, so the port
+    # voltage expands and undoes about a third of the compression. The model's
+    # port is a plain rin, so the amplifier is fitted against the port voltage
+    # that rin would show for the same EMF.
     AmplifierDeck $portcm
     Run amplifier
-    lassign [fit::read_columns amplifier.dat {vport iport vout}] vport iport vout
+    lassign [fit::read_columns amplifier.dat {emf vport iport vout}] emf vport iport vout
     set rin [fit::slope $iport $vport]
-    lassign [fit::odd_polynomial $vport $vout] a1 a3
+    set port [fit::linear_port $emf $rin $::sourceOhm]
+    lassign [fit::odd_polynomial $port $vout] a1 a3
+
+    CouplingDeck $portcm $high $low
+    Run coupling
+    lassign [Echoed coupling {coupling_high coupling_low}] coupling(high) coupling(low)
 
     set ::pairSpan [expr {abs($a1) * $::portSpan}]
     PairDeck $high $low
@@ -410,9 +455,9 @@ proc FitModel {} {
         set split [expr {tanh($flat / $vsw($mode))}]
         set b1 [expr {0.5 * ($c1a - $c1b) / $split}]
         set b3 [expr {0.5 * ($c3a - $c3b) / $split}]
-        lassign [fit::cascade $a1 $a3 $b1 $b3] g1 g3
+        lassign [fit::cascade $a1 $a3 $b1 $b3 $coupling($mode)] g1 g3
         lappend parameters g1_$mode $g1 g3_$mode $g3
-        lappend figures b1_${mode}_ms [expr {$b1 * 1e3}] b3_$mode $b3 \
+        lappend figures coupling_$mode $coupling($mode) b1_${mode}_ms [expr {$b1 * 1e3}] b3_$mode $b3 \
             g1_${mode}_ms [expr {$g1 * 1e3}] g3_$mode $g3 vsw_${mode}_mv [expr {$vsw($mode) * 1e3}]
     }
 

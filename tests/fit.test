@@ -61,13 +61,23 @@ test fit-cubic-4 {an off-centre sweep with even terms reads back the odd ones} -
     list [RelativeNear $c1 0.025 1e-9] [RelativeNear $c3 -0.4 1e-6]
 } -result {1 1}
 
+test fit-cubic-5 {a seventh-order term does not leak into g3} -body {
+    set xs [Sweep -0.2 0.2 81]
+    lassign [fit::odd_polynomial $xs [Polynomial $xs {1 0.012 3 -0.07 5 0.9 7 -20.0}]] c1 c3 c5 c7
+    list [RelativeNear $c1 0.012 1e-9] [RelativeNear $c3 -0.07 1e-6] [RelativeNear $c7 -20.0 1e-5]
+} -result {1 1 1}
+
+test fit-cubic-6 {too few points fail} -body {
+    fit::odd_polynomial {-3 -2 -1 0 1 2 3} {-3 -2 -1 0 1 2 3}
+} -returnCodes error -match glob -result {*at least 8 needed*}
+
 test fit-slope-1 {slope of an offset line} -body {
     set xs [Sweep -0.01 0.01 11]
     RelativeNear [fit::slope $xs [Polynomial $xs {0 0.7 1 105.0}]] 105.0 1e-9
 } -result 1
 
 test fit-cascade-1 {cascade of two known cubics} -body {
-    lassign [fit::cascade -2.0 0.5 0.03 -0.4] g1 g3
+    lassign [fit::cascade -2.0 0.5 0.03 -0.4 1.0] g1 g3
     list [RelativeNear $g1 -0.06 1e-12] [RelativeNear $g3 3.215 1e-12]
 } -result {1 1}
 
@@ -77,10 +87,65 @@ test fit-cascade-2 {cascade of a fitted chain matches the composed curve} -body 
     set ys [Polynomial $us {1 0.03 3 -0.4}]
     lassign [fit::odd_polynomial $xs $us] a1 a3
     lassign [fit::odd_polynomial $us $ys] b1 b3
-    lassign [fit::cascade $a1 $a3 $b1 $b3] g1 g3
+    lassign [fit::cascade $a1 $a3 $b1 $b3 1.0] g1 g3
     lassign [fit::odd_polynomial $xs $ys] c1 c3
     list [RelativeNear $g1 $c1 1e-6] [RelativeNear $g3 $c3 1e-3]
 } -result {1 1}
+
+test fit-cascade-3 {the coupling scales the first block's output before the cubic} -body {
+    lassign [fit::cascade -2.0 0.5 0.03 -0.4 0.5] g1 g3
+    list [RelativeNear $g1 -0.03 1e-12] [RelativeNear $g3 0.4075 1e-12]
+} -result {1 1}
+
+test fit-cascade-4 {a fitted chain through a coupling matches the composed curve} -body {
+    set xs [Sweep -0.05 0.05 41]
+    set us [Polynomial $xs {1 -2.0 3 0.5}]
+    set gates [lmap u $us {expr {0.8 * $u}}]
+    set ys [Polynomial $gates {1 0.03 3 -0.4}]
+    lassign [fit::odd_polynomial $xs $us] a1 a3
+    lassign [fit::odd_polynomial $gates $ys] b1 b3
+    lassign [fit::cascade $a1 $a3 $b1 $b3 0.8] g1 g3
+    lassign [fit::odd_polynomial $xs $ys] c1 c3
+    list [RelativeNear $g1 $c1 1e-6] [RelativeNear $g3 $c3 1e-3]
+} -result {1 1}
+
+test fit-cascade-5 {a coupling that is not positive fails} -body {
+    fit::cascade -2.0 0.5 0.03 -0.4 0
+} -returnCodes error -match glob -result {*not positive*}
+
+test fit-cascade-6 {a garbled coupling fails} -body {
+    fit::cascade -2.0 0.5 0.03 -0.4 0.8x
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# Linear port
+
+test fit-port-1 {port voltages of a linear input, both signs} -body {
+    lassign [fit::linear_port {0.1 -0.3} 50 100] first second
+    list [RelativeNear $first [expr {0.1 / 3.0}] 1e-12] [RelativeNear $second -0.1 1e-12]
+} -result {1 1}
+
+# The port's current compresses, i = (v - 3 v^3)/50 across it, while the output
+# follows the EMF exactly, vout = -1.05 emf. Against the port voltage the output
+# shows a cubic term; against the voltage of a linear port it shows none.
+test fit-port-2 {a port nonlinearity that the output does not follow leaves no cubic} -body {
+    set vports [Sweep -0.1 0.1 41]
+    set iports [lmap v $vports {expr {($v - 3.0 * $v ** 3) / 50.0}}]
+    set emfs [lmap v $vports i $iports {expr {$v + 100.0 * $i}}]
+    set vouts [lmap emf $emfs {expr {-1.05 * $emf}}]
+    set rin [fit::slope $iports $vports]
+    lassign [fit::odd_polynomial [fit::linear_port $emfs $rin 100] $vouts] linear cubic
+    lassign [fit::odd_polynomial $vports $vouts] portLinear portCubic
+    list [RelativeNear $linear [expr {-1.05 * ($rin + 100) / $rin}] 1e-9] \
+        [expr {abs($cubic / $linear) < 1e-6}] [expr {$portCubic / $portLinear < -1.0}]
+} -result {1 1 1}
+
+test fit-port-3 {a resistance that is not positive fails} -body {
+    fit::linear_port {0.1} 0 100
+} -returnCodes error -match glob -result {*must be positive*}
+
+test fit-port-4 {a garbled EMF fails} -body {
+    fit::linear_port {0.1 nan} 100 100
+} -returnCodes error -match glob -result {*not a finite number*}
 
 # Switching voltage
 
@@ -170,7 +235,7 @@ test fit-input-3 {a missing column fails} -body {
 } -returnCodes error -match glob -result {*no column i(vsense)*}
 
 test fit-input-4 {a garbled value in a fit fails} -body {
-    fit::odd_polynomial {-3 -2 -1 0 1 2} {0 1 2 x 4 5}
+    fit::odd_polynomial {-3 -2 -1 0 1 2 3 4} {0 1 2 x 4 5 6 7}
 } -returnCodes error -match glob -result {*not a finite number*}
 
 test fit-input-5 {unequal lists fail} -body {
