@@ -219,6 +219,72 @@ Resistor fault shorted the middle node to MODE
    -6.54 dBm. The layout script is not safe below about 2 um, which the
    drawn 18.15 um is far from.
 
+Model IIP3 under the transistors
+   On the pair of four times the area (model bench and bench twotone of
+   bench/linearity.toml, extracted core, commit d25625c), the model's IIP3
+   read 1.52 to 2.48 dB under the transistor two-tone at tt, ss_cold and
+   ss_hot, and model_agreement missed at tt, with the model 1.15 dB over the
+   transistors in high mode. Four errors in the fits and the bench added up.
+
+   1. The DC fits put the whole inverter output on the pair gates, but the
+      1.8 pF MIMs work into the pair's gate capacitance, which the larger
+      pair made four times bigger. The transistor two-tone at tt, run once
+      with OUTP, OUTN, GP and GN saved, put 0.864 of OUTP - OUTN on GP - GN
+      in high mode and 0.913 in low mode, where the degeneration bootstraps
+      the gates. The model's pair thus saw a signal 1.3 dB too large in high
+      mode, where it makes most of the IM3, and the gain read high. An .ac
+      run of the amplifier driving the core now measures this coupling at
+      50 MHz in each mode (0.867 and 0.915 at tt), and the cascade scales
+      the amplifier's output by it.
+   2. The amplifier was fitted against its own port voltage. Its input
+      conductance falls as it compresses, so the port voltage expands (its
+      IM3 is 62.5 dB under the tones at -25 dBm, tt) and undoes part of the
+      compression. The model's port is a plain rin, so the amplifier is now
+      fitted against the port voltage that rin would show for the same
+      EMF. That moves a3/a1 from -4.48 to -2.90 per square volt at tt, and
+      this term sets most of the low-mode IM3.
+   3. A fifth-order fit over the pair's sweep of about 0.21 V each way read
+      c3/c1 of the high mode 2 to 11 percent strong (-5.79 per square volt
+      at tt and -6.90 at ss_cold, where a ninth-order fit gives -5.44 and
+      -6.22). The odd fits are now seventh order.
+   4. At the two-tone's 10 ps maximum step the model's own transient made
+      IM3. In low mode at ss_hot the model bench read 1.59 dBm where the
+      model's polynomial gives 2.23 dBm, and the same deck gave 2.15 to
+      2.16 dBm at a maximum step of 5, 2 or 1 ps. The two-tone now steps at
+      5 ps. The transistor two-tone at tt and ss_hot moves by 0.06 dB or
+      less between a 10 ps and a 2 ps step.
+
+   With all four, the linearity record (``make linearity``, extracted core,
+   commit ce5ca5e) has the model within 0.42 dB of the transistors in every
+   row:
+
+   ======== ====== ================ ================
+   corner   mode   before (dB)      after (dB)
+   ======== ====== ================ ================
+   tt       high   -2.01            -0.30
+   tt       low    -1.52            0.06
+   ss_cold  high   -2.48            -0.42
+   ss_cold  low    -1.92            -0.08
+   ss_hot   high   -1.83            -0.37
+   ss_hot   low    -2.25            -0.29
+   ======== ====== ================ ================
+
+   The figures are model less transistor IIP3. The model bench of ce5ca5e
+   gives cg_error_db of 0.17, 0.34, 0.30 and 0.11 dB at tt, ss_cold, ss_hot
+   and ff_cold.
+
+Resistor fault refused by the extraction match
+   Since the merged extraction is simulated through its ``extracted`` key,
+   sign-off matches it against the schematic first. The resistor fault drew
+   the short halves in the layout script only, so the match refused the
+   netlist (XR1 of L=36.3 in the schematic and L=4 in the layout, the halves
+   taken in series) and the model bench measured nothing, which is no
+   catch. The patch now makes the slip in the schematic too. With it the
+   model bench at ss_cold (commit ce5ca5e) gives iip3_low of -5.32 dBm
+   against the -5 dBm limit, and the transistor two-tone there gives
+   -5.16 dBm. The -6.54 dBm in the entry above came from the earlier fits,
+   which read low.
+
 Model decks with a floating IREF
    The model bench first typed its own copy of the conversion bench's
    source, LO and supply lines, and kept IREF in the model's decks, where

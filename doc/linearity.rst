@@ -14,18 +14,18 @@ to the source's available power.
 The transistor figures come from bench twotone of bench/linearity.toml, with the core
 extracted from its layout and the other blocks as schematics. The model figures come from
 bench model of signoff/upmix.toml at the same corner, whose fits read the same extracted
-core. Every run was made from commit aa6145b.
+core. Every run was made from commit ce5ca5e.
 
    ======== ====== =========== ========= ============
    corner   mode   transistor  model     model less
                    IIP3 (dBm)  IIP3      transistor
    ======== ====== =========== ========= ============
-   tt       high         -4.71     -5.97        -1.27
-   tt       low           2.24      0.82        -1.43
-   ss_cold  high         -6.11     -7.86        -1.75
-   ss_cold  low           0.35     -1.52        -1.87
-   ss_hot   high         -4.23     -5.48        -1.25
-   ss_hot   low           2.35      0.31        -2.04
+   tt       high         -4.82     -5.13        -0.30
+   tt       low           2.35      2.42         0.06
+   ss_cold  high         -6.39     -6.80        -0.42
+   ss_cold  low           0.45      0.36        -0.08
+   ss_hot   high         -4.28     -4.66        -0.37
+   ss_hot   low           2.45      2.16        -0.29
    ======== ====== =========== ========= ============
 
-The model misses by 2.04 dB (under the transistors, low mode at ss_hot), more than the 1.0 dB that we allow.
+The model lies within 0.42 dB of the transistors in every row (furthest under them, high mode at ss_cold), inside the 1.0 dB that we allow.

@@ -32,12 +32,13 @@ The model bench (scripts/model.tcl) fits these parameters at each corner from bl
 
 | fit | simulation | gives |
 |---|---|---|
-| IF amplifier | .dc of the port voltage against the inverter outputs | rin, and a1, a3 of the amplifier |
+| IF amplifier | .dc of the source EMF against the inverter outputs | rin, and a1, a3 of the amplifier |
+| coupling | .ac at 50 MHz of the amplifier driving the core, each mode | k, the share of OUTP - OUTN that reaches GP - GN |
 | pair | .dc of GP - GN against i(RFP) - i(RFN), each mode | b1, b3 of the pair, each mode |
 | quad | .dc of LOGP - LOGN about the levels' mean, with 20 mV on the pair | v_sw |
 | drains | .ac at 1950 MHz of RFP and RFN, and of LOGP and LOGN, driven differentially | output C and G, gate C |
 
-g1 = a1·b1 and g3 = b1·a3 + b3·a1³, so the IF amplifier's own third-order term is in the model. The fitting and intercept code is in scripts/fit.tcl and tested in tests/fit.test. The bench then runs the model's two-tone transient (50 and 55 MHz at -25 dBm each, IM3 at LO + 45 and LO + 60 MHz) and prints iip3_high_dbm and iip3_low_dbm, referred to the available power of the 100 ohm source. In the same run it simulates the transistor conversion gain at 50 MHz on the circuit of bench/conversion.spice, and the model on that circuit with the model in place of the mixer, and prints cg_error_db (high mode) and cg_error_low_db. No parameter is fitted to that gain. `make linearity` runs a transistor two-tone at tt with the same tones and windows, outside CI, and doc/linearity.rst records it against the model.
+g1 = k·a1·b1 and g3 = k·b1·a3 + b3·(k·a1)³, so the IF amplifier's own third-order term is in the model. The amplifier is fitted against the port voltage that rin would show for the source's EMF, not against its own port voltage, because its input conductance falls as it compresses and the model's port is linear. The odd terms come from seventh-order fits, so that a3 and b3 are the small-signal coefficients over the sweeps. The fitting and intercept code is in scripts/fit.tcl and tested in tests/fit.test. The bench then runs the model's two-tone transient (50 and 55 MHz at -25 dBm each, IM3 at LO + 45 and LO + 60 MHz) and prints iip3_high_dbm and iip3_low_dbm, referred to the available power of the 100 ohm source. In the same run it simulates the transistor conversion gain at 50 MHz on the circuit of bench/conversion.spice, and the model on that circuit with the model in place of the mixer, and prints cg_error_db (high mode) and cg_error_low_db. No parameter is fitted to that gain. `make linearity` runs a transistor two-tone at tt, ss_cold and ss_hot with the same tones and windows, outside CI, and doc/linearity.rst records it against the model.
 
 ## Results
 
