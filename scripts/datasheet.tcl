@@ -270,12 +270,13 @@ proc datasheet::source_of {folder} {
 }
 
 # A figure that a bench printed at one corner, or "" if the corner's run
-# folder holds no log. post.log is read ahead of run.log. A log that names
-# the figure with no finite number fails.
+# folder holds no log that names it. post.log is read first, then run.log,
+# then command.log (a bench run by a command). A log that names the figure
+# with no finite number fails.
 proc datasheet::bench_figure {folder figure corner} {
     lassign [split $figure .] bench name
     set runFolder [file join $folder spec $bench $corner]
-    foreach log {post.log run.log} {
+    foreach log {post.log run.log command.log} {
         set path [file join $runFolder $log]
         if {![file isfile $path]} {
             continue

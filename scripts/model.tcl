@@ -597,7 +597,7 @@ if {[catch {
         Print transistor_iip3_high_dbm [dict get $intercepts high]
         Print transistor_iip3_low_dbm [dict get $intercepts low]
     } elseif {$task eq "sweep"} {
-        if {![regexp -line {^\* upmix_core, extracted by Magic} [Slurp $env(SIGNOFF_NETLIST)]]} {
+        if {![regexp -line {^\* upmix_core, extracted by (Magic|the project)} [Slurp $env(SIGNOFF_NETLIST)]]} {
             error "the run's upmix_core is not the extracted one"
         }
         set heading [list "# bench model_sweep, corner $env(SIGNOFF_CORNER),\

@@ -19,7 +19,7 @@ XRFP OUTP IFP sky130_fd_pr__res_generic_po w=2 l=6.2 $ 154 ohm sets Rin near 50 
 XRFN OUTN IFN sky130_fd_pr__res_generic_po w=2 l=6.2 $ matches XRFP
 
 * coupling to the pair gates
-XCP OUTP GP sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, 45 times the pair gate
+XCP OUTP GP sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, largest MIM; 0.87 of the swing reaches the large pair's gates at tt
 XCN OUTN GN sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matches XCP
 XRBP VBG GP VSS sky130_fd_pr__res_high_po w=0.69 l=86 $ 40 kohm puts the high-pass corner near 2 MHz
 XRBN VBG GN VSS sky130_fd_pr__res_high_po w=0.69 l=86 $ matches XRBP

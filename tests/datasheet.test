@@ -209,6 +209,10 @@ test bench-figure-run-log {a figure that only run.log holds, among ngspice's own
     datasheet::bench_figure [file join $cases upmix] noise.nf_dsb_low_db ss_hot
 } -result 17.5
 
+test bench-figure-command-log {a figure that a command bench printed to command.log} -body {
+    datasheet::bench_figure [file join $cases upmix] model.iip3_high_dbm ss_hot
+} -result -5.5
+
 test bench-figure-absent {no log at a corner gives no figure} -body {
     datasheet::bench_figure [file join $cases upmix] noise.nf_dsb_low_db ff_cold
 } -result {}
