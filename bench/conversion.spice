@@ -3,12 +3,16 @@
 * supply, reference and mode
 vdd vdd 0 {vdd}
 iref vdd iref 50u
-vmode modectl 0 pwl(0 {vdd} 550n {vdd} 551n 0)
+vmode modectl 0 pwl(0 {vdd} 295n {vdd} 296n 0)
 rmode modectl mode 1k
 
 * IF source, 100 ohm differential, -30 dBm available
-vifp ifep 0 sin(0 14.142m 50meg)
-vifn ifen 0 sin(0 -14.142m 50meg)
+* The tone's amplitude rises over its first 100 ns as the integral of a Hann window, so its start
+* leaves almost no charge on the 1 nF DC block and the gate coupling. Switched on at full amplitude,
+* it would leave them an offset of about 3 percent of the tone, which decays over 100 ns and which
+* the quad commutates to the LO frequency at the output.
+bifp ifep 0 v = 14.142m * sin(2*pi*50meg*time) * (min(time/100n, 1) - sin(2*pi*min(time/100n, 1))/(2*pi))
+bifn ifen 0 v = -14.142m * sin(2*pi*50meg*time) * (min(time/100n, 1) - sin(2*pi*min(time/100n, 1))/(2*pi))
 rifp ifep ifap 50
 rifn ifen ifan 50
 cifp ifap ifp 1n
@@ -30,12 +34,15 @@ cpan rfn 0 0.5p
 
 xdut ifp ifn lop lon mode iref rfp rfn vdd 0 upmix
 
-* The 1 nF DC block and 100 ohm make the slowest network (100 ns), so the high-mode window
-* opens at 500 ns. MODE falls at 550 ns and the low-mode window opens at 600 ns.
+* When the LO starts, the quad's sources rise by 0.25 V and the pair's gates move by about 4 mV in
+* common mode, which settles through the gate bias with a time constant near 110 ns. It moves the
+* supply current too, so the high-mode window opens at 250 ns, when that current is within
+* 0.003 percent of its final value. MODE falls at 295 ns. Gain and supply current settle within
+* 10 ns of the mode change, so the low-mode window opens at 310 ns.
 .control
 set num_threads=1
 save v(ifp) v(ifn) v(rfp) v(rfn) i(vdd)
-tran 5p 640n 480n 10p
+tran 5p 350n 240n 10p
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)
 let idd = -i(vdd)

@@ -3,15 +3,16 @@
 * supply, reference and mode
 vdd vdd 0 {vdd}
 iref vdd iref 50u
-vmode modectl 0 pwl(0 {vdd} 550n {vdd} 551n 0)
+vmode modectl 0 pwl(0 {vdd} 295n {vdd} 296n 0)
 rmode modectl mode 1k
 
 * IF amplifier as a Thevenin source
 * upmix_ifamp at tt shows 83.6 ohm per side at its inverter outputs (.ac at 50 MHz, a differential
 * test current into OUTP and OUTN with the IF port on 50 ohm each side), and -30 dBm at the IF port
 * gives 14.7 mV peak per side there. The coupling and gate bias are the ifamp's own kit devices.
-vifp emfp 0 sin(0 14.7m 50meg)
-vifn emfn 0 sin(0 -14.7m 50meg)
+* The tone rises over 100 ns as in the conversion bench, so it leaves the gate coupling uncharged.
+bifp emfp 0 v = 14.7m * sin(2*pi*50meg*time) * (min(time/100n, 1) - sin(2*pi*min(time/100n, 1))/(2*pi))
+bifn emfn 0 v = -14.7m * sin(2*pi*50meg*time) * (min(time/100n, 1) - sin(2*pi*min(time/100n, 1))/(2*pi))
 routp emfp outp 83.6
 routn emfn outn 83.6
 xcp outp gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -39,11 +40,12 @@ xdut gp gn mode vtail logp logn rfp rfn 0 upmix_core
 xlobias lop lon logp logn vdd 0 upmix_lobias
 xtank rfp rfn vdd 0 upmix_tank
 
-* The gate coupling (72 ns) is the slowest network, so the windows of the conversion bench hold.
+* The gate coupling (72 ns) and the LO's kick on the gates settle as in the whole mixer, so the
+* windows of the conversion bench hold.
 .control
 set num_threads=1
 save v(emfp) v(emfn) v(rfp) v(rfn) i(vdd)
-tran 5p 640n 480n 10p
+tran 5p 350n 240n 10p
 let vif = v(emfp) - v(emfn)
 let vrf = v(rfp) - v(rfn)
 let idd = -i(vdd)

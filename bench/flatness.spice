@@ -6,12 +6,10 @@ vmode modectl 0 {vdd}
 rmode modectl mode 1k
 
 * three IF tones at -30 dBm each; no third-order product lands on a tone of the 10 MHz grid
-vifp50 ifep ifp70 sin(0 14.142m 50meg)
-vifp70 ifp70 ifp100 sin(0 14.142m 70meg)
-vifp100 ifp100 0 sin(0 14.142m 100meg)
-vifn50 ifen ifn70 sin(0 -14.142m 50meg)
-vifn70 ifn70 ifn100 sin(0 -14.142m 70meg)
-vifn100 ifn100 0 sin(0 -14.142m 100meg)
+* They rise over 100 ns as in the conversion bench, so they leave the DC block and the gate
+* coupling uncharged.
+bifp ifep 0 v = 14.142m * (sin(2*pi*50meg*time) + sin(2*pi*70meg*time) + sin(2*pi*100meg*time)) * (min(time/100n, 1) - sin(2*pi*min(time/100n, 1))/(2*pi))
+bifn ifen 0 v = -14.142m * (sin(2*pi*50meg*time) + sin(2*pi*70meg*time) + sin(2*pi*100meg*time)) * (min(time/100n, 1) - sin(2*pi*min(time/100n, 1))/(2*pi))
 rifp ifep ifap 50
 rifn ifen ifan 50
 cifp ifap ifp 1n
@@ -29,11 +27,11 @@ cpan rfn 0 0.5p
 
 xdut ifp ifn lop lon mode iref rfp rfn vdd 0 upmix
 
-* window 500 to 600 ns, five time constants of the DC block after the start
+* window 200 to 300 ns, once the LO's kick on the pair's gates has settled (bench/conversion.spice)
 .control
 set num_threads=1
 save v(ifp) v(ifn) v(rfp) v(rfn)
-tran 5p 600n 490n 10p
+tran 5p 300n 190n 10p
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)
 linearize vif vrf

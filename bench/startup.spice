@@ -27,7 +27,8 @@ xdut ifp ifn lop lon mode iref rfp rfn vdd 0 upmix
 
 * Every bias node and the supply current are held to the live operating point at full supply,
 * not to the run's own end values, so a circuit that stays dead never settles. The supply
-* reaches 90 percent at 900 ns.
+* reaches 90 percent at 900 ns. The run ends 2100 ns later, past the 2000 ns limit, so a node
+* that never settles reads above it.
 .control
 set num_threads=1
 set nodes = ( xdut.vtail xdut.vbg xdut.vpb xdut.xbias.master xdut.xbias.copy xdut.xbias.mirror xdut.xbias.gate xdut.xbias.replica xdut.xbias.shift xdut.xbias.degeneration xdut.xifamp.head ifp ifn xdut.xifamp.outp xdut.xifamp.outn xdut.gp xdut.gn xdut.logp xdut.logn xdut.xcore.sp xdut.xcore.sn xdut.xcore.dp xdut.xcore.dn rfp rfn )
@@ -40,7 +41,7 @@ foreach node $nodes
   set targets = ( $targets "$&level" )
 end
 
-tran 1n 4u uic
+tran 1n 3u uic
 let supply = -i(vdd)
 let late = vecmax((abs(supply - $targets[1]) gt 0.02 * abs($targets[1])) * time)
 let index = 2

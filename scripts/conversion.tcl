@@ -2,8 +2,8 @@
 source [file join [file dirname [info script]] tone.tcl]
 
 # windows of the deck's timing, in seconds
-set highWindow {500e-9 540e-9}
-set lowWindow {600e-9 640e-9}
+set highWindow {250e-9 290e-9}
+set lowWindow {310e-9 350e-9}
 set ifFrequency 50e6
 set rfFrequency 1950e6
 set loFrequency 1900e6

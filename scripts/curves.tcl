@@ -5,15 +5,15 @@ source [file join [file dirname [info script]] decks.tcl]
 namespace eval curves {
     variable loFrequency 1900e6
     variable ifFrequencies {50e6 60e6 70e6 80e6 90e6 100e6}
-    # MODE falls at 550 ns in bench/conversion.spice
-    variable highEnd 540e-9
-    variable lowStart 600e-9
+    # MODE falls at 295 ns in bench/conversion.spice
+    variable highEnd 290e-9
+    variable lowStart 310e-9
     variable shortest 40e-9
-    # the high-mode window then opens at 440 ns, 4.4 time constants of the DC block
+    # the high-mode window then opens at 190 ns, 90 ns after the IF tone has risen
     variable longest 100e-9
     variable s11Sweep "lin 146 10meg 300meg"
-    variable modeLine "vmode modectl 0 pwl(0 {vdd} 550n {vdd} 551n 0)"
-    variable tranLine "tran 5p 640n 480n 10p"
+    variable modeLine "vmode modectl 0 pwl(0 {vdd} 295n {vdd} 296n 0)"
+    variable tranLine "tran 5p 350n 240n 10p"
 }
 
 proc curves::Slurp {path} {
@@ -38,7 +38,7 @@ proc curves::Gcd {a b} {
 
 # Windows
 
-# The high-mode window ends at 540 ns and the low-mode window starts at 600 ns,
+# The high-mode window ends at 290 ns and the low-mode window starts at 310 ns,
 # as in bench/conversion.spice. Each is the shortest span of at least 40 ns that
 # holds whole periods of both the IF and the RF tone, which at 70 and 90 MHz is
 # 100 ns. Returns {highStart highEnd lowStart lowEnd} in seconds.
@@ -78,7 +78,7 @@ proc curves::conversion_deck {deckText upmixText header netlist ifFrequency} {
     }
     set body [decks::circuit $deckText $upmixText $header $netlist]
     set megahertz [format %g [expr {$ifFrequency / 1e6}]]
-    if {[regsub -all {(sin\(0 -?[0-9.]+m) 50meg\)} $body "\\1 ${megahertz}meg)" body] != 2} {
+    if {[regsub -all {sin\(2\*pi\*50meg\*time\)} $body "sin(2*pi*${megahertz}meg*time)" body] != 2} {
         error "bench/conversion.spice does not hold two IF sources at 50 MHz"
     }
 

@@ -1,7 +1,7 @@
 # Flatness bench figure from the waveform that bench/flatness.spice writes
 source [file join [file dirname [info script]] tone.tcl]
 
-set window {500e-9 600e-9}
+set window {200e-9 300e-9}
 set loFrequency 1900e6
 
 if {[catch {

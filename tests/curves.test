@@ -37,15 +37,15 @@ proc Waveform {start length tones} {
 
 test windows-50 {50 MHz keeps the windows of the sign-off deck} -body {
     Nanoseconds [curves::windows 50e6]
-} -result {500 540 600 640}
+} -result {250 290 310 350}
 
 test windows-60 {60 MHz needs 50 ns} -body {
     Nanoseconds [curves::windows 60e6]
-} -result {490 540 600 650}
+} -result {240 290 310 360}
 
 test windows-70 {70 MHz needs 100 ns} -body {
     Nanoseconds [curves::windows 70e6]
-} -result {440 540 600 700}
+} -result {190 290 310 410}
 
 test windows-whole {every window holds whole periods of the IF and RF tones} -body {
     set result {}
@@ -91,15 +91,15 @@ test gain-bad-window {a window of no whole IF period fails} -body {
 
 test deck-conversion {IF sources, timing and cells of a 70 MHz deck} -body {
     set deck [curves::conversion_deck $conversion $upmix HEADER NETLIST 70e6]
-    list [regexp -all {sin\(0 -?14.142m 70meg\)} $deck] [regexp -all {50meg} $deck] \
-        [regexp -line -all {^tran 5p 700n 430n 10p$} $deck] \
+    list [regexp -all {sin\(2\*pi\*70meg\*time\)} $deck] [regexp -all {50meg} $deck] \
+        [regexp -line -all {^tran 5p 410n 180n 10p$} $deck] \
         [regexp -line -all {^\.include (HEADER|NETLIST)$} $deck] \
         [regexp -all {\.\./spice} $deck] [regexp -line -all {^xcore GP GN MODE } $deck] \
         [regexp -line -all {^wrdata conversion_70\.dat vif vrf$} $deck]
 } -result {2 0 1 2 0 1 1}
 
 test deck-mode-moved {a sign-off deck whose MODE edge moved fails} -body {
-    curves::conversion_deck [string map {550n 500n} $conversion] $upmix HEADER NETLIST 70e6
+    curves::conversion_deck [string map {295n 500n} $conversion] $upmix HEADER NETLIST 70e6
 } -returnCodes error -match glob -result {bench/conversion.spice has no line *}
 
 test deck-no-include {a deck that does not include the top cell fails} -body {
