@@ -76,10 +76,12 @@ run with ``signoff sim`` or in the sign-off run named in the README.
        off centre, so the gate difference never reverses while it decays.
      - moderate
      - Each LO source is a repeating PWL that starts at its mean. Every DFT
-       window opens after five time constants of every coupling network.
-     - conversion and flatness benches. The slowest network is the 1 nF DC
-       block with 100 ohm (100 ns), so the windows open at 500 ns. The LO
-       coupling has 5.3 ns at most.
+       window opens once the networks that the start disturbs have settled.
+     - conversion, core and flatness benches. The IF tones rise over 100 ns,
+       so the 1 nF DC block (100 ns) and the gate coupling (72 ns) are left
+       uncharged, and the windows open at 200 ns (flatness) and 250 ns, once
+       the LO's kick on the pair's gates (about 110 ns) has settled. The LO
+       coupling has 5.3 ns at most. doc/transients.rst has the record.
    * - 7
      - A model with an ideal current output drops the quad drain
        capacitance and reads 0.3 to 0.7 dB low at 1950 MHz.

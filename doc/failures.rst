@@ -232,6 +232,18 @@ Model decks with a floating IREF
 Benches and tools
 -----------------
 
+LO at the output read the IF tone's start
+   The conversion bench switched its IF tone on at full amplitude, which
+   left the 1 nF DC block and the gate coupling an offset of about 3 percent
+   of the tone, decaying over 100 ns. The quad commutates that offset to the
+   LO frequency, so lo_high_mv and lo_low_mv read 0.1016 and 0.0866 mV
+   against settled values of 0.0846 and 0.0589 mV (conversion bench, tt,
+   upmix_core extracted, commit 363fe6e; settled values from the bench's
+   circuit held in one mode for 800 ns). The core bench's lo_low_mv read
+   0.0708 against 0.0560 mV in the same way. Each IF tone now rises over its
+   first 100 ns, and the conversion bench reads 0.0855 and 0.0616 mV at
+   commit 12f9c27. doc/transients.rst has the record.
+
 Noise bench read the LO on its edge
    The first window for the static gate levels (19.4 to 19.6 ns) sat on a
    LO edge and read 1.48 and 1.33 V. The window is now the middle of the

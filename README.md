@@ -101,7 +101,7 @@ No row misses its limit. The model meets iip3_low with -1.54 dBm at ss_cold and 
 
 ## Cells and benches
 
-Each cell is one hand-written SPICE subcircuit under spice/, and spice/upmix.spice only connects them. The benches under bench/ are plain ngspice decks that print their figures as `name = number`. The conversion, flatness and core benches write their waveforms, and scripts/conversion.tcl and scripts/flatness.tcl take the tones from them with the DFT in scripts/tone.tcl. The core bench (bench/core.spice) drives the drawn core alone, its gates through the IF amplifier's output resistance and coupling, with upmix_bias, upmix_lobias and upmix_tank around it. The loop bench (scripts/loopgain.tcl) breaks the IF amplifier's loop at the inverter inputs and measures the loop gain by Tian's double injection. The model bench (scripts/model.tcl) is described under Model. The datasheet is doc/datasheet.rst. The crossings of the specification's ranges are recorded in doc/crossings.rst, the design review's findings and their coverage in doc/design_review.rst, and the failures met on the way in doc/failures.rst.
+Each cell is one hand-written SPICE subcircuit under spice/, and spice/upmix.spice only connects them. The benches under bench/ are plain ngspice decks that print their figures as `name = number`. The conversion, flatness and core benches write their waveforms, and scripts/conversion.tcl and scripts/flatness.tcl take the tones from them with the DFT in scripts/tone.tcl. The core bench (bench/core.spice) drives the drawn core alone, its gates through the IF amplifier's output resistance and coupling, with upmix_bias, upmix_lobias and upmix_tank around it. The loop bench (scripts/loopgain.tcl) breaks the IF amplifier's loop at the inverter inputs and measures the loop gain by Tian's double injection. The model bench (scripts/model.tcl) is described under Model. The datasheet is doc/datasheet.rst. The crossings of the specification's ranges are recorded in doc/crossings.rst, the design review's findings and their coverage in doc/design_review.rst, the length of each bench's transient in doc/transients.rst, and the failures met on the way in doc/failures.rst.
 
 ## Use
 
