@@ -28,8 +28,8 @@ set twoToneTran "tran 5p $twoToneStop 480n 5p"
 # Conversion runs on the circuit of bench/conversion.spice: 50 MHz at -30 dBm,
 # high mode from 500 to 540 ns, low mode from 600 to 640 ns.
 set conversionFrequency 50e6
-set conversionTran "tran 5p 640n 480n 10p"
-set conversionWindows {high {500e-9 540e-9} low {600e-9 640e-9}}
+set conversionTran "tran 5p 350n 240n 10p"
+set conversionWindows {high {250e-9 290e-9} low {310e-9 350e-9}}
 
 # Fit ranges, differential
 set portSpan 0.1
