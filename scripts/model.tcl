@@ -26,7 +26,7 @@ set twoToneWindows {high {500e-9 700e-9} low {800e-9 1000e-9}}
 set twoToneTran "tran 5p $twoToneStop 480n 5p"
 
 # Conversion runs on the circuit of bench/conversion.spice: 50 MHz at -30 dBm,
-# high mode from 500 to 540 ns, low mode from 600 to 640 ns.
+# high mode from 250 to 290 ns, low mode from 310 to 350 ns.
 set conversionFrequency 50e6
 set conversionTran "tran 5p 350n 240n 10p"
 set conversionWindows {high {250e-9 290e-9} low {310e-9 350e-9}}
