@@ -1,8 +1,8 @@
-* upmix flatness bench: IF tones at 50, 70 and 100 MHz, high mode
+* upmix flatness bench: IF tones at 50, 70 and 100 MHz, high mode then low mode
 
 vdd vdd 0 {vdd}
 iref vdd iref 50u
-vmode modectl 0 {vdd}
+vmode modectl 0 pwl(0 {vdd} 300n {vdd} 301n 0)
 rmode modectl mode 1k
 
 * three IF tones at -30 dBm each; no third-order product lands on a tone of the 10 MHz grid
@@ -27,11 +27,13 @@ cpan rfn 0 0.5p
 
 xdut ifp ifn lop lon mode iref rfp rfn vdd 0 upmix
 
-* window 200 to 300 ns, once the LO's kick on the pair's gates has settled (bench/conversion.spice)
+* High-mode window 200 to 300 ns, once the LO's kick on the pair's gates has settled
+* (bench/conversion.spice). MODE falls at 300 ns and the low-mode window opens 15 ns later,
+* as in the conversion bench.
 .control
 set num_threads=1
 save v(ifp) v(ifn) v(rfp) v(rfn)
-tran 5p 300n 190n 10p
+tran 5p 415n 190n 10p
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)
 linearize vif vrf

@@ -101,7 +101,7 @@ Timing of each bench
 bench                   old tran line          new tran line          old windows                                                  new windows
 ======================  =====================  =====================  ===========================================================  ===========================================================
 conversion, core        tran 5p 640n 480n 10p  tran 5p 350n 240n 10p  high 500 to 540 ns, MODE falls at 550 ns, low 600 to 640 ns  high 250 to 290 ns, MODE falls at 295 ns, low 310 to 350 ns
-flatness                tran 5p 600n 490n 10p  tran 5p 300n 190n 10p  500 to 600 ns                                                200 to 300 ns
+flatness                tran 5p 600n 490n 10p  tran 5p 415n 190n 10p  500 to 600 ns, high mode only                                high 200 to 300 ns, MODE falls at 300 ns, low 315 to 415 ns
 startup                 tran 1n 4u uic         tran 1n 3u uic         settle from 900 ns                                           settle from 900 ns
 model, conversion runs  tran 5p 640n 480n 10p  tran 5p 350n 240n 10p  as conversion                                                as conversion
 noise                   tran 5p 20.4n 0 10p    tran 5p 20.4n 0 10p    19.52 to 19.69 ns                                            19.52 to 19.69 ns
@@ -191,6 +191,25 @@ cg_100_db    14.8178  14.8193   +0.0015     12.0006         12.0018          +0.
 flatness_db  0.1011   0.1009    -0.0002     0.3422          0.3424           +0.0002
 ===========  =======  ========  ==========  ==============  ===============  ==========
 
+The flatness bench then gained a low-mode window. MODE falls at 300 ns and
+the window opens 15 ns later, as in the conversion bench, so the run ends at
+415 ns. Its long form is the old bench (tones at full amplitude from the
+start, run to 600 ns, window 500 to 600 ns) with MODE held low throughout
+(commit of this change, same netlists):
+
+===============  =======  ========  ==========  ==============  ===============  ==========
+figure           tt long  tt short  difference  ff_hot_lv long  ff_hot_lv short  difference
+===============  =======  ========  ==========  ==============  ===============  ==========
+cg_low_50_db     7.0970   7.0975    +0.0005     4.9052          4.9055           +0.0003
+cg_low_70_db     7.1311   7.1304    -0.0007     5.0920          5.0909           -0.0011
+cg_low_100_db    7.0283   7.0293    +0.0010     5.2488          5.2498           +0.0010
+flatness_low_db  0.1028   0.1011    -0.0017     0.3437          0.3442           +0.0005
+===============  =======  ========  ==========  ==============  ===============  ==========
+
+The high-mode figures of that run are those of the short form above to
+within 0.0047 dB (cg_50_db 14.8902 at tt), because the degeneration halves
+were re-centred between the two commits.
+
 Start-up bench (bench/startup.spice, figures in the run's run.log):
 
 =========  =======  ========  ==========  ==============  ===============  ==========
@@ -226,8 +245,11 @@ within 0.0036 mV of the settled values, and the long form up to 0.028 mV
 from them. The start-up figures did not move.
 
 The model bench's cg_error_db is 1.1489 dB at tt and 1.3751 dB at ff_hot_lv
-in both forms, above the 1 dB limit of model_agreement. The row fails in
-the long form as well, so the transient did not cause it.
+in both forms, above the 1 dB limit of model_agreement. The row failed in
+the long form as well, so the transient did not cause it. The larger pair
+had put a divider between the coupling capacitors and its gates that the
+fits did not see, and the fit repair recorded in doc/failures.rst (Model IIP3
+under the transistors) mends it.
 
 CPU time
 --------
