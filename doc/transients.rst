@@ -206,9 +206,9 @@ cg_low_100_db    7.0283   7.0293    +0.0010     5.2488          5.2498          
 flatness_low_db  0.1028   0.1011    -0.0017     0.3437          0.3442           +0.0005
 ===============  =======  ========  ==========  ==============  ===============  ==========
 
-The high-mode figures of that run are those of the short form above to
-within 0.0047 dB (cg_50_db 14.8902 at tt), because the degeneration halves
-were re-centred between the two commits.
+The high-mode figures of that run differ from the short form above by up
+to 0.0047 dB (cg_50_db 14.8902 at tt), because the degeneration halves were
+re-centred between the two commits, which changes the netlist.
 
 Start-up bench (bench/startup.spice, figures in the run's run.log):
 
