@@ -35,7 +35,7 @@ Gain modes
 =====  ======================  ===============================================
 MODE   degeneration switch     gain
 =====  ======================  ===============================================
-high   on, shorts the 294 ohm  high gain
+high   on, shorts the 264 ohm  high gain
        degeneration resistor
 low    off                     about 8 dB less than high mode
 =====  ======================  ===============================================

@@ -10,15 +10,15 @@ upmix is the transmit up-conversion mixer of a 2 GHz transceiver in SKY130 at 1.
                         upmix_bias ◄── IREF 50 uA                upmix_lobias ◄── LOP/LON, 50 ohm per side
 ```
 
-The IF amplifier is a pair of low-threshold CMOS inverters with resistive feedback, matched to 100 ohm differential. Both inverters draw their 2 mA from one PMOS head source. We feed that head from a constant-gm reference in upmix_bias, a beta multiplier whose resistor is a string of copies of the feedback resistor, so the inverters' gm follows 1/Rf over the poly corners and the amplifier's gain holds. The inverter outputs are AC coupled to the gates of the pair (M1, M2 in upmix_core). Each pair device has its own 1 mA tail, a 20-unit mirror of IREF whose master is held at the tails' drain voltage, and a 294 ohm res_generic_po in two 147 ohm halves links the two sources. In high mode an nfet_01v8 switch shorts that resistor. Gain control by switched source degeneration of an inverter transconductor is described in J.-J. Wang et al., "Low power up-conversion mixer with gain control function", AEÜ International Journal of Electronics and Communications, 2016, Section 2. Here the inverters form a separate matched IF amplifier, and the switched degeneration sits in the split-tail pair. The quad (M5 to M8) is driven by a 1900 MHz LO through on-chip coupling with its gates biased at 7/9 of VDD, and the load is a 7 nH parallel tank with a loaded Q near 5, centred at 1975 MHz.
+The IF amplifier is a pair of low-threshold CMOS inverters with resistive feedback, matched to 100 ohm differential. Both inverters draw their 2 mA from one PMOS head source. We feed that head from a constant-gm reference in upmix_bias, a beta multiplier whose resistor is a string of copies of the feedback resistor, so the inverters' gm follows 1/Rf over the poly corners and the amplifier's gain holds. The inverter outputs are AC coupled to the gates of the pair (M1, M2 in upmix_core). Each pair device has its own 1 mA tail, a 20-unit mirror of IREF whose master is held at the tails' drain voltage, and a 264 ohm res_generic_po in two 132 ohm halves links the two sources. The pair is 120 um by 0.3 um a side, four times the area that its current needs, because the quad commutates the pair's offset current straight to the LO frequency and the LO at the output falls with the offset. In high mode an nfet_01v8 switch shorts that resistor. Gain control by switched source degeneration of an inverter transconductor is described in J.-J. Wang et al., "Low power up-conversion mixer with gain control function", AEÜ International Journal of Electronics and Communications, 2016, Section 2. Here the inverters form a separate matched IF amplifier, and the switched degeneration sits in the split-tail pair. The quad (M5 to M8) is driven by a 1900 MHz LO through on-chip coupling with its gates biased at 7/9 of VDD, and the load is a 7 nH parallel tank with a loaded Q near 5, centred at 1975 MHz.
 
 ## Layout
 
-upmix_core (the pair, the degeneration resistor and its switch, the tails and the quad) is drawn by layout/upmix_core.tcl, one Magic script that places the kit's device generators and draws straight wires between them. The pair (D M1 M2 M2 M1 D) and the quad (D M5 M6 M8 M7 M7 M8 M6 M5 D) are common-centroid rows with dummies, the tails are interdigitated (M3 M4 M4 M3 M3 M4 M4 M3), and the two resistor halves stand either side of the switch. The pair's sources, the quad's drains and the LO gates run mirror-symmetric about the centre line. Every port and the inner nets SP, SN, DP and DN are labelled on metal in the top cell, so benches can probe them on the extracted netlist. The core measures 73.3 by 48.6 um (3560 um²). `make layout` writes build/layout/upmix_core.gds, which is never committed. The picture below is drawn from it by scripts/layout_png.py (`make layout-png`).
+upmix_core (the pair, the degeneration resistor and its switch, the tails and the quad) is drawn by layout/upmix_core.tcl, one Magic script that places the kit's device generators and draws straight wires between them. The pair (D M1 M2 M2 M1 D) and the quad (D M5 M6 M8 M7 M7 M8 M6 M5 D) are common-centroid rows with dummies, the tails are interdigitated (M3 M4 M4 M3 M3 M4 M4 M3), and the two resistor halves stand either side of the switch. The pair's sources, the quad's drains and the LO gates run mirror-symmetric about the centre line. Every port and the inner nets SP, SN, DP and DN are labelled on metal in the top cell, so benches can probe them on the extracted netlist. The core measures 73.3 by 49.7 um (3644 um²). `make layout` writes build/layout/upmix_core.gds, which is never committed. The picture below is drawn from it by scripts/layout_png.py (`make layout-png`).
 
 ![upmix_core layout](doc/upmix_core_layout.png)
 
-The tank, the bias, the LO coupling and the IF amplifier stay schematic. Every whole-circuit row runs with the core extracted by Magic (capacitance only), and the tank's MIM is tuned to the extracted capacitance of RFP and RFN.
+The tank, the bias, the LO coupling and the IF amplifier stay schematic. Every whole-circuit row runs with the core extracted by Magic (capacitance only), and the tank's MIM is tuned to the extracted capacitance of RFP and RFN. Magic extracts every finger as its own device (230 devices for the core's 11), so `make layout` also writes build/merged/upmix_core.spice, the same extraction with each device's parallel fingers merged into one device of the summed width and finger count (layout/extract.tcl, then scripts/merge_fingers.tcl). Fingers are never merged with m, which would give the whole device one finger's mismatch. Every capacitor of the extraction is kept, and the configurations hand the merged netlist to signoff by the cell's `extracted` key, which checks that it matches the schematic and holds at least half of Magic's capacitance. The quad row's tracks run DP, RFP, VSS, RFN, DN from the top, so each RF net sees both LO gate tracks alike (1.66 fF to each).
 
 ## Model
 
