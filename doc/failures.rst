@@ -142,6 +142,72 @@ IREF and VTAIL joined without an element
    one-square poly strip (res_generic_po) links IREF to VTAIL and drops
    2.5 mV.
 
+Dead operating point of the VBG loop
+   The cascodes XMC and XMC2 take their gates from VBG, and XMC2 feeds VBG
+   through XMP1 and XMP2. With VBG near 0.5 V, XMC2 and XMN3 both work in
+   weak inversion as equal devices, so the loop gain is close to one, and a
+   few millivolts of mismatch give the loop a second, stable operating point
+   there, with the master starved and the tails nearly off. Whether .op
+   lands on it depends on the seed. The ramp of the startup bench does not
+   come to rest on such a seed's dead targets, so that seed never settles.
+   The runs below are ``signoff sim`` with 40 fixed seeds and the core
+   extracted. 55aa665 is the design before the pair was resized (XMC, XMC2
+   and XMN3 at w=3 l=0.15); 363fe6e is the resized design without a
+   start-up.
+
+   ========  ==========  ============  ====  ===========================
+   commit    bench       corner        seed  figures of the dead seed
+   ========  ==========  ============  ====  ===========================
+   55aa665   startup     tt            36    2.26 mA, never settles
+   55aa665   startup     ss_hot_lowrc  32    2.89 mA, never settles
+   55aa665   startup     ss_hot_lowrc  36    2.87 mA, never settles
+   55aa665   conversion  tt            36    4.13 mW, cg_high -4.24 dB
+   55aa665   conversion  ss_hot_lowrc  32    4.78 mW, cg_high -1.89 dB
+   55aa665   conversion  ss_hot_lowrc  36    4.79 mW, cg_high -0.90 dB,
+                                             idd_change 21.7 %
+   363fe6e   startup     ss_cold       37    1.52 mA, never settles
+   ========  ==========  ============  ====  ===========================
+
+   The live seeds of those runs draw 7.38 to 8.31 mW. On 363fe6e no seed of
+   the conversion or startup bench came up dead at tt or ss_hot_lowrc, but
+   the margin was thin. We cut the loop in a copy of the bias, drove both
+   cascode gates from one swept source and read VBG, so that every
+   operating point is a crossing of VBG with the source (.dc decks made
+   from the startup runs of 363fe6e, outside sign-off). Below 0.8 V, VBG
+   stayed only 3.5 to 25 mV above the source at tt and ss_hot_lowrc, and
+   crossed it on 8 of the 40 seeds at ss_cold (8, 9, 12, 23, 32, 36, 37 and
+   38).
+
+   XMS4, an nfet_01v8_lvt of w=2 l=0.5 from VTAIL to VBG with its gate on
+   VTAIL, is the start-up. Whatever part of IREF the master cannot take
+   lifts VTAIL, and XMS4 carries it into XMN3 until XMC and its twin XMC2
+   take IREF. Once live, VTAIL sits 0.3 to 0.4 V below VBG and XMS4 is off
+   with its gate on its source. It is the last device of the cell, so the
+   IF amplifier and the rest of the bias keep their mismatch draws for a
+   given seed. The nominal figures did not move (conversion at tt 7.8124 mW
+   and 15.00 dB, startup current 4.3369 mA, before and after), and the
+   nominal start-up got shorter (736 to 525 ns at tt, 1250 to 914 ns at
+   ss_cold). With XMS4 in place (709b060), no seed is dead:
+
+   ============  ============  ========================================
+   bench         corner        40 seeds
+   ============  ============  ========================================
+   startup       tt            4.11 to 4.57 mA, settles in 509 to 662 ns
+   startup       ss_hot_lowrc  4.63 to 5.11 mA, settles in 457 to 611 ns
+   startup       ss_cold       3.45 to 3.85 mA, settles in 826 to 1004 ns
+   conversion    tt            7.41 to 8.23 mW, cg_high 14.01 to 15.92 dB
+   conversion    ss_hot_lowrc  7.51 to 8.28 mW, cg_high 11.39 to 13.21 dB
+   ============  ============  ========================================
+
+   In the loop cut with XMS4, VBG stays at least 0.21 V above the source
+   below 0.8 V on every one of the 40 seeds at tt, ss_hot_lowrc and
+   ss_cold. We also drew IREF from a PMOS mirror in those decks, so that
+   its pin cannot rise above the supply (the mirror's two devices change
+   every seed's draws). At ss_cold the margin is then still 81 mV, where
+   the bias without XMS4 had a dead point on 9 of the 40 seeds. The
+   startup_mismatch and startup_current_mismatch rows hold the ten fixed
+   seeds at tt.
+
 Layout
 ------
 
