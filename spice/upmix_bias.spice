@@ -64,7 +64,7 @@ XMS3 KICK VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 as=0.1218 ad=0.121
 
 * start-up of the VBG loop
 * XMC2 feeds VBG through XMP1 and XMP2 and takes its gate from VBG, so under mismatch the loop
-* can also rest with VBG near 0.6 V and almost no current. Whatever part of IREF the master
+* can also rest with VBG near 0.5 V and almost no current. Whatever part of IREF the master
 * cannot take then lifts VTAIL, and XMS4 carries it into XMN3 until XMC and its twin XMC2 take
 * IREF. Once live, VTAIL sits 0.3 to 0.4 V below VBG and XMS4 is off with its gate on its source.
 XMS4 VTAIL VTAIL VBG VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lvt for drive at 1.62 V and -40 C
