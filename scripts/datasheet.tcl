@@ -14,7 +14,7 @@ namespace eval datasheet {
         {{Low mode} upmix {cg_low s11_low flatness_low iip3_low iip3_low_every nf_low lo_low carrier_leakage_low}}
         {{Both modes} upmix {gain_step idd_change power}}
         {{Whole circuit} upmix {function_typical function_corners stability startup model_agreement}}
-        {{Mismatch} upmix {gain_step_mismatch idd_change_mismatch}}
+        {{Mismatch} upmix {gain_step_mismatch idd_change_mismatch startup_mismatch startup_current_mismatch}}
         {{Project rows} upmix {stability_emf startup_current loop_margin gain_step_crossing}}
         {{Drawn core alone} core {core_step}}
         {{Other rows} any {}}
@@ -44,6 +44,8 @@ namespace eval datasheet {
         loop_margin {IF amplifier loop phase margin}
         gain_step_crossing {gain step at ff, 1.62 V, 85 C over mismatch seeds}
         core_step {gain step of the core alone}
+        startup_mismatch {start-up time over mismatch seeds}
+        startup_current_mismatch {supply current after start-up over mismatch seeds}
         carrier_leakage_high {LO at the output over mismatch seeds}
         carrier_leakage_low {LO at the output over mismatch seeds}
     }
