@@ -5,9 +5,12 @@ The plan was reviewed before design work from the specification and the
 plan alone, and a second time later from the same two documents. The first
 cut was then reviewed as built, with runs at crossings of the
 specification's ranges, and the plan for the drawn core and the model was
-reviewed once more (rows 13 to 20). Each finding below was worked through a concrete case. The
-figures in the last column come from the schematic netlist of every cell,
-run with ``signoff sim`` or in the sign-off run named in the README.
+reviewed once more (rows 13 to 20). The drawn and modelled design was then
+reviewed as built, with runs at crossings and mismatch seeds that CI does
+not make, and so was the plan for the work beyond the specification (rows
+21 to 28). Each finding below was worked through a concrete case. The
+figures in the last column come from the netlists named beside them, run
+with ``signoff sim`` or in the sign-off run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -230,3 +233,89 @@ run with ``signoff sim`` or in the sign-off run named in the README.
        vsw fitted from the quad's current split (157 mV at tt).
      - model_agreement: the model reads 0.25 to 0.54 dB above the
        transistors at the four corners, in both modes within 0.6 dB.
+   * - 21
+     - The drawn core put 6.7 mV of LO (differential peak) on the tank at
+       tt with no mismatch, against 0.05 mV for the schematic, because each
+       RF track of the quad row ran beside one LO gate track (3.56 fF to
+       it against 1.97 fF to the other).
+     - serious
+     - The quad row's tracks run DP, RFP, VSS, RFN, DN, so both RF tracks
+       sit between the source tracks and see both gate tracks alike, and
+       the conversion bench prints the LO at the output in each mode.
+     - The extracted couplings, 1.66 fF from each LO net to each RF net,
+       and 0.09 and 0.06 mV of LO at the output at tt (conversion bench,
+       extracted core), are recorded in doc/failures.rst. The carrier
+       leakage rows over the seeds hold the rest.
+   * - 22
+     - The datasheet had no low-mode flatness or noise figure at any
+       corner and no low-mode IIP3 at tt or ff_cold.
+     - moderate
+     - The flatness bench runs both modes (MODE falls between the two
+       windows), the noise bench estimates both modes, and the datasheet
+       reads the figures that no row judges from each corner's bench log,
+       naming the source of each.
+     - the datasheet tables of the CI run named in doc/datasheet.rst;
+       tests/datasheet.test for the reading of bench logs.
+   * - 23
+     - A clean-clone CI run took 133 CPU-minutes, which a 2-core machine
+       would not finish well inside CI's 120 minutes, and each conversion
+       run simulated 480 ns of settling for two 40 ns windows.
+     - serious
+     - The whole-circuit rows simulate the merged extraction (row 27), and
+       the IF tones rise over 100 ns so that the windows open once the LO's
+       kick on the pair's gates has settled. Every figure stays within
+       0.0015 dB and idd_change within 0.0023 points of the long form at
+       tt and ff, 1.62 V, 85 C with low R and C.
+     - doc/transients.rst; the CPU time of .ci/run, measured with ``time``
+       and written in the README.
+   * - 24
+     - The model's IIP3 read 1.3 to 2.1 dB under the transistor two-tone
+       at tt, ss_cold and ss_hot, and after the pair grew 1.5 to 2.5 dB.
+     - moderate
+     - The fits now take the coupling from the IF amplifier to the pair's
+       gates (0.87 of the swing at tt in high mode), fit the amplifier
+       against the port voltage that a linear input would give, use
+       seventh-order odd fits, and the model's two-tone steps at 5 ps.
+     - doc/linearity.rst (``make linearity``): the model within 0.42 dB
+       of the transistors in both modes at tt, ss_cold and ss_hot.
+   * - 25
+     - Conversion gain spreads by about 2 dB over the ten seeds at tt while
+       the step holds, which would limit the image rejection of an I/Q pair
+       to about 26 dB from the gain error between the paths alone.
+     - moderate
+     - Not mended yet. The blocks that set the spread are to be found and
+       matched where each path owns them, with the I/Q pair.
+     - none yet. The I/Q pair's image-rejection row over the seeds is to
+       cover it, and the pair is not built.
+   * - 26
+     - A carrier-leakage row without mismatch would pass a layout fix while
+       the pair's offset, commutated to the LO frequency, put 6 to 34 mV on
+       the output over the seeds.
+     - serious
+     - The carrier leakage rows hold the LO at the output over the ten
+       fixed seeds at tt in each mode, at most 13 mV. The pair is four
+       times the area (120 by 0.3 um a side), and its bias replicas and the
+       degeneration followed.
+     - carrier_leakage_high and carrier_leakage_low; the attempts are in
+       doc/failures.rst.
+   * - 27
+     - Extracted finger by finger, the IF amplifier and the bias would grow
+       a conversion run from about 250 to 735 devices and 6.2 CPU-minutes.
+     - serious
+     - ``make layout`` merges each extracted device's parallel fingers into
+       one device of the summed width and finger count, never with m, and
+       the configurations hand that netlist to signoff by the cell's
+       ``extracted`` key, which checks its match and capacitance.
+     - tests/merge.test; the extraction check of every sign-off run; the
+       CPU time of .ci/run in the README.
+   * - 28
+     - The cascodes of the tail master and of the VBG copy take their gates
+       from VBG, which that copy feeds, and no start-up covered the loop.
+       Seeds rested dead (VBG near 0.6 V, about 2.2 mA).
+     - serious
+     - XMS4, a small lvt device from VTAIL to VBG with its gate on VTAIL,
+       carries into the VBG replica whatever part of IREF the master cannot
+       take. Once live, VTAIL sits 0.3 to 0.4 V below VBG and XMS4 is off.
+     - startup_mismatch and startup_current_mismatch over the ten seeds at
+       tt; 40 seeds at tt and at ss, 1.62 V, 85 C with low R and C all
+       live, recorded in doc/failures.rst.
