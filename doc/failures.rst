@@ -156,7 +156,12 @@ Carrier leakage from the pair's offset
       16.3 um (132 ohm at tt) to re-centre the step, kept. The step is 6.49
       dB at ss_hot_lowrc and 9.50 dB at ff_cold_highrc (schematic, nominal
       seed), and the ten seeds on the extracted core give 1.1 to 7.7 mV in
-      high mode and 0.4 to 4.7 mV in low mode (commit 2324caa).
+      high mode and 0.4 to 4.7 mV in low mode (commit 2324caa). The
+      start-up device that the bias gained later (below) comes ahead of the
+      core in the netlist and shifts its mismatch draws. On 932ab7a the ten
+      seeds give 1.0 to 10.9 mV in high mode and 0.2 to 7.5 mV in low mode,
+      and 40 seeds of 363fe6e with that device gave 0.7 to 9.7 mV in high
+      mode, so the limit holds with about 1.6 dB on the worst fixed seed.
 
    The longer pair follows mobility more than the velocity-saturated one,
    so the step's spread over the crossings grew from 2.8 to 3.0 dB and each
