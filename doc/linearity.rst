@@ -14,18 +14,18 @@ to the source's available power.
 The transistor figures come from bench twotone of bench/linearity.toml, with the core
 extracted from its layout and the other blocks as schematics. The model figures come from
 bench model of signoff/upmix.toml at the same corner, whose fits read the same extracted
-core. Every run was made from commit ce5ca5e.
+core. Every run was made from commit 61c37df.
 
    ======== ====== =========== ========= ============
    corner   mode   transistor  model     model less
                    IIP3 (dBm)  IIP3      transistor
    ======== ====== =========== ========= ============
-   tt       high         -4.82     -5.13        -0.30
-   tt       low           2.35      2.42         0.06
-   ss_cold  high         -6.39     -6.80        -0.42
-   ss_cold  low           0.45      0.36        -0.08
-   ss_hot   high         -4.28     -4.66        -0.37
-   ss_hot   low           2.45      2.16        -0.29
+   tt       high         -4.83     -5.13        -0.30
+   tt       low           2.10      2.17         0.08
+   ss_cold  high         -6.39     -6.81        -0.42
+   ss_cold  low           0.27      0.20        -0.06
+   ss_hot   high         -4.29     -4.66        -0.37
+   ss_hot   low           2.20      1.95        -0.25
    ======== ====== =========== ========= ============
 
 The model lies within 0.42 dB of the transistors in every row (furthest under them, high mode at ss_cold), inside the 1.0 dB that we allow.
