@@ -181,7 +181,9 @@ the project row startup_current, which runs at the locked corners only
 (ff_hot_lv_highrc), flatness at most 0.57 dB in high mode and 0.58 dB in
 low mode, the start-up settles within 743 ns, the IF loop keeps 124.5
 degrees or more, the supply current at the operating point reaches 4.94 mA
-(ff_hot_lv), and the LO at the output with no mismatch stays at or under
+(ff_hot_lv) and, over 40 seeds at ss_hot_lowrc, 5.11 mA, above the 5.0 mA
+bound of startup_current, which only the locked corners hold (startup bench,
+doc/failures.rst, Dead operating point of the VBG loop), and the LO at the output with no mismatch stays at or under
 0.10 mV in both modes. The loop bench's
 crossing frequency is that of the crossing with the least margin, so from
 one corner to the next it moves between crossings from a few MHz to about

@@ -72,25 +72,24 @@ Curves
 
 The curves come from the curves bench of bench/datasheet.toml, run by ``make
 datasheet`` at tt and at ss_hot, which gave the lowest high-mode conversion
-gain of the four corners in the CI run of 537d195. As in sign-off, upmix_core
-is extracted from its layout by Magic (capacitance only) and the other cells
-are schematic. The cells, the benches that the curves follow and the tone
-measurement are those of that commit.
+gain of the four corners in the CI run of cf64691. As in sign-off, upmix_core
+is the merged extraction of its layout (Magic, capacitance only, each
+device's fingers merged) and the other cells are schematic. The curves were
+run on bb306ab, whose cells, benches and tone measurement are those of
+cf64691.
 
 Conversion gain is measured with one transient for each IF frequency, with
 the source, LO, load and mode sequence of the conversion bench (MODE falls at
 550 ns). Each window must hold whole periods of both the IF and the RF tone,
-so the high-mode window ends at 540 ns and the low-mode window opens at
-600 ns, as in that bench, and each is 40 ns long at 50 and 100 MHz, 50 ns at
+so the high-mode window ends at 290 ns and the low-mode window opens at
+310 ns, as in that bench, and each is 40 ns long at 50 and 100 MHz, 50 ns at
 60 and 80 MHz, and 100 ns at 70 and 90 MHz. The tones are taken with the DFT
 of scripts/tone.tcl. S11 is swept from 10 to 300 MHz in 2 MHz steps in both
 modes, as the s11 bench does over the IF band.
 
-At 50 MHz the curves give the sign-off figures of the tables (cg_high of
-14.65 dB at tt and 13.69 dB at ss_hot, with gain steps of 8.03 and 8.11 dB),
-and the worst S11 from 50 to 100 MHz is that of the s11 rows. The change of
-gain from 50 MHz to 70 and 100 MHz agrees with the three-tone flatness bench
-of the same CI run to within 0.002 dB at both corners.
+At 50 MHz the curves give cg_high of 15.01 dB at tt and 14.08 dB at ss_hot,
+with gain steps of 7.88 and 7.89 dB, as the conversion rows of the tables
+do, and the worst S11 from 50 to 100 MHz is that of the s11 rows.
 
 .. figure:: datasheet_conversion_gain.png
 
@@ -115,13 +114,15 @@ model's two-tone transient at input levels from -35 to -15 dBm per tone
 (tones at 50 and 55 MHz, IM3 at LO + 45 and LO + 60 MHz, high mode from 500
 to 700 ns and low mode from 800 to 1000 ns). The intercepts are read at
 -25 dBm per tone, as in the model bench, and referred to the available power
-of the 100 ohm source: -5.97 dBm in high mode and 0.82 dBm in low mode at tt.
+of the 100 ohm source: -5.13 dBm in high mode and 2.17 dBm in low mode at tt.
 
 The model's third-order term is a plain cubic, so it describes the mixer
 only well below the intercept. The high-mode fundamental already compresses
 at -15 dBm per tone. A transistor two-tone at tt with the same tones and
-windows gives -4.70 dBm in high mode and 2.23 dBm in low mode, so the model
-reads 1.3 and 1.4 dB low (doc/linearity.rst, ``make linearity``).
+windows gives -4.83 dBm in high mode and 2.10 dBm in low mode, so the model
+reads 0.30 dB low and 0.08 dB high (doc/linearity.rst, ``make linearity``,
+on 61c37df, whose cells are those of cf64691). The same record holds ss_cold
+and ss_hot, where the model lies within 0.42 dB of the transistors.
 
 .. figure:: datasheet_model_twotone.png
 
@@ -140,14 +141,14 @@ Layout
 ------
 
 upmix_core (the pair, the degeneration resistor and its switch, the tails and
-the quad) measures 73.3 by 48.6 um. The picture is drawn by
+the quad) measures 73.3 by 49.7 um. The picture is drawn by
 scripts/layout_png.py from build/layout/upmix_core.gds, which
 layout/upmix_core.tcl writes (``make layout-png``).
 
 .. figure:: upmix_core_layout.png
 
-   Layout of upmix_core as layout/upmix_core.tcl draws it at 3f0ea62, unchanged
-   at 537d195, rendered by ``make layout-png``.
+   Layout of upmix_core as layout/upmix_core.tcl draws it at 1672c9c, unchanged
+   at cf64691, rendered by ``make layout-png``.
 
 Regenerating
 ------------
@@ -161,7 +162,7 @@ DATASHEET_RUN. Another run's folders are given with DATASHEET_UPMIX and
 DATASHEET_CORE (``make datasheet-tables`` writes the tables alone), for
 example::
 
-   make datasheet-tables DATASHEET_RUN="CI run of 537d195" \
+   make datasheet-tables DATASHEET_RUN="CI run of cf64691" \
        DATASHEET_UPMIX=CLONE/build/signoff/upmix \
        DATASHEET_CORE=CLONE/build/signoff/core
 

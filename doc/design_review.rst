@@ -210,9 +210,10 @@ with ``signoff sim`` or in the sign-off run named in the README.
        seeds. The spread between the corners (about 2.8 dB) is left,
        because it comes from the poly corner and the pair's gm over
        temperature, and the tails must stay mirrors of IREF.
-     - doc/crossings.rst: 0.52 dB to the minimum at the lowest seed of ss,
-       1.62 V, 85 C with low R and C, and 0.44 dB to the maximum at the
-       highest seed of ff, 1.98 V, -40 C with high R and C.
+     - doc/crossings.rst: 0.36 dB to the minimum at the lowest seed of ss,
+       1.62 V, 85 C with low R and C, and 0.42 dB to the maximum at the
+       highest seed of ff, 1.98 V, -40 C with high R and C, with the larger
+       pair of row 26 (extracted core).
    * - 19
      - The model's fits would read a balanced quad. In .dc and .ac the LO
        coupling is open, so LOGP and LOGN sit at the same level, the pair's
@@ -231,8 +232,9 @@ with ``signoff sim`` or in the sign-off run named in the README.
      - moderate
      - None is used. The model's tanh(vLO/vsw) carries the switching, with
        vsw fitted from the quad's current split (157 mV at tt).
-     - model_agreement: the model reads 0.25 to 0.54 dB above the
-       transistors at the four corners, in both modes within 0.6 dB.
+     - model_agreement: the model's high-mode gain lies within 0.11 to
+       0.34 dB of the transistors at the four corners (CI run named in the
+       README).
    * - 21
      - The drawn core put 6.7 mV of LO (differential peak) on the tank at
        tt with no mismatch, against 0.05 mV for the schematic, because each
@@ -254,7 +256,8 @@ with ``signoff sim`` or in the sign-off run named in the README.
        windows), the noise bench estimates both modes, and the datasheet
        reads the figures that no row judges from each corner's bench log,
        naming the source of each.
-     - the datasheet tables of the CI run named in doc/datasheet.rst;
+     - the datasheet tables of the CI run named in doc/datasheet.rst
+       (doc/datasheet_tables.rst);
        tests/datasheet.test for the reading of bench logs.
    * - 23
      - A clean-clone CI run took 133 CPU-minutes, which a 2-core machine
@@ -267,7 +270,8 @@ with ``signoff sim`` or in the sign-off run named in the README.
        0.0015 dB and idd_change within 0.0023 points of the long form at
        tt and ff, 1.62 V, 85 C with low R and C.
      - doc/transients.rst; the CPU time of .ci/run, measured with ``time``
-       and written in the README.
+       and written in the README (15.4 CPU-minutes on a clean clone of
+       cf64691).
    * - 24
      - The model's IIP3 read 1.3 to 2.1 dB under the transistor two-tone
        at tt, ss_cold and ss_hot, and after the pair grew 1.5 to 2.5 dB.
@@ -296,8 +300,9 @@ with ``signoff sim`` or in the sign-off run named in the README.
        fixed seeds at tt in each mode, at most 13 mV. The pair is four
        times the area (120 by 0.3 um a side), and its bias replicas and the
        degeneration followed.
-     - carrier_leakage_high and carrier_leakage_low; the attempts are in
-       doc/failures.rst.
+     - carrier_leakage_high and carrier_leakage_low (at most 10.89 and
+       7.47 mV over the ten seeds on the extracted core in the CI run named
+       in the README); the attempts are in doc/failures.rst.
    * - 27
      - Extracted finger by finger, the IF amplifier and the bias would grow
        a conversion run from about 250 to 735 devices and 6.2 CPU-minutes.

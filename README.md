@@ -42,10 +42,9 @@ g1 = k·a1·b1 and g3 = k·b1·a3 + b3·(k·a1)³, so the IF amplifier's own thi
 
 ## Results
 
-The tables come from `.ci/run` on a clean clone of commit 0175b6c (2026-12-24), which ran `signoff run` on signoff/core.toml and signoff/upmix.toml with the PDK's device models. scripts/results_table.tcl wrote them from that run's report and from the netlists it simulated. The source column names the netlist of each figure: "extracted layout" is the whole circuit with upmix_core extracted by Magic and the other cells schematic, and "model" is the behavioural model fitted in the same run from block simulations of that netlist. Rows with several runs give their range: the mismatch rows run 10 fixed seeds at tt, gain_step_crossing 10 seeds at ff with 1.62 V and 85 C, and function_corners runs each process corner at both ends of supply and temperature. A dash marks a corner at which the row is not run. The rows after model_agreement (stability_emf, startup_current, loop_margin, gain_step_crossing) are the project's own. The whole CI run took 829 s of wall time on 8 cores, and earlier runs of 5e8f5e9 and 5d1b6d0 gave the same tables. `signoff run` ended SIGNOFF PASS on both configurations. In a clean clone of 5e8f5e9, `signoff run --release`, which allows nothing open, ended with these last lines:
+The tables come from `.ci/run` on a clean clone of commit cf64691 (2026-12-24) with an empty HOME, which ran the unit tests (168 passed) and `signoff run` on signoff/core.toml and signoff/upmix.toml with the PDK's device models. scripts/results_table.tcl wrote them from that run's report and from the netlists it simulated. The source column names the netlist of each figure: "extracted layout" is the whole circuit with upmix_core's merged extraction and the other cells schematic, and "model" is the behavioural model fitted in the same run from block simulations of that netlist. Rows with several runs give their range: the mismatch, carrier leakage and start-up seed rows run 10 fixed seeds at tt, gain_step_crossing 10 seeds at ff with 1.62 V and 85 C, and function_corners runs each process corner at both ends of supply and temperature. A dash marks a corner at which the row is not run. The rows after model_agreement are the project's own. `signoff run` ended SIGNOFF PASS on both configurations.
 
-    SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals
-    SIGNOFF PASS upmix: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+CPU time. `time bash .ci/run` on that clean clone took 188 s of wall time on 8 cores and 15.4 CPU-minutes (user 15 min 10 s, system 13 s). Before the merged extraction and the shorter transients a clean-clone CI run took 133 CPU-minutes. The drawn blocks of the next step have 60 CPU-minutes, and the I/Q pair 100.
 
 The drawn core alone (bench/core.spice), from signoff/core.toml. DRC has zero errors in KLayout's deck and Magic's rules, LVS matches, and the layout fault is caught.
 
@@ -54,40 +53,44 @@ Netlists of this run (extracted from the layout: upmix_core).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | source | status |
 |---|---|---|---|---|---|---|---|
-| core_step | at least 6, at most 10 dB | 8.029 | 8.898 | 8.116 | 7.973 | extracted layout | met |
+| core_step | at least 6, at most 10 dB | 7.878 | 8.851 | 7.899 | 7.858 | extracted layout | met |
 <!-- end of the written table -->
 
-The whole mixer, from signoff/upmix.toml. Note that signoff labels these rows "met on the schematic" although the run's netlist of upmix_core is Magic's extraction, which signoff/pending lists as a fault of the tool.
+The whole mixer, from signoff/upmix.toml. Note that signoff labels these rows "met on the schematic" although the run's netlist of upmix_core is the merged extraction, which signoff/pending lists as a fault of the tool.
 
 <!-- written by scripts/results_table.tcl -->
 Netlists of this run (extracted from the layout: upmix_core; schematic: upmix_bias, upmix_ifamp, upmix_lobias, upmix_tank).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | source | status |
 |---|---|---|---|---|---|---|---|
-| cg_high | at least 5 dB | 14.65 | 15.85 | 13.69 | 15.05 | extracted layout | met |
-| gain_step | at least 6, at most 10 dB | 8.029 | 8.894 | 8.113 | 7.978 | extracted layout | met |
-| gain_step_mismatch | at least 6, at most 10 dB | 7.956 to 8.094 (10 runs) | - | - | - | extracted layout | met |
-| idd_change | at most 2 % | 0.00447 | 0.00682 | 0.00321 | 0.00424 | extracted layout | met |
-| idd_change_mismatch | at most 2 % | 0.00377 to 0.00596 (10 runs) | - | - | - | extracted layout | met |
-| power | at most 12 mW | 7.817 | - | - | - | extracted layout | met |
-| s11_high | at most -10 dB | -44.78 | -31.86 | -20.51 | -19.95 | extracted layout | met |
-| s11_low | at most -10 dB | -44.4 | -31.86 | -20.52 | -19.95 | extracted layout | met |
-| flatness | at most 1 dB | 0.076 | 0.5457 | 0.5815 | 0.3861 | extracted layout | met |
-| iip3_low | at least -5 dBm | - | -1.536 | 0.2899 | - | model | met |
-| iip3_high | at least -8 dBm | -5.972 | -7.865 | -5.503 | -6.699 | model | stretch, met |
-| nf_high | at most 15 dB | 13.27 | 11.69 | 13.35 | 13.67 | extracted layout | stretch, met |
-| function_typical | at least 5 dB | 14.65 | - | - | - | extracted layout | met |
-| function_corners | at least 5 dB | 13.24 to 16.34 (4 runs) | - | 13.69 to 16.93 (4 runs) | 11.7 to 15.05 (4 runs) | extracted layout | met |
+| cg_high | at least 5 dB | 15.01 | 16.55 | 14.08 | 15.3 | extracted layout | met |
+| gain_step | at least 6, at most 10 dB | 7.875 | 8.844 | 7.894 | 7.861 | extracted layout | met |
+| gain_step_mismatch | at least 6, at most 10 dB | 7.767 to 7.94 (10 runs) | - | - | - | extracted layout | met |
+| idd_change | at most 2 % | 0.00494 | 0.0071 | 0.00551 | 0.00443 | extracted layout | met |
+| idd_change_mismatch | at most 2 % | 0.00422 to 0.00621 (10 runs) | - | - | - | extracted layout | met |
+| power | at most 12 mW | 7.813 | - | - | - | extracted layout | met |
+| s11_high | at most -10 dB | -44.65 | -31.6 | -20.48 | -19.94 | extracted layout | met |
+| s11_low | at most -10 dB | -44.94 | -31.78 | -20.5 | -19.94 | extracted layout | met |
+| flatness | at most 1 dB | 0.101 | 0.582 | 0.6136 | 0.3491 | extracted layout | met |
+| iip3_low | at least -5 dBm | - | 0.2006 | 1.948 | - | model | met |
+| iip3_high | at least -8 dBm | -5.132 | -6.812 | -4.665 | -5.821 | model | stretch, met |
+| nf_high | at most 15 dB | 12.36 | 10.56 | 12.83 | 11.95 | extracted layout | stretch, met |
+| function_typical | at least 5 dB | 15.01 | - | - | - | extracted layout | met |
+| function_corners | at least 5 dB | 13.42 to 16.89 (4 runs) | - | 14.08 to 17.69 (4 runs) | 11.74 to 15.3 (4 runs) | extracted layout | met |
 | stability | at most 1 dB | 0 | 0 | 0 | 0 | extracted layout | met |
-| startup | at most 2000 ns | 719 | 1266 | 928.1 | 561.1 | extracted layout | met |
-| model_agreement | at most 1 dB | 0.4104 | 0.2689 | 0.2494 | 0.5405 | model | met |
-| stability_emf | at most 1 dB | 0.00135 | 0.0007965 | 0.0006107 | 0.002126 | extracted layout | met |
-| startup_current | at least 3.3, at most 5.0 mA | 4.332 | 3.611 | 4.016 | 4.564 | extracted layout | met |
+| startup | at most 2000 ns | 524.5 | 913.5 | 692.5 | 416.5 | extracted layout | met |
+| model_agreement | at most 1 dB | 0.1681 | 0.3383 | 0.2972 | 0.1107 | model | met |
+| stability_emf | at most 1 dB | 0.0006399 | 0.0001642 | 4.534e-05 | 0.001412 | extracted layout | met |
+| startup_current | at least 3.3, at most 5.0 mA | 4.337 | 3.652 | 4.045 | 4.534 | extracted layout | met |
 | loop_margin | at least 45 deg | 132.3 | 128.1 | 123.7 | 142.4 | extracted layout | met |
-| gain_step_crossing | at least 6, at most 10 dB | - | - | - | 6.908 to 7.105 (10 runs) | extracted layout | met |
+| gain_step_crossing | at least 6, at most 10 dB | - | - | - | 6.696 to 6.873 (10 runs) | extracted layout | met |
+| carrier_leakage_high | at most 13 mV | 1.044 to 10.89 (10 runs) | - | - | - | extracted layout | met |
+| carrier_leakage_low | at most 13 mV | 0.1768 to 7.466 (10 runs) | - | - | - | extracted layout | met |
+| startup_mismatch | at most 2000 ns | 517.5 to 662.5 (10 runs) | - | - | - | extracted layout | met |
+| startup_current_mismatch | at least 3.3, at most 5.0 mA | 4.206 to 4.561 (10 runs) | - | - | - | extracted layout | met |
 <!-- end of the written table -->
 
-No row misses its limit. The model meets iip3_low with -1.54 dBm at ss_cold and 0.29 dBm at ss_hot, and agrees with the transistors within 0.25 to 0.54 dB in high mode (and 0.09 to 0.34 dB in low mode) at the four corners, reading high at each. The stretch row iip3_high is lowest at ss_cold, -7.87 dBm against -8 dBm. All three planted faults are caught in that run. The switch tied to VSS in the layout script and the schematic fails idd_change on the extracted core (98 to 126 percent). The degeneration halves drawn 2 um long in the layout script fail iip3_low at ss_cold (-6.54 dBm). A quad gate strapped to the wrong LO net in the layout script fails LVS. The transistor two-tone at tt (doc/linearity.rst) gives IIP3 of -4.70 dBm in high mode and 2.23 dBm in low mode, 1.3 and 1.4 dB above the model. Outside the rows, the crossings of the specification's ranges are recorded in doc/crossings.rst. There the gain step is lowest at ss, 1.62 V, 85 C with low R and C (6.52 dB on the lowest of 10 seeds) and highest at ff, 1.98 V, -40 C with high R and C (9.56 dB), and cg_high is lowest at ff, 1.62 V, 85 C with low R and C (11.70 dB, 2.95 dB under tt).
+No row misses its limit. The model meets iip3_low with 0.20 dBm at ss_cold and 1.95 dBm at ss_hot, and agrees with the transistors' conversion gain within 0.11 to 0.34 dB at the four corners. The stretch row iip3_high is lowest at ss_cold, -6.81 dBm against -8 dBm. The LO at the output (carrier leakage) is set by the pair's offset, which the quad commutates to the LO frequency. Over the ten seeds it reaches 10.89 mV in high mode and 7.47 mV in low mode against 13 mV, and with no mismatch it stays under 0.1 mV at every corner (doc/datasheet_tables.rst). All three planted faults are caught in that run. The switch tied to VSS fails idd_change on the extracted core (116 to 157 percent). The degeneration halves drawn and written 2 um long fail iip3_low at ss_cold (-5.32 dBm against -5 dBm, a thin catch that the transistor two-tone under the same fault confirms at -5.16 dBm, doc/failures.rst). A quad gate strapped to the wrong LO net in the layout script fails LVS. The transistor two-tone (doc/linearity.rst) puts the model within 0.42 dB of the transistors' IIP3 in both modes at tt, ss_cold and ss_hot. Outside the rows, the crossings of the specification's ranges are recorded in doc/crossings.rst. There the gain step is lowest at ss, 1.62 V, 85 C with low R and C (6.36 dB on the lowest of 10 seeds) and highest at ff, 1.98 V, -40 C with high R and C (9.58 dB), and cg_high is lowest at ff, 1.62 V, 85 C with low R and C (11.74 dB, 3.26 dB under tt). The transient lengths and the check that the shorter ones give the same figures are in doc/transients.rst.
 
 ## Ports
 
@@ -111,7 +114,7 @@ Each cell is one hand-written SPICE subcircuit under spice/, and spice/upmix.spi
 | target | does |
 |---|---|
 | `make datasheet` | curves at tt and ss_hot, the model's two-tone sweep, the plots and the tables of doc/datasheet.rst |
-| `make linearity` | transistor and model two-tone at tt, written to doc/linearity.rst |
+| `make linearity` | transistor and model two-tone at tt, ss_cold and ss_hot, written to doc/linearity.rst |
 | `make crossings` | each block's shortest bench at the crossings of bench/crossings.toml, recorded in doc/crossings.rst |
 | `make layout-png` | the layout picture |
 
