@@ -1,6 +1,7 @@
 # Curves bench of bench/datasheet.toml: conversion gain against IF frequency and S11 against frequency
 source [file join [file dirname [info script]] tone.tcl]
 source [file join [file dirname [info script]] decks.tcl]
+source [file join [file dirname [info script]] netlists.tcl]
 
 namespace eval curves {
     variable loFrequency 1900e6
@@ -159,7 +160,7 @@ proc curves::Column {data name path} {
 
 # The cells of the run, named as in the datasheet
 proc curves::netlist_words {text} {
-    if {[regexp -line {^\* upmix_core, extracted by (Magic|the project)} $text]} {
+    if {[netlists::extraction $text upmix_core] ne ""} {
         return "extracted core"
     }
     if {[regexp -line {^\.subckt upmix_core } $text]} {

@@ -5,6 +5,7 @@
 #   tclsh scripts/model.tcl sweep      model two-tone over input level, for the datasheet
 source [file join [file dirname [info script]] fit.tcl]
 source [file join [file dirname [info script]] decks.tcl]
+source [file join [file dirname [info script]] netlists.tcl]
 
 set root [pwd]
 
@@ -597,7 +598,7 @@ if {[catch {
         Print transistor_iip3_high_dbm [dict get $intercepts high]
         Print transistor_iip3_low_dbm [dict get $intercepts low]
     } elseif {$task eq "sweep"} {
-        if {![regexp -line {^\* upmix_core, extracted by (Magic|the project)} [Slurp $env(SIGNOFF_NETLIST)]]} {
+        if {[netlists::extraction [Slurp $env(SIGNOFF_NETLIST)] upmix_core] eq ""} {
             error "the run's upmix_core is not the extracted one"
         }
         set heading [list "# bench model_sweep, corner $env(SIGNOFF_CORNER),\

@@ -2,12 +2,22 @@
 
 namespace eval netlists {}
 
+# How signoff marks an extracted netlist of CELL: "extracted by Magic" for
+# its own extraction, "extracted by the project" for one handed to it by the
+# cell's extracted key (our merged extraction). Returns magic, merged or "".
+proc netlists::extraction {text cell} {
+    if {[regexp -line "^\\* $cell, extracted by Magic" $text]} {
+        return magic
+    }
+    if {[regexp -line "^\\* $cell, extracted by the project" $text]} {
+        return merged
+    }
+    return ""
+}
+
 # Returns {extracted schematic merged}: the cells whose netlist under
 # FOLDER/netlists was extracted from the layout, those simulated from their
 # schematic, and those of the extracted whose fingers were merged.
-# signoff marks Magic's own extraction "extracted by Magic" and a netlist
-# handed to it by a cell's extracted key (our merged extraction) "extracted by
-# the project".
 proc netlists::sources {folder} {
     set extracted {}
     set schematic {}
@@ -21,10 +31,10 @@ proc netlists::sources {folder} {
         set channel [open $path r]
         set first [gets $channel]
         close $channel
-        if {[string match "*extracted by the project*" $first]} {
-            lappend merged $name
-        } elseif {![string match "*extracted by Magic*" $first]} {
-            error "$path: can't tell how it was made from its first line \"$first\""
+        switch -- [extraction $first $name] {
+            merged {lappend merged $name}
+            magic {}
+            default {error "$path: can't tell how it was made from its first line \"$first\""}
         }
         lappend extracted $name
     }

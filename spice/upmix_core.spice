@@ -19,8 +19,9 @@ XM3 SP VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=40 as=36.54 ad=34.8 
 XM4 SN VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=40 as=36.54 ad=34.8 ps=264.18 pd=251.6 $ same as XM3
 
 * LO quad
-* The quad is wide so that DP and DN stay at least 75 mV above the pair's Vdsat
-* at the LO crossing at 1.62 V. It puts about 68 fF on each RF node.
+* The quad is wide so that DP and DN stay at least 54 mV above the pair's Vdsat at the
+* LO crossing, at 1.62 V and every process, temperature and passive corner of the crossings.
+* It puts about 68 fF on each RF node.
 XM5 RFP LOGP DP VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 as=9.57 ad=8.7 ps=72.38 pd=65.8 $ 0.5 mA each at the crossing
 XM6 RFN LOGN DP VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 as=9.57 ad=8.7 ps=72.38 pd=65.8 $ same as XM5
 XM7 RFN LOGP DN VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 as=9.57 ad=8.7 ps=72.38 pd=65.8 $ same as XM5

@@ -10,7 +10,7 @@ upmix is the transmit up-conversion mixer of a 2 GHz transceiver in SKY130 at 1.
                         upmix_bias ◄── IREF 50 uA                upmix_lobias ◄── LOP/LON, 50 ohm per side
 ```
 
-The IF amplifier is a pair of low-threshold CMOS inverters with resistive feedback, matched to 100 ohm differential. Both inverters draw their 2 mA from one PMOS head source. We feed that head from a constant-gm reference in upmix_bias, a beta multiplier whose resistor is a string of copies of the feedback resistor, so the inverters' gm follows 1/Rf over the poly corners and the amplifier's gain holds. The inverter outputs are AC coupled to the gates of the pair (M1, M2 in upmix_core). Each pair device has its own 1 mA tail, a 20-unit mirror of IREF whose master is held at the tails' drain voltage, and a 264 ohm res_generic_po in two 132 ohm halves links the two sources. The pair is 120 um by 0.3 um a side, four times the area that its current needs, because the quad commutates the pair's offset current straight to the LO frequency and the LO at the output falls with the offset. In high mode an nfet_01v8 switch shorts that resistor. Gain control by switched source degeneration of an inverter transconductor is described in J.-J. Wang et al., "Low power up-conversion mixer with gain control function", AEÜ International Journal of Electronics and Communications, 2016, Section 2. Here the inverters form a separate matched IF amplifier, and the switched degeneration sits in the split-tail pair. The quad (M5 to M8) is driven by a 1900 MHz LO through on-chip coupling with its gates biased at 7/9 of VDD, and the load is a 7 nH parallel tank with a loaded Q near 5, centred at 1975 MHz.
+The IF amplifier is a pair of low-threshold CMOS inverters with resistive feedback, matched to 100 ohm differential. Both inverters draw their 2 mA from one PMOS head source. We feed that head from a constant-gm reference in upmix_bias, a beta multiplier whose resistor is a string of copies of the feedback resistor, so the inverters' gm follows 1/Rf over the poly corners and the amplifier's gain holds. The inverter outputs are AC coupled to the gates of the pair (M1, M2 in upmix_core). Each pair device has its own 1 mA tail, a 20-unit mirror of IREF whose master is held at the tails' drain voltage, and a 264 ohm res_generic_po in two 132 ohm halves links the two sources. The pair is 120 um by 0.3 um a side, four times the area of the 60 by 0.15 um pair it replaced, because the quad commutates the pair's offset current straight to the LO frequency and the LO at the output falls with the offset. The 1.8 pF coupling capacitors then pass 0.87 of the inverters' swing to the larger gates at tt. In high mode an nfet_01v8 switch shorts that resistor. Gain control by switched source degeneration of an inverter transconductor is described in J.-J. Wang et al., "Low power up-conversion mixer with gain control function", AEÜ International Journal of Electronics and Communications, 2016, Section 2. Here the inverters form a separate matched IF amplifier, and the switched degeneration sits in the split-tail pair. The quad (M5 to M8) is driven by a 1900 MHz LO through on-chip coupling with its gates biased at 7/9 of VDD, and the load is a 7 nH parallel tank with a loaded Q near 5, centred at 1975 MHz.
 
 ## Layout
 
