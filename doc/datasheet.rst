@@ -72,11 +72,11 @@ Curves
 
 The curves come from the curves bench of bench/datasheet.toml, run by ``make
 datasheet`` at tt and at ss_hot, which gave the lowest high-mode conversion
-gain of the four corners in the CI run of cf64691. As in sign-off, upmix_core
+gain of the four corners in the CI run of 2484ca7. As in sign-off, upmix_core
 is the merged extraction of its layout (Magic, capacitance only, each
 device's fingers merged) and the other cells are schematic. The curves were
 run on bb306ab, whose cells, benches and tone measurement are those of
-cf64691.
+2484ca7.
 
 Conversion gain is measured with one transient for each IF frequency, with
 the source, LO, load and mode sequence of the conversion bench (MODE falls at
@@ -121,7 +121,7 @@ only well below the intercept. The high-mode fundamental already compresses
 at -15 dBm per tone. A transistor two-tone at tt with the same tones and
 windows gives -4.83 dBm in high mode and 2.10 dBm in low mode, so the model
 reads 0.30 dB low and 0.08 dB high (doc/linearity.rst, ``make linearity``,
-on 61c37df, whose cells are those of cf64691). The same record holds ss_cold
+on 61c37df, whose cells are those of 2484ca7). The same record holds ss_cold
 and ss_hot, where the model lies within 0.42 dB of the transistors.
 
 .. figure:: datasheet_model_twotone.png
@@ -148,7 +148,7 @@ layout/upmix_core.tcl writes (``make layout-png``).
 .. figure:: upmix_core_layout.png
 
    Layout of upmix_core as layout/upmix_core.tcl draws it at 1672c9c, unchanged
-   at cf64691, rendered by ``make layout-png``.
+   at 2484ca7, rendered by ``make layout-png``.
 
 Regenerating
 ------------
@@ -162,7 +162,7 @@ DATASHEET_RUN. Another run's folders are given with DATASHEET_UPMIX and
 DATASHEET_CORE (``make datasheet-tables`` writes the tables alone), for
 example::
 
-   make datasheet-tables DATASHEET_RUN="CI run of cf64691" \
+   make datasheet-tables DATASHEET_RUN="CI run of 2484ca7" \
        DATASHEET_UPMIX=CLONE/build/signoff/upmix \
        DATASHEET_CORE=CLONE/build/signoff/core
 

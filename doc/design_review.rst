@@ -270,8 +270,8 @@ with ``signoff sim`` or in the sign-off run named in the README.
        0.0015 dB and idd_change within 0.0023 points of the long form at
        tt and ff, 1.62 V, 85 C with low R and C.
      - doc/transients.rst; the CPU time of .ci/run, measured with ``time``
-       and written in the README (15.4 CPU-minutes on a clean clone of
-       cf64691).
+       and written in the README (15.7 CPU-minutes on a clean clone of
+       2484ca7).
    * - 24
      - The model's IIP3 read 1.3 to 2.1 dB under the transistor two-tone
        at tt, ss_cold and ss_hot, and after the pair grew 1.5 to 2.5 dB.

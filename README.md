@@ -42,9 +42,9 @@ g1 = k·a1·b1 and g3 = k·b1·a3 + b3·(k·a1)³, so the IF amplifier's own thi
 
 ## Results
 
-The tables come from `.ci/run` on a clean clone of commit cf64691 (2026-12-24) with an empty HOME, which ran the unit tests (168 passed) and `signoff run` on signoff/core.toml and signoff/upmix.toml with the PDK's device models. scripts/results_table.tcl wrote them from that run's report and from the netlists it simulated. The source column names the netlist of each figure: "extracted layout" is the whole circuit with upmix_core's merged extraction and the other cells schematic, and "model" is the behavioural model fitted in the same run from block simulations of that netlist. Rows with several runs give their range: the mismatch, carrier leakage and start-up seed rows run 10 fixed seeds at tt, gain_step_crossing 10 seeds at ff with 1.62 V and 85 C, and function_corners runs each process corner at both ends of supply and temperature. A dash marks a corner at which the row is not run. The rows after model_agreement are the project's own. `signoff run` ended SIGNOFF PASS on both configurations.
+The tables come from `.ci/run` on a clean clone of commit 2484ca7 (2026-12-24) with an empty HOME, which ran the unit tests (168 passed) and `signoff run` on signoff/core.toml and signoff/upmix.toml with the PDK's device models. scripts/results_table.tcl wrote them from that run's report and from the netlists it simulated. The source column names the netlist of each figure: "extracted layout" is the whole circuit with upmix_core's merged extraction and the other cells schematic, and "model" is the behavioural model fitted in the same run from block simulations of that netlist. Rows with several runs give their range: the mismatch, carrier leakage and start-up seed rows run 10 fixed seeds at tt, gain_step_crossing 10 seeds at ff with 1.62 V and 85 C, and function_corners runs each process corner at both ends of supply and temperature. A dash marks a corner at which the row is not run. The rows after model_agreement are the project's own. `signoff run` ended SIGNOFF PASS on both configurations.
 
-CPU time. `time bash .ci/run` on that clean clone took 188 s of wall time on 8 cores and 15.4 CPU-minutes (user 15 min 10 s, system 13 s). Before the merged extraction and the shorter transients a clean-clone CI run took 133 CPU-minutes. The drawn blocks of the next step have 60 CPU-minutes, and the I/Q pair 100.
+CPU time. `time bash .ci/run` on that clean clone took 189 s of wall time on 8 cores and 15.7 CPU-minutes (user 15 min 33 s, system 12 s). A run of cf64691 before the last review commit gave the same tables and 15.4 CPU-minutes. Before the merged extraction and the shorter transients a clean-clone CI run took 133 CPU-minutes. The drawn blocks of the next step have 60 CPU-minutes, and the I/Q pair 100.
 
 The drawn core alone (bench/core.spice), from signoff/core.toml. DRC has zero errors in KLayout's deck and Magic's rules, LVS matches, and the layout fault is caught.
 
