@@ -5,8 +5,10 @@ MAGIC ?= magic
 OPENVAF ?= openvaf
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LAYOUT := build/layout/upmix_core.gds
-MERGED := build/merged/upmix_core.spice
+MAGIC_RUN = $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(sort $(basename $(notdir $(wildcard layout/upmix_*.tcl))))
+LAYOUT := $(DRAWN:%=build/layout/%.gds)
+MERGED := $(DRAWN:%=build/merged/%.spice)
 MODEL := build/model/upmix.osdi
 
 DATASHEET_RUN ?= local sign-off run in build/signoff
@@ -18,27 +20,34 @@ PLOTS := plots/conversion_gain.gp plots/s11.gp plots/model_twotone.gp plots/mode
 
 all: check
 
-# the whole mixer at typical
-sim:
+# the whole mixer at typical, with the layouts and the model that signoff/upmix.toml names
+sim: layout model
 	$(SIGNOFF) sim signoff/upmix.toml conversion --corner tt
 
 test:
 	tclsh tests/all.tcl
 
+# every drawn cell, one Magic script each
 # Magic does not fail on a script error, so the old GDS goes first and a missing one fails.
 layout:
 	mkdir -p build/layout
-	rm -f $(LAYOUT)
-	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/upmix_core.tcl </dev/null >build/layout.log 2>&1 || true
-	@test -s $(LAYOUT) || { tail -n 20 build/layout.log; echo "layout: $(LAYOUT) was not written"; exit 1; }
+	@for cell in $(DRAWN); do \
+		echo "layout: $$cell"; \
+		rm -f build/layout/$$cell.gds; \
+		$(MAGIC_RUN) layout/$$cell.tcl </dev/null >build/layout/$$cell.log 2>&1; \
+		test -s build/layout/$$cell.gds || { tail -n 20 build/layout/$$cell.log; echo "layout: build/layout/$$cell.gds was not written"; exit 1; }; \
+	done
 	$(MAKE) merged
 
-# the extraction that the whole-circuit rows simulate, each device's fingers merged into one
+# the extractions that the whole-circuit rows simulate, each device's fingers merged into one
 merged:
 	rm -rf build/merged
-	CELL=upmix_core $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl </dev/null >build/merged.log 2>&1 || true
-	@test -s build/merged/upmix_core.fingers.spice || { tail -n 20 build/merged.log; echo "merged: Magic wrote no extraction"; exit 1; }
-	tclsh scripts/merge_fingers.tcl spice/upmix_core.spice build/merged/upmix_core.fingers.spice $(MERGED)
+	@for cell in $(DRAWN); do \
+		echo "merged: $$cell"; \
+		CELL=$$cell $(MAGIC_RUN) layout/extract.tcl </dev/null >build/layout/$$cell.extract.log 2>&1; \
+		test -s build/merged/$$cell.fingers.spice || { tail -n 20 build/layout/$$cell.extract.log; echo "merged: Magic wrote no extraction of $$cell"; exit 1; }; \
+		tclsh scripts/merge_fingers.tcl spice/$$cell.spice build/merged/$$cell.fingers.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 # the behavioural model that signoff/upmix.toml loads into every simulation
 model:
@@ -48,7 +57,9 @@ model:
 	@test -s $(MODEL) || { echo "model: $(MODEL) was not written"; exit 1; }
 
 layout-png: layout
-	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) doc/upmix_core_layout.png
+	@for cell in $(DRAWN); do \
+		$(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 check: test layout model
 	@status=0; \

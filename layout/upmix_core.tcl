@@ -36,70 +36,21 @@ set tailTracks   {SP 1.2 VSS 0 SN -1.2}
 # Vertical joins on metal3, mirrored about x = 0
 set joins {VSS 0 SP 1.6 SN 3.2 DP 6.0 DN 7.5}
 
-# Finger pitch of the kit's nfet generator: the gate length (at least 0.185 um,
-# rounded up to 10 nm) plus two gate-to-contact spaces of 0.145 um
-proc pitch {l} {
-    return [expr {ceil(max($l, 0.185) * 100 - 1e-6) / 100.0 + 0.29}]
-}
-
-# Drawing helpers
-proc paintRect {layer x1 y1 x2 y2} {
-    box values [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
-        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc viaOne {x y} {
-    paintRect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    paintRect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc viaTwo {x y} {
-    paintRect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc stub {layer x y1 y2} {
-    paintRect $layer [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
-}
-
-# Tracks run the whole row on metal2 and are kept in a list for the joins and labels
-set trackList {}
-proc track {net y x1 x2} {
-    lappend ::trackList [list $net $y $x1]
-    paintRect metal2 [expr {$x1 - 0.5}] [expr {$y - 0.15}] [expr {$x2 + 0.5}] [expr {$y + 0.15}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Unit cells
-# A generated cell is centred on its origin, and its fixed box runs along the guard ring's
-# centre line, so units abut on a shared ring.
+# Gate contacts along the whole of both ends of every finger
 drc off
-proc generate {kind device params} {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$params viagl 100 viagr 100]
-    load $cell
-    units microns
-    lassign [property FIXED_BBOX] x1 y1 x2 y2
-    units internal
-    set ::cell($kind) $cell
-    set ::halfWidth($kind) $x2
-    set ::halfHeight($kind) $y2
-}
-
-generate quad nfet_01v8 $quad
-generate quadDummy nfet_01v8 [dict replace $quad nf $dummyFingers]
-generate pair nfet_01v8 $pair
-generate pairDummy nfet_01v8 [dict replace $pair nf $dummyFingers]
-generate switch nfet_01v8 $switch
-generate tail nfet_01v8 $tail
-generate resistor res_generic_po $degeneration
+set gateContacts {viagl 100 viagr 100}
+generate quad nfet_01v8 [concat $quad $gateContacts]
+generate quadDummy nfet_01v8 [concat [dict replace $quad nf $dummyFingers] $gateContacts]
+generate pair nfet_01v8 [concat $pair $gateContacts]
+generate pairDummy nfet_01v8 [concat [dict replace $pair nf $dummyFingers] $gateContacts]
+generate switch nfet_01v8 [concat $switch $gateContacts]
+generate tail nfet_01v8 [concat $tail $gateContacts]
+generate resistor res_generic_po [concat $degeneration $gateContacts]
 
 load upmix_core
-
-proc place {kind name x y} {
-    box values [format %.3fum [expr {$x - $::halfWidth($kind)}]] [format %.3fum [expr {$y - $::halfHeight($kind)}]] \
-        [format %.3fum [expr {$x - $::halfWidth($kind)}]] [format %.3fum [expr {$y - $::halfHeight($kind)}]]
-    getcell $::cell($kind)
-    identify $name
-}
 
 # Strips, gate strap and gate stub of one unit
 proc wireUnit {device x y params tracks gateY} {
@@ -251,16 +202,8 @@ foreach {net x} $joins {
 
 # Labels on the first track of each net
 foreach net {GP GN MODE VTAIL LOGP LOGN RFP RFN VSS SP SN DP DN} {
-    foreach entry $trackList {
-        lassign $entry name y x1
-        if {$name eq $net} {
-            box values [format %.3fum [expr {$x1 + 0.3}]] [format %.3fum $y] [format %.3fum [expr {$x1 + 0.3}]] [format %.3fum $y]
-            label $net c metal2
-            break
-        }
-    }
+    labelTrack $net
 }
 
-file mkdir build/layout
-gds write build/layout/upmix_core.gds
+writeLayout upmix_core
 quit -noprompt

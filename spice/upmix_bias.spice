@@ -39,20 +39,20 @@ XMN5 VPB GATE DEGENERATION VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=1 nf=32 as=24
 
 * degeneration string
 * Fourteen copies of the feedback resistor, 2.15 kohm, set 1.0 mA in each inverter at tt.
-XRD1 DEGENERATION string1 sky130_fd_pr__res_generic_po w=2 l=6.2 $ as XRFP in upmix_ifamp
-XRD2 string1 string2 sky130_fd_pr__res_generic_po w=2 l=6.2 $ as XRD1
-XRD3 string2 string3 sky130_fd_pr__res_generic_po w=2 l=6.2 $ as XRD1
-XRD4 string3 string4 sky130_fd_pr__res_generic_po w=2 l=6.2 $ as XRD1
-XRD5 string4 string5 sky130_fd_pr__res_generic_po w=2 l=6.2 $ as XRD1
-XRD6 string5 string6 sky130_fd_pr__res_generic_po w=2 l=6.2 $ as XRD1
-XRD7 string6 string7 sky130_fd_pr__res_generic_po w=2 l=6.2 $ as XRD1
-XRD8 string7 string8 sky130_fd_pr__res_generic_po w=2 l=6.2 $ as XRD1
-XRD9 string8 string9 sky130_fd_pr__res_generic_po w=2 l=6.2 $ as XRD1
-XRD10 string9 string10 sky130_fd_pr__res_generic_po w=2 l=6.2 $ as XRD1
-XRD11 string10 string11 sky130_fd_pr__res_generic_po w=2 l=6.2 $ as XRD1
-XRD12 string11 string12 sky130_fd_pr__res_generic_po w=2 l=6.2 $ as XRD1
-XRD13 string12 string13 sky130_fd_pr__res_generic_po w=2 l=6.2 $ as XRD1
-XRD14 string13 VSS sky130_fd_pr__res_generic_po w=2 l=6.2 $ as XRD1
+XRD1 DEGENERATION string1 sky130_fd_pr__res_generic_po w=5.3 l=16.7 $ as XRFP in upmix_ifamp
+XRD2 string1 string2 sky130_fd_pr__res_generic_po w=5.3 l=16.7 $ as XRD1
+XRD3 string2 string3 sky130_fd_pr__res_generic_po w=5.3 l=16.7 $ as XRD1
+XRD4 string3 string4 sky130_fd_pr__res_generic_po w=5.3 l=16.7 $ as XRD1
+XRD5 string4 string5 sky130_fd_pr__res_generic_po w=5.3 l=16.7 $ as XRD1
+XRD6 string5 string6 sky130_fd_pr__res_generic_po w=5.3 l=16.7 $ as XRD1
+XRD7 string6 string7 sky130_fd_pr__res_generic_po w=5.3 l=16.7 $ as XRD1
+XRD8 string7 string8 sky130_fd_pr__res_generic_po w=5.3 l=16.7 $ as XRD1
+XRD9 string8 string9 sky130_fd_pr__res_generic_po w=5.3 l=16.7 $ as XRD1
+XRD10 string9 string10 sky130_fd_pr__res_generic_po w=5.3 l=16.7 $ as XRD1
+XRD11 string10 string11 sky130_fd_pr__res_generic_po w=5.3 l=16.7 $ as XRD1
+XRD12 string11 string12 sky130_fd_pr__res_generic_po w=5.3 l=16.7 $ as XRD1
+XRD13 string12 string13 sky130_fd_pr__res_generic_po w=5.3 l=16.7 $ as XRD1
+XRD14 string13 VSS sky130_fd_pr__res_generic_po w=5.3 l=16.7 $ as XRD1
 
 * start-up
 * The multiplier also rests with no current. While GATE is low, KICK rises and XMS1 pulls VPB

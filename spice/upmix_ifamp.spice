@@ -15,8 +15,11 @@ XMPP OUTP IFP HEAD HEAD sky130_fd_pr__pfet_01v8_lvt w=350 l=0.35 nf=70 as=52.2 a
 XMPN OUTN IFN HEAD HEAD sky130_fd_pr__pfet_01v8_lvt w=350 l=0.35 nf=70 as=52.2 ad=50.75 ps=380.9 pd=370.3 $ matches XMPP
 
 * feedback resistors
-XRFP OUTP IFP sky130_fd_pr__res_generic_po w=2 l=6.2 $ 154 ohm sets Rin near 50 ohm and gain near 2
-XRFN OUTN IFN sky130_fd_pr__res_generic_po w=2 l=6.2 $ matches XRFP
+* The kit gives this poly a body mismatch of 0.12/sqrt(w*l), with w and l in um, and the gain
+* moves 1.2 times as much as Rf. At 88 um2 each resistor holds 1.3 percent (sigma), which keeps
+* the gain ratio of two amplifiers near 0.15 dB for the I/Q pair.
+XRFP OUTP IFP sky130_fd_pr__res_generic_po w=5.3 l=16.7 $ 154 ohm sets Rin near 50 ohm and gain near 2
+XRFN OUTN IFN sky130_fd_pr__res_generic_po w=5.3 l=16.7 $ matches XRFP
 
 * coupling to the pair gates
 XCP OUTP GP sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, largest MIM; 0.87 of the swing reaches the large pair's gates at tt

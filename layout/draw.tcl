@@ -1,0 +1,75 @@
+# Drawing helpers that every layout script sources
+
+# Finger pitch of the kit's MOSFET generators: the gate length (at least 0.185 um,
+# rounded up to 10 nm) plus two gate-to-contact spaces of 0.145 um
+proc pitch {l} {
+    return [expr {ceil(max($l, 0.185) * 100 - 1e-6) / 100.0 + 0.29}]
+}
+
+# Rectangle in um, corners in any order
+proc paintRect {layer x1 y1 x2 y2} {
+    box values [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
+        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Vias, each with the landing of the metal below
+proc viaOne {x y} {
+    paintRect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    paintRect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc viaTwo {x y} {
+    paintRect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc stub {layer x y1 y2} {
+    paintRect $layer [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+# Metal2 track from x1 to x2 at height y, kept in trackList for joins and labels
+set trackList {}
+proc track {net y x1 x2} {
+    lappend ::trackList [list $net $y $x1]
+    paintRect metal2 [expr {$x1 - 0.5}] [expr {$y - 0.15}] [expr {$x2 + 0.5}] [expr {$y + 0.15}]
+}
+
+# Label NET on metal2 at the left end of its first track
+proc labelTrack {net} {
+    foreach entry $::trackList {
+        lassign $entry name y x1
+        if {$name eq $net} {
+            box values [format %.3fum [expr {$x1 + 0.3}]] [format %.3fum $y] [format %.3fum [expr {$x1 + 0.3}]] [format %.3fum $y]
+            label $net c metal2
+            return
+        }
+    }
+    error "labelTrack: no track of $net"
+}
+
+# Generated cells
+# A generated cell is centred on its origin, and its fixed box runs along the guard ring's
+# centre line, so units abut on a shared ring. generate must run before the top cell is loaded.
+proc generate {kind device params} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$params]
+    load $cell
+    units microns
+    lassign [property FIXED_BBOX] x1 y1 x2 y2
+    units internal
+    set ::cell($kind) $cell
+    set ::halfWidth($kind) $x2
+    set ::halfHeight($kind) $y2
+}
+
+proc place {kind name x y} {
+    box values [format %.3fum [expr {$x - $::halfWidth($kind)}]] [format %.3fum [expr {$y - $::halfHeight($kind)}]] \
+        [format %.3fum [expr {$x - $::halfWidth($kind)}]] [format %.3fum [expr {$y - $::halfHeight($kind)}]]
+    getcell $::cell($kind)
+    identify $name
+}
+
+# GDS of the top cell into build/layout
+proc writeLayout {cell} {
+    file mkdir build/layout
+    gds write build/layout/$cell.gds
+}
