@@ -69,6 +69,39 @@ Gain spread with the poly corner
    gds (gds·Rf of 0.30 against 0.21 at tt). The rest is the pair's fixed
    tail current and the tank.
 
+Feedback resistors set the gain spread over seeds
+   The feedback resistors were res_generic_po w=2 l=6.2. The kit gives that
+   poly a body mismatch only, 0.12/sqrt(w·l) with w and l in um, which is
+   3.4 percent at 12.4 um², and the amplifier's gain moves 1.2 times as
+   much as Rf. Two IF amplifiers in an I/Q pair would then differ by about
+   0.35 dB (sigma). XRFP, XRFN and the fourteen copies in upmix_bias are now
+   w=5.3 l=16.7 (88.5 um², 1.3 percent, 153.1 against 153.3 ohm at tt), so
+   the string keeps the feedback resistor's width and unit. cg_high from
+   ``signoff sim signoff/upmix.toml conversion --corner tt --samples 40``
+   (core merged extraction, other cells schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - resistors
+        - no mismatch
+        - ten fixed seeds (samples 1 to 10)
+        - 40 seeds
+      * - w=2 l=6.2 (cells of 4f775fc)
+        - 15.007 dB
+        - 14.00 to 15.95 dB
+        - 14.00 to 15.95 dB, sigma 0.467 dB
+      * - w=5.3 l=16.7 (cells of 7e0978a)
+        - 15.004 dB
+        - 14.34 to 15.61 dB
+        - 14.27 to 15.70 dB, sigma 0.365 dB
+
+   The spread fell by less than the resistors' share alone would suggest,
+   because the rest of it stays: about 0.31 dB sigma, estimated from the
+   difference of squares and not measured block by block, which the pair,
+   the tails and the bias set. Within one mixer that part is common to both
+   modes, and in an I/Q pair the shared bias part is common to both paths.
+
 Head current 9 percent low
    40 units gave 0.91 mA per side at tt, because the diode unit sits at a
    the magnitude of Vds of 1.05 V and the head at 0.60 V, and l=0.35 has strong
