@@ -25,13 +25,18 @@ proc merge::net {name} {
     return "net_[regsub -all {[^A-Za-z0-9_]} $name _]"
 }
 
+# SPICE scale suffixes that Magic writes, such as ps=2.2218k
+set merge::scale {meg 1e6 t 1e12 g 1e9 k 1e3 "" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+
 proc merge::parameters {words} {
     set values {}
     foreach word $words {
-        if {![regexp {^([A-Za-z]+)=([-+0-9.eE]+)$} $word -> key value]} {
+        if {![regexp {^([A-Za-z]+)=([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([A-Za-z]*)$} $word -> key number suffix]
+            || ![string is double -strict $number]
+            || ![dict exists $::merge::scale [string tolower $suffix]]} {
             error "unreadable parameter '$word'"
         }
-        dict set values [string tolower $key] $value
+        dict set values [string tolower $key] [expr {$number * [dict get $::merge::scale [string tolower $suffix]]}]
     }
     return $values
 }
@@ -43,6 +48,7 @@ proc merge::netlist {schematic fingers} {
     set devices [dict create]
     set others {}
     set transistors 0
+    set passives 0
 
     foreach line [split $fingers \n] {
         set line [string trim $line]
@@ -89,11 +95,15 @@ proc merge::netlist {schematic fingers} {
         # resistors and capacitors keep their values, with safe net names
         switch -glob -nocase -- [lindex $words 0] {
             X* {
-                set nets [lrange $words 1 end-3]
-                set tail [lrange $words end-2 end]
-                if {[llength $nets] < 2 || ![string match -nocase sky130_fd_pr__* [lindex $tail 0]]} {
+                # nets up to the model, then the model and its parameters
+                set model [lsearch -glob -nocase $words sky130_fd_pr__*]
+                set nets [lrange $words 1 [expr {$model - 1}]]
+                set tail [lrange $words $model end]
+                if {$model < 0 || [llength $nets] < 2 || [llength $tail] < 2} {
                     error "unreadable device line '$line'"
                 }
+                parameters [lrange $tail 1 end]
+                incr passives
             }
             C* {
                 if {[llength $words] != 4} {
@@ -112,8 +122,13 @@ proc merge::netlist {schematic fingers} {
         }
         lappend others [join [concat [lindex $words 0] $mapped $tail]]
     }
-    if {$transistors == 0} {
+    # A cell of passives only (upmix_lobias) has no transistor to merge, but an extraction must
+    # hold every kind of device that its schematic has.
+    if {$transistors == 0 && [regexp -nocase -line {^\s*X\S*\s.*\ssky130_fd_pr__\S*fet\S*\s} $schematic]} {
         error "the extraction holds no transistor"
+    }
+    if {$transistors + $passives == 0} {
+        error "the extraction holds no device"
     }
 
     set lines [list "* $cell, extracted by Magic with its fingers merged (scripts/merge_fingers.tcl)" \

@@ -68,6 +68,24 @@ test merge-passives {resistors and capacitors keep their values, with safe names
         [regexp -line {^C0 A B 1.5f$} $text] [regexp -line {^C1 net_a_10_20_ VSS 0.25f$} $text]
 } -result {1 1 1}
 
+test merge-suffix {a size with a scale suffix is read at its value} -body {
+    set line [DeviceLine [Merged fingers_units.spice] A S]
+    # X0 has its source on S (as 1.2k, ps 2.2218k); X1 is drawn the other way round with w 3000m.
+    if {[lindex $line 1] eq "A"} {
+        list [Value $line w] [Value $line l] [Value $line as] [Value $line ps]
+    } else {
+        list [Value $line w] [Value $line l] [Value $line ad] [Value $line pd]
+    }
+} -result {6 0.15 1200.4 2223.8}
+
+test merge-body-resistor {a resistor with a body terminal and a length only keeps its three nets} -body {
+    regexp -line {^X2 net_a_10_20_ B VSS sky130_fd_pr__res_high_po_0p69 l=13.7$} [Merged fingers_units.spice]
+} -result 1
+
+test merge-bad-suffix {a passive's size with an unknown suffix fails} -body {
+    Merged fingers_bad_suffix.spice
+} -returnCodes error -match glob -result {unreadable parameter 'l=13.7x'}
+
 test merge-garbled {an unreadable size fails} -body {
     Merged fingers_garbled.spice
 } -returnCodes error -match glob -result {unreadable parameter*}
@@ -79,6 +97,16 @@ test merge-multiplied {an extraction that is merged already with m fails} -body 
 test merge-empty {an extraction with no transistor fails} -body {
     Merged fingers_no_transistor.spice
 } -returnCodes error -result {the extraction holds no transistor}
+
+test merge-passives-only {a cell of passives only keeps them all} -body {
+    set text [merge::netlist [Case passives_schematic.spice] [Case passives.spice]]
+    list [regexp -line {^X0 A B VSS sky130_fd_pr__res_high_po_0p69 l=13.7$} $text] \
+        [regexp -line {^X1 A B sky130_fd_pr__cap_mim_m3_1 l=10 w=10$} $text] [regexp -line {^C0 A VSS 0.5f$} $text]
+} -result {1 1 1}
+
+test merge-no-device {an extraction of wire capacitance only fails} -body {
+    merge::netlist [Case passives_schematic.spice] [Case capacitances_only.spice]
+} -returnCodes error -result {the extraction holds no device}
 
 test merge-no-subckt {a schematic without a .subckt line fails} -body {
     merge::netlist "* nothing\n" [Case fingers.spice]
