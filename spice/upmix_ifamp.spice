@@ -27,9 +27,4 @@ XCN OUTN GN sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matches XCP
 XRBP VBG GP VSS sky130_fd_pr__res_high_po w=0.69 l=86 $ 40 kohm puts the high-pass corner near 2 MHz
 XRBN VBG GN VSS sky130_fd_pr__res_high_po w=0.69 l=86 $ matches XRBP
 
-* estimated wire load
-Cw_OUTP OUTP VSS 10f
-Cw_OUTN OUTN VSS 10f
-Cw_HEAD HEAD VSS 20f
-
 .ends upmix_ifamp

@@ -25,8 +25,4 @@ XRlow7 lower6 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=13.7 $ unit
 XRgp tap LOGP VSS sky130_fd_pr__res_high_po w=0.69 l=3 $ 1.9 kohm, 4 ns with the coupling at tt
 XRgn tap LOGN VSS sky130_fd_pr__res_high_po w=0.69 l=3 $ as XRgp
 
-* Wire loads
-Cw_LOGP LOGP VSS 15f $ estimated wire load
-Cw_LOGN LOGN VSS 15f $ estimated wire load
-
 .ends upmix_lobias
