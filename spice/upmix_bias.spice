@@ -69,9 +69,4 @@ XMS3 KICK VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 as=0.1218 ad=0.121
 * IREF. Once live, VTAIL sits 0.3 to 0.4 V below VBG and XMS4 is off with its gate on its source.
 XMS4 VTAIL VTAIL VBG VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lvt for drive at 1.62 V and -40 C
 
-* wiring
-Cw_VTAIL VTAIL VSS 20f $ estimated wire load
-Cw_VBG VBG VSS 20f $ estimated wire load
-Cw_VPB VPB VSS 20f $ estimated wire load
-
 .ends upmix_bias
