@@ -8,7 +8,8 @@ specification's ranges, and the plan for the drawn core and the model was
 reviewed once more (rows 13 to 20). The drawn and modelled design was then
 reviewed as built, with runs at crossings and mismatch seeds that CI does
 not make, and so was the plan for the work beyond the specification (rows
-21 to 28). Each finding below was worked through a concrete case. The
+21 to 28). The next landed design, the plan for the I/Q pair and a new
+user's first run were reviewed in the same way (rows 29 to 37). Each finding below was worked through a concrete case. The
 figures in the last column come from the netlists named beside them, run
 with ``signoff sim`` or in the sign-off run named in the README.
 
@@ -324,3 +325,96 @@ with ``signoff sim`` or in the sign-off run named in the README.
      - startup_mismatch and startup_current_mismatch over the ten seeds at
        tt; 40 seeds at tt and at ss, 1.62 V, 85 C with low R and C all
        live, recorded in doc/failures.rst.
+   * - 29
+     - Interdigitating the IF amplifier's head source with the bias's head
+       units would put devices of one cell into the other's layout, and
+       each cell has its own LVS.
+     - moderate
+     - Each cell is matched within itself. The head source's 264 fingers
+       stand in upmix_ifamp alone, and the bias's head units, mirror masters
+       and resistor string in upmix_bias alone. The I/Q pair is to match
+       the two paths' own arrays.
+     - LVS of every drawn cell in signoff/core.toml, signoff/ifamp.toml,
+       signoff/bias.toml and signoff/lobias.toml (CI run named in the
+       README).
+   * - 30
+     - An I/Q pair with I leading Q at both the IF and the LO, added in the
+       tank, sends out the image: cos·cos + sin·sin = cos((wLO - wIF)·t),
+       -57 dB of image rejection on the first-cut cells.
+     - serious
+     - With the LO's I leading its Q, the IF's Q is to lead its I, and the
+       bench is to print both sidebands.
+     - none yet. The I/Q pair's image-rejection rows and its planted LO
+       swap are to cover it, and the pair is not built.
+   * - 31
+     - The IF amplifier's feedback resistors set an I/Q pair's image
+       rejection: a trial pair of the cells of 4f775fc gave 78 dB with no
+       mismatch but 25.1 dB on fixed seed 10, all from the gain ratio of
+       the two paths, and nearly all of that from XRFP and XRFN (w=2
+       l=6.2, 3.4 percent each).
+     - serious
+     - XRFP, XRFN and the fourteen copies in upmix_bias are res_generic_po
+       w=5.3 l=16.7 (88.5 um², 1.3 percent each, 153.1 ohm at tt). The
+       copies keep the feedback resistor's width and unit, so the
+       constant-gm tracking holds.
+     - doc/failures.rst ("Feedback resistors set the gain spread over
+       seeds"): cg_high over 40 seeds at tt, sigma 0.467 dB before and
+       0.365 dB after, and every row of signoff/upmix.toml on the resized
+       resistors in the CI run named in the README. The I/Q pair's
+       image-rejection rows over the seeds are to cover the pair itself.
+   * - 32
+     - Ten seeds under-sample the carrier leakage: over 40 seeds of 4f775fc
+       seed 23 gave 15.62 mV at tt against the 13 mV row, with 13 mV near
+       2.5 sigma.
+     - moderate
+     - The row stays on the ten fixed seeds, and the 40-seed tail is
+       recorded. A trim of the pair's offset would remove the tail and has
+       not been built.
+     - doc/failures.rst ("Carrier leakage from the pair's offset"): 40
+       seeds at tt on af46d34 with every block extracted give at most
+       12.58 mV in high mode and 8.08 mV in low mode.
+   * - 33
+     - An I/Q carrier-leakage row that names no mode judges only one, or
+       holds low mode to a limit set for high, where low mode is 4.6 dB
+       worse against its own sideband.
+     - moderate
+     - One row per mode, each against its own sideband at -20 dBm on each
+       IF port, -25 dBc in high mode and -20 dBc in low mode.
+     - none yet. The I/Q pair's carrier-leakage rows are to cover it, and
+       the pair is not built.
+   * - 34
+     - Sized for a 1/sqrt(w) law, the feedback resistors would have grown
+       to about w=14 l=44 and the string in the bias to 2.4 times the
+       core, and resized after the drawing, the blocks would be drawn
+       twice.
+     - moderate
+     - Sized from the kit's body law, 0.12/sqrt(w·l), and resized before
+       the IF amplifier and the bias were drawn.
+     - the same as row 31. spice/upmix_ifamp.spice and spice/upmix_bias.spice
+       carry w=5.3 l=16.7, and the drawn cells pass LVS against them.
+   * - 35
+     - The I/Q pair's one bias starts two IF amplifier heads and four
+       tails through the start-up devices sized for one, and no row showed
+       it.
+     - moderate
+     - Start-up time and current rows on the I/Q top at every corner and
+       over the ten seeds, with a window around the pair's own current.
+     - none yet. The I/Q pair's start-up rows are to cover it, and the
+       pair is not built.
+   * - 36
+     - A CPU budget of 100 minutes with the I/Q pair broke the
+       specification's aim of 30 minutes on 2 cores.
+     - moderate
+     - At most 60 CPU-minutes for everything, I/Q pair included, and at
+       most 30 for the single mixer with every block drawn.
+     - ``time bash .ci/run`` on a clean clone, written in the README. The
+       I/Q pair's share is to be measured when it is built.
+   * - 37
+     - ``make sim`` on a fresh clone with an empty HOME stopped at once,
+       because the merged extraction and the compiled model that
+       signoff/upmix.toml names were not built.
+     - moderate
+     - ``make sim`` builds the layouts, their merged extractions and the
+       model first.
+     - ``make sim`` on a fresh clone with an empty HOME, its output and
+       time in the README.

@@ -96,6 +96,13 @@ Feedback resistors set the gain spread over seeds
         - 14.34 to 15.61 dB
         - 14.27 to 15.70 dB, sigma 0.365 dB
 
+   The same run on af46d34, with every transistor block drawn and
+   extracted, gives 14.954 dB with no mismatch, 13.92 to 15.60 dB over the
+   ten seeds and 13.92 to 15.93 dB over 40 seeds (sigma 0.391 dB). The
+   extracted netlists list their devices in another order, so each seed
+   draws other values, and the two 40-seed sigmas agree within what 40
+   samples resolve.
+
    The spread fell by less than the resistors' share alone would suggest,
    because the rest of it stays: about 0.31 dB sigma, estimated from the
    difference of squares and not measured block by block, which the pair,
@@ -104,7 +111,7 @@ Feedback resistors set the gain spread over seeds
 
 Head current 9 percent low
    40 units gave 0.91 mA per side at tt, because the diode unit sits at a
-   the magnitude of Vds of 1.05 V and the head at 0.60 V, and l=0.35 has strong
+   drain voltage of 1.05 V below VDD and the head at 0.60 V, and l=0.35 has strong
    channel-length modulation. The head is 44 units.
 
 Core and bias
@@ -195,6 +202,18 @@ Carrier leakage from the pair's offset
       seeds give 1.0 to 10.9 mV in high mode and 0.2 to 7.5 mV in low mode,
       and 40 seeds of 363fe6e with that device gave 0.7 to 9.7 mV in high
       mode, so the limit holds with about 1.6 dB on the worst fixed seed.
+
+   The design review's 40-seed run of 4f775fc (Design review, row 32)
+   gave 15.62 mV in high mode on seed 23, so ten seeds under-sample the
+   tail (high-mode rms 5.1 mV, with 13 mV near 2.5 sigma). With every
+   transistor block drawn and extracted the devices come in another order
+   and draw other values. 40 seeds at tt
+   (``signoff sim signoff/upmix.toml conversion --corner tt --samples 40``,
+   commit af46d34, every block's merged extraction) give 0.22 to 12.58 mV
+   in high mode (rms 5.50 mV, worst seed 4) and 0.06 to 8.08 mV in low mode
+   (worst seed 30). No seed of the 40 is over 13 mV, and the worst of them
+   is one of the ten that the row holds. A trim of the pair's offset would
+   remove the tail and has not been built.
 
    The longer pair follows mobility more than the velocity-saturated one,
    so the step's spread over the crossings grew from 2.8 to 3.0 dB and each
@@ -319,6 +338,35 @@ Tank detuned on the extracted core
    tracks that cross them. Flatness on the extracted core went from 0.07
    to 0.25 dB at tt, and XCtune went from 9.0 to 8.7 um square, which
    gives 0.076 dB (flatness bench, tt, extracted core).
+
+Merged netlist of the new cells
+   ``make layout`` stopped at the finger merge for all three new cells. The
+   IF amplifier's head source has a source perimeter of 2221.8 um, which
+   Magic writes as ps=2.2218k. The bias's poly resistors and the LO
+   bias's res_high_po_0p69 units come with a body terminal and a length
+   only, where the merge took the last three words as model and sizes. The
+   LO bias has no transistor, which the merge refused as an empty
+   extraction. scripts/merge_fingers.tcl now reads scale suffixes, finds a
+   passive's model by its name, and fails for a missing transistor only
+   where the schematic has one (tests/merge.test).
+
+Guard rings of unequal height in the bias
+   The first cut of upmix_bias had 140 mcon spacing errors in KLayout's
+   deck (145 in Magic's), one n-well spacing error, 12 metal1 area errors
+   and about 100 metal2 enclosures of via1 under the rule. Units of unequal
+   height abutted on their guard rings, where the two rings' contact
+   columns fell out of step. Those units now stand a gap apart, bridged on
+   metal1 where the rings share a net. The gap is 1.8 um, so two wells
+   across it keep 1.27 um. Single-finger gate straps are at least 0.4 um
+   wide, and the string's metal2 folds run 0.2 um past their vias. The cell
+   grew from 7288 to 7532 um².
+
+IF amplifier match bench lost its first figure
+   The IF amplifier's own bench read the high mode's S11 into a vector, ran
+   the low mode, and then compared the two. The second ``ac`` opens a new
+   plot, where that vector no longer exists, so every run ended in an
+   ngspice error and gave no figure. The first figure is now kept in a
+   variable across the second analysis.
 
 LO bias and tank
 ----------------

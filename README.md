@@ -3,22 +3,36 @@
 upmix is the transmit up-conversion mixer of a 2 GHz transceiver in SKY130 at 1.8 V. It takes a 50 to 100 MHz differential IF and delivers 1950 to 2000 MHz to the PA driver. Two gain modes about 8 dB apart are set by a switch across the source degeneration of a split-tail NMOS pair. The switch sees no DC voltage between its terminals, so the bias is the same in both modes.
 
 ```
-          IFP/IFN                 GP/GN                                       RFP/RFN
- 100 ohm ──► upmix_ifamp ──MIM──┬──► upmix_core: split-tail pair ──► quad ──► upmix_tank ──► PA driver
- AC coupled       ▲             │            ▲         ▲              ▲                   0.5 pF per side
-                 VPB           VBG         MODE      VTAIL        LOGP/LOGN
-                        upmix_bias ◄── IREF 50 uA                upmix_lobias ◄── LOP/LON, 50 ohm per side
+          IFP/IFN                 GP/GN                                        RFP/RFN
+ 100 ohm ──► upmix_ifamp* ──MIM──┬──► upmix_core*: split-tail pair ──► quad ──► upmix_tank ──► PA driver
+ AC coupled       ▲              │            ▲         ▲              ▲                   0.5 pF per side
+                 VPB            VBG         MODE      VTAIL        LOGP/LOGN
+                        upmix_bias* ◄── IREF 50 uA                upmix_lobias* ◄── LOP/LON, 50 ohm per side
+
+ * drawn and extracted; upmix_tank stays schematic
 ```
 
 The IF amplifier is a pair of low-threshold CMOS inverters with resistive feedback, matched to 100 ohm differential. Both inverters draw their 2 mA from one PMOS head source. We feed that head from a constant-gm reference in upmix_bias, a beta multiplier whose resistor is a string of copies of the feedback resistor, so the inverters' gm follows 1/Rf over the poly corners and the amplifier's gain holds. The inverter outputs are AC coupled to the gates of the pair (M1, M2 in upmix_core). Each pair device has its own 1 mA tail, a 20-unit mirror of IREF whose master is held at the tails' drain voltage, and a 264 ohm res_generic_po in two 132 ohm halves links the two sources. The pair is 120 um by 0.3 um a side, four times the area of the 60 by 0.15 um pair it replaced, because the quad commutates the pair's offset current straight to the LO frequency and the LO at the output falls with the offset. The 1.8 pF coupling capacitors then pass 0.87 of the inverters' swing to the larger gates at tt. In high mode an nfet_01v8 switch shorts that resistor. Gain control by switched source degeneration of an inverter transconductor is described in J.-J. Wang et al., "Low power up-conversion mixer with gain control function", AEÜ International Journal of Electronics and Communications, 2016, Section 2. Here the inverters form a separate matched IF amplifier, and the switched degeneration sits in the split-tail pair. The quad (M5 to M8) is driven by a 1900 MHz LO through on-chip coupling with its gates biased at 7/9 of VDD, and the load is a 7 nH parallel tank with a loaded Q near 5, centred at 1975 MHz.
 
 ## Layout
 
-upmix_core (the pair, the degeneration resistor and its switch, the tails and the quad) is drawn by layout/upmix_core.tcl, one Magic script that places the kit's device generators and draws straight wires between them. The pair (D M1 M2 M2 M1 D) and the quad (D M5 M6 M8 M7 M7 M8 M6 M5 D) are common-centroid rows with dummies, the tails are interdigitated (M3 M4 M4 M3 M3 M4 M4 M3), and the two resistor halves stand either side of the switch. The pair's sources, the quad's drains and the LO gates run mirror-symmetric about the centre line. Every port and the inner nets SP, SN, DP and DN are labelled on metal in the top cell, so benches can probe them on the extracted netlist. The core measures 73.3 by 49.7 um (3644 um²). `make layout` writes build/layout/upmix_core.gds, which is never committed. The picture below is drawn from it by scripts/layout_png.py (`make layout-png`).
+Every transistor block is drawn: upmix_core, upmix_ifamp, upmix_bias and upmix_lobias each have one Magic script under layout/ that places the kit's device generators and draws straight wires between them. The small drawing helpers (rectangle, via, track, placing a generated cell, writing the GDS) are kept once in layout/draw.tcl, which every script sources. Each cell is matched within itself, because each has its own LVS, and no device array spans two cells. `make layout` writes build/layout/CELL.gds for every script, which is never committed, and the pictures below are drawn from them by scripts/layout_png.py (`make layout-png`).
+
+| cell | size | area | matching |
+|---|---|---|---|
+| upmix_core | 73.3 by 49.7 um | 3644 um² | pair (D M1 M2 M2 M1 D) and quad (D M5 M6 M8 M7 M7 M8 M6 M5 D) common-centroid with dummies, tails interdigitated (M3 M4 M4 M3 M3 M4 M4 M3), degeneration halves either side of the switch |
+| upmix_ifamp | 107.1 by 93.1 um | 9967 um² | inverter NMOS (D P N N P P N N P D) and PMOS (D P N N P D) common-centroid with dummies, feedback resistors mirror-symmetric between dummies (D XRFP XRFN D), coupling capacitors and gate bias resistors mirrored about the centre line |
+| upmix_bias | 111.1 by 67.8 um | 7532 um² | the fourteen copies of the feedback resistor in one row at its width and orientation with dummies, mirror masters as tail units (D XMN1 XMN2 XMN2 XMN1 D), cascodes and the VBG replica as pair fingers, head units in one row, each row with dummies |
+| upmix_lobias | 75.4 by 46.8 um | 3529 um² | coupling capacitors mirrored about the centre line, the divider's nine units and the two gate feeds each in a row of equal units with dummies |
+
+The pair's sources, the quad's drains and the LO gates of the core run mirror-symmetric about the centre line, and the quad row's tracks run DP, RFP, VSS, RFN, DN from the top, so each RF net sees both LO gate tracks alike (1.66 fF to each). Every port is labelled on metal in each top cell, and so is every inner net that a bench or a fit probes (SP, SN, DP and DN in the core, OUTP, OUTN and HEAD in the IF amplifier, MASTER, COPY, MIRROR, GATE, REPLICA, SHIFT, DEGENERATION and KICK in the bias, TAP in the LO bias), because an extracted netlist keeps only labelled names.
 
 ![upmix_core layout](doc/upmix_core_layout.png)
+![upmix_ifamp layout](doc/upmix_ifamp_layout.png)
+![upmix_bias layout](doc/upmix_bias_layout.png)
+![upmix_lobias layout](doc/upmix_lobias_layout.png)
 
-The tank, the bias, the LO coupling and the IF amplifier stay schematic. Every whole-circuit row runs with the core extracted by Magic (capacitance only), and the tank's MIM is tuned to the extracted capacitance of RFP and RFN. Magic extracts every finger as its own device (230 devices for the core's 11), so `make layout` also writes build/merged/upmix_core.spice, the same extraction with each device's parallel fingers merged into one device of the summed width and finger count (layout/extract.tcl, then scripts/merge_fingers.tcl). Fingers are never merged with m, which would give the whole device one finger's mismatch. Every capacitor of the extraction is kept, and the configurations hand the merged netlist to signoff by the cell's `extracted` key, which checks that it matches the schematic and holds at least half of Magic's capacitance. The quad row's tracks run DP, RFP, VSS, RFN, DN from the top, so each RF net sees both LO gate tracks alike (1.66 fF to each).
+The tank stays schematic, because the kit has no inductor. Every whole-circuit row runs with the four drawn blocks extracted by Magic (capacitance only), and the tank's MIM is tuned to the extracted capacitance of RFP and RFN. Magic extracts every finger as its own device (230 devices for the core's 11), so `make layout` also writes build/merged/CELL.spice, the same extraction with each device's parallel fingers merged into one device of the summed width and finger count (layout/extract.tcl, then scripts/merge_fingers.tcl). Fingers are never merged with m, which would give the whole device one finger's mismatch. Every capacitor of the extraction is kept, and the configurations hand the merged netlist to signoff by the cell's `extracted` key, which checks that it matches the schematic and holds at least half of Magic's capacitance.
 
 ## Model
 
@@ -105,17 +119,17 @@ No row misses its limit. The model meets iip3_low with 0.20 dBm at ss_cold and 1
 
 ## Cells and benches
 
-Each cell is one hand-written SPICE subcircuit under spice/, and spice/upmix.spice only connects them. The benches under bench/ are plain ngspice decks that print their figures as `name = number`. The conversion, flatness and core benches write their waveforms, and scripts/conversion.tcl and scripts/flatness.tcl take the tones from them with the DFT in scripts/tone.tcl. The core bench (bench/core.spice) drives the drawn core alone, its gates through the IF amplifier's output resistance and coupling, with upmix_bias, upmix_lobias and upmix_tank around it. The loop bench (scripts/loopgain.tcl) breaks the IF amplifier's loop at the inverter inputs and measures the loop gain by Tian's double injection. The model bench (scripts/model.tcl) is described under Model. The datasheet is doc/datasheet.rst. The crossings of the specification's ranges are recorded in doc/crossings.rst, the design review's findings and their coverage in doc/design_review.rst, the length of each bench's transient in doc/transients.rst, and the failures met on the way in doc/failures.rst.
+Each cell is one hand-written SPICE subcircuit under spice/, and spice/upmix.spice only connects them. The benches under bench/ are plain ngspice decks that print their figures as `name = number`. The conversion, flatness and core benches write their waveforms, and scripts/conversion.tcl and scripts/flatness.tcl take the tones from them with the DFT in scripts/tone.tcl. The core bench (bench/core.spice) drives the drawn core alone, its gates through the IF amplifier's output resistance and coupling, with upmix_bias, upmix_lobias and upmix_tank around it. Each other drawn block has a bench of its own with the rest of the mixer around it as schematic: bench/ifamp.spice reads the IF port's S11 of the extracted IF amplifier in both modes, bench/bias.spice the current of a copy of one tail (twenty tail units at 0.3 V) on the extracted bias's VTAIL, and bench/lobias.spice the quad gates' DC level and the share of the LO port's swing that reaches the gates at 1900 MHz. The loop bench (scripts/loopgain.tcl) breaks the IF amplifier's loop at the inverter inputs and measures the loop gain by Tian's double injection. The model bench (scripts/model.tcl) is described under Model. The datasheet is doc/datasheet.rst. The crossings of the specification's ranges are recorded in doc/crossings.rst, the design review's findings and their coverage in doc/design_review.rst, the length of each bench's transient in doc/transients.rst, and the failures met on the way in doc/failures.rst.
 
 ## Use
 
-`make sim` runs the whole mixer at the typical corner (`signoff sim signoff/upmix.toml conversion --corner tt`) and prints its figures. `make check` runs the unit tests (`tclsh tests/all.tcl`), builds the layout and the model and then runs `signoff run` on every configuration in signoff/: core.toml signs off the drawn core alone, and upmix.toml the whole mixer with the core extracted. This is the test command that CI runs through .ci/run. These targets run outside CI:
+`make sim` builds the layouts, their merged extractions and the model, then runs the whole mixer's conversion bench at the typical corner (`signoff sim signoff/upmix.toml conversion --corner tt`) and prints its figures. On a fresh clone with an empty HOME it prints one line per drawn cell ("layout: upmix_bias" and so on, then "merged: ..."), the openvaf line, then seven lines of figures (the nominal run, its ten seeds, tt at the four ends of supply and temperature, and ten seeds at 1.62 V and 85 C), one line per row (`row cg_high, met ...`) and "Not a sign-off. Schematic of upmix_tank". That took 67 s of wall time on 8 cores and 6.3 CPU-minutes (commit af46d34), nearly all of it the 25 transient runs at tt. `make check` runs the unit tests (`tclsh tests/all.tcl`), builds the layouts and the model and then runs `signoff run` on every configuration in signoff/: core.toml, ifamp.toml, bias.toml and lobias.toml sign off each drawn block alone, and upmix.toml the whole mixer with every drawn block extracted. This is the test command that CI runs through .ci/run. These targets run outside CI:
 
 | target | does |
 |---|---|
 | `make datasheet` | curves at tt and ss_hot, the model's two-tone sweep, the plots and the tables of doc/datasheet.rst |
 | `make linearity` | transistor and model two-tone at tt, ss_cold and ss_hot, written to doc/linearity.rst |
 | `make crossings` | each block's shortest bench at the crossings of bench/crossings.toml, recorded in doc/crossings.rst |
-| `make layout-png` | the layout picture |
+| `make layout-png` | the layout pictures of doc/ |
 
 The project needs these tools on PATH: ngspice 45, Magic with the sky130A PDK under $PDK_ROOT, OpenVAF (`openvaf`), tclsh 8.6 with tcllib and tcltest, GNU make, and `signoff`, the sign-off command of the design flow. `make layout-png` also needs KLayout's Python module ($PYTHON_EXE), and `make datasheet` needs gnuplot, which it installs (Debian package gnuplot-nox) when it is missing. `signoff` judges every row of the specification, and the IP is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that every failing item stands in signoff/pending, the list of rows not yet met and parts not yet built, which CI prints. signoff/upmix.limits.toml and signoff/core.limits.toml are unchanged copies of the locked rows, and `signoff run` checks them against the lock.
