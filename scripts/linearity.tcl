@@ -5,6 +5,8 @@
 # TRANSISTOR_RUNS and MODEL_RUNS hold one folder per corner, and CORNERS is a
 # list with commas between the names (tt,ss_cold,ss_hot).
 
+source [file join [file dirname [info script]] netlists.tcl]
+
 # The model must come within this many dB of the transistors in every row.
 set allowedDb 1.0
 
@@ -94,6 +96,23 @@ if {[catch {
         append commit " with uncommitted changes"
     }
 
+    # The cells as each run simulated them, from its netlists
+    lassign [netlists::sources [file dirname [file dirname $transistorRuns]]] extracted schematic
+    lassign [netlists::sources [file dirname [file dirname $modelRuns]]] modelExtracted
+    if {[llength $extracted] == 0} {
+        error "the transistor runs simulated no extracted cell"
+    }
+    if {$modelExtracted ne $extracted} {
+        error "the model's fits read other extracted cells ($modelExtracted) than the transistor runs ($extracted)"
+    }
+    set cells "[join $extracted {, }] extracted from their layouts"
+    if {[llength $extracted] == 1} {
+        set cells "$extracted extracted from its layout"
+    }
+    if {[llength $schematic] > 0} {
+        append cells " and [join $schematic {, }] as [expr {[llength $schematic] == 1 ? {schematic} : {schematics}}]"
+    }
+
     set rule "   ======== ====== =========== ========= ============"
     set text [join [list \
         ".. Written by scripts/linearity.tcl (make linearity); do not edit by hand." \
@@ -109,10 +128,9 @@ if {[catch {
         "at LO + 45 and LO + 60 MHz. Each intercept is the lower of the two products' and is referred" \
         "to the source's available power." \
         "" \
-        "The transistor figures come from bench twotone of bench/linearity.toml, with the core" \
-        "extracted from its layout and the other blocks as schematics. The model figures come from" \
-        "bench model of signoff/upmix.toml at the same corner, whose fits read the same extracted" \
-        "core. Every run was made from commit $commit." \
+        "The transistor figures come from bench twotone of bench/linearity.toml, with $cells." \
+        "The model figures come from bench model of signoff/upmix.toml at the same corner, whose" \
+        "fits read the same extracted cells. Every run was made from commit $commit." \
         "" \
         $rule \
         "   corner   mode   transistor  model     model less" \
