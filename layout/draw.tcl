@@ -47,6 +47,25 @@ proc labelTrack {net} {
     error "labelTrack: no track of $net"
 }
 
+# Sorted heights of the tracks of NET
+proc trackHeights {net} {
+    set heights {}
+    foreach entry $::trackList {
+        if {[lindex $entry 0] eq $net} {
+            lappend heights [lindex $entry 1]
+        }
+    }
+    return [lsort -real $heights]
+}
+
+# Metal3 join at x over the heights of one net's tracks, with a via2 on each
+proc joinTracks {x heights} {
+    paintRect metal3 [expr {$x - 0.2}] [expr {[lindex $heights 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $heights end] + 0.2}]
+    foreach height $heights {
+        viaTwo $x $height
+    }
+}
+
 # Generated cells
 # A generated cell is centred on its origin, and its fixed box runs along the guard ring's
 # centre line, so units abut on a shared ring. generate must run before the top cell is loaded.
@@ -66,6 +85,25 @@ proc place {kind name x y} {
         [format %.3fum [expr {$x - $::halfWidth($kind)}]] [format %.3fum [expr {$y - $::halfHeight($kind)}]]
     getcell $::cell($kind)
     identify $name
+}
+
+# Width of a row of units of KIND, where "dummy" stands for a unit of KINDDummy
+proc rowWidth {kind pattern} {
+    set width 0
+    foreach device $pattern {
+        set unit [expr {$device eq "dummy" ? "${kind}Dummy" : $kind}]
+        set width [expr {$width + 2 * $::halfWidth($unit)}]
+    }
+    return $width
+}
+
+# A dummy's strips and both gate contact rows, OFFSET above and below its centre, tied to
+# the guard ring on local interconnect
+proc tieDummy {kind x y offset} {
+    set reach $::halfWidth($kind)
+    foreach dy [list 0 $offset -$offset] {
+        paintRect locali [expr {$x - $reach}] [expr {$y + $dy - 0.085}] [expr {$x + $reach}] [expr {$y + $dy + 0.085}]
+    }
 }
 
 # GDS of the top cell into build/layout

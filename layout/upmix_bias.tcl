@@ -124,13 +124,10 @@ proc wireUnit {device x y tracks gateY} {
     viaOne $x $gateY
 }
 
-# Dummies: strips and both gate contact rows tied to the guard ring on local interconnect
-proc tieDummy {unit x y} {
+# Dummies tied to the guard ring, with both gate straps
+proc dummyUnit {unit x y} {
     set w [dict get [lrange $::size($unit) 1 end] w]
-    set reach $::halfWidth(${unit}Dummy)
-    foreach dy [list 0 [expr {$w / 2.0 + [gateOffset $unit]}] [expr {-$w / 2.0 - [gateOffset $unit]}]] {
-        paintRect locali [expr {$x - $reach}] [expr {$y + $dy - 0.085}] [expr {$x + $reach}] [expr {$y + $dy + 0.085}]
-    }
+    tieDummy ${unit}Dummy $x $y [expr {$w / 2.0 + [gateOffset $unit]}]
     gateStraps $unit $x $y $::dummyFingers
 }
 
@@ -170,7 +167,7 @@ proc row {pattern dummy y tracks gates} {
         set centre [expr {$x + $::halfWidth($unit)}]
         if {$device eq "dummy"} {
             place $unit Xdummy_$dummy$index $centre $y
-            tieDummy $dummy $centre $y
+            dummyUnit $dummy $centre $y
             set ring [expr {[string match pfet* [lindex $::size($dummy) 0]] ? "VDD" : "VSS"}]
         } else {
             place $unit X${device}_$index $centre $y
@@ -292,17 +289,7 @@ row $tailRow tail $tailY $tailTracks \
 
 # Joins
 foreach {net x} $joins {
-    set heights {}
-    foreach entry $trackList {
-        if {[lindex $entry 0] eq $net} {
-            lappend heights [lindex $entry 1]
-        }
-    }
-    set heights [lsort -real $heights]
-    paintRect metal3 [expr {$x - 0.2}] [expr {[lindex $heights 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $heights end] + 0.2}]
-    foreach height $heights {
-        viaTwo $x $height
-    }
+    joinTracks $x [trackHeights $net]
 }
 
 # Labels

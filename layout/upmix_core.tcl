@@ -88,23 +88,6 @@ proc gateStraps {x y w l nf} {
     }
 }
 
-# Dummies: strips and both gate contact rows tied to the guard ring on local interconnect
-proc tieDummy {kind x y w} {
-    set reach $::halfWidth($kind)
-    foreach dy [list 0 [expr {$w / 2.0 + 0.275}] [expr {-$w / 2.0 - 0.275}]] {
-        paintRect locali [expr {$x - $reach}] [expr {$y + $dy - 0.085}] [expr {$x + $reach}] [expr {$y + $dy + 0.085}]
-    }
-}
-
-proc rowWidth {name pattern} {
-    set width 0
-    foreach device $pattern {
-        set kind [expr {$device eq "dummy" ? "${name}Dummy" : $name}]
-        set width [expr {$width + 2 * $::halfWidth($kind)}]
-    }
-    return $width
-}
-
 # One row of units centred on x = 0, with its tracks and guard ring ties to VSS
 proc row {name pattern y params tracks gates {reach 0}} {
     set left [expr {-[rowWidth $name $pattern] / 2.0}]
@@ -124,7 +107,7 @@ proc row {name pattern y params tracks gates {reach 0}} {
         incr index
         place $kind [expr {$device eq "dummy" ? "Xdummy_$name$index" : "X${device}_$index"}] $centre $y
         if {$device eq "dummy"} {
-            tieDummy $kind $centre $y [dict get $params w]
+            tieDummy $kind $centre $y [expr {[dict get $params w] / 2.0 + 0.275}]
             gateStraps $centre $y [dict get $params w] [dict get $params l] $::dummyFingers
         } else {
             wireUnit $device $centre $y $params $tracks [dict get $gates [lindex $::nets($device) 2]]
@@ -185,18 +168,8 @@ track VSS [expr {$quadTop + 1.2}] -$quadReach $quadReach
 
 # Joins
 foreach {net x} $joins {
-    set heights {}
-    foreach entry $trackList {
-        if {[lindex $entry 0] eq $net} {
-            lappend heights [lindex $entry 1]
-        }
-    }
-    set heights [lsort -real $heights]
     foreach sideX [lsort -unique -real [list $x [expr {-$x}]]] {
-        paintRect metal3 [expr {$sideX - 0.2}] [expr {[lindex $heights 0] - 0.2}] [expr {$sideX + 0.2}] [expr {[lindex $heights end] + 0.2}]
-        foreach height $heights {
-            viaTwo $sideX $height
-        }
+        joinTracks $sideX [trackHeights $net]
     }
 }
 

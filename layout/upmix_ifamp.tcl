@@ -107,24 +107,6 @@ proc wireUnit {device kind x y params tracks gateY} {
     viaOne $x $gateY
 }
 
-# Dummies: strips and both gate contact rows tied to the guard ring on local interconnect
-proc tieDummy {kind x y w} {
-    set reach $::halfWidth($kind)
-    set offset [gateOffset $w $kind]
-    foreach dy [list 0 $offset -$offset] {
-        paintRect locali [expr {$x - $reach}] [expr {$y + $dy - 0.085}] [expr {$x + $reach}] [expr {$y + $dy + 0.085}]
-    }
-}
-
-proc rowWidth {name pattern} {
-    set width 0
-    foreach device $pattern {
-        set kind [expr {$device eq "dummy" ? "${name}Dummy" : $name}]
-        set width [expr {$width + 2 * $::halfWidth($kind)}]
-    }
-    return $width
-}
-
 set unitCount 0
 
 # One row of units centred on x = 0, with its tracks and guard ring ties to RING
@@ -146,7 +128,7 @@ proc row {name pattern y params tracks gates ring {reach 0}} {
         set index [incr ::unitCount]
         place $kind [expr {$device eq "dummy" ? "Xdummy_$index" : "X${device}_$index"}] $centre $y
         if {$device eq "dummy"} {
-            tieDummy $kind $centre $y [dict get $params w]
+            tieDummy $kind $centre $y [gateOffset [dict get $params w] $kind]
             gateStraps $centre $y [dict get $params w] [dict get $params l] $::dummyFingers $kind
         } else {
             wireUnit $device $kind $centre $y $params $tracks [dict get $gates [lindex $::nets($device) 2]]
@@ -264,11 +246,7 @@ foreach {net x} $joins {
             lappend heights $y
         }
     }
-    set heights [lsort -real $heights]
-    paintRect metal3 [expr {$x - 0.2}] [expr {[lindex $heights 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $heights end] + 0.2}]
-    foreach y $heights {
-        viaTwo $x $y
-    }
+    joinTracks $x [lsort -real $heights]
 }
 
 # Ports and the nets that benches probe
