@@ -72,11 +72,13 @@ Curves
 
 The curves come from the curves bench of bench/datasheet.toml, run by ``make
 datasheet`` at tt and at ss_hot, which gave the lowest high-mode conversion
-gain of the four corners in the CI run of 2484ca7. As in sign-off, upmix_core
-is the merged extraction of its layout (Magic, capacitance only, each
-device's fingers merged) and the other cells are schematic. The curves were
-run on bb306ab, whose cells, benches and tone measurement are those of
-2484ca7.
+gain of the four corners in the CI run of b212081. As in sign-off, upmix_core,
+upmix_ifamp, upmix_bias and upmix_lobias are the merged extractions of their
+layouts (Magic, capacitance only, each device's fingers merged) and the tank
+is schematic. The curves were run on 2ffa5f7, whose cells, benches and tone
+measurement are those of b212081 (the two differ in the unit of the LO bias
+row and in how the layout scripts share their helpers, which draw the same
+cells).
 
 Conversion gain is measured with one transient for each IF frequency, with
 the source, LO, load and mode sequence of the conversion bench (MODE falls at
@@ -87,68 +89,94 @@ so the high-mode window ends at 290 ns and the low-mode window opens at
 of scripts/tone.tcl. S11 is swept from 10 to 300 MHz in 2 MHz steps in both
 modes, as the s11 bench does over the IF band.
 
-At 50 MHz the curves give cg_high of 15.01 dB at tt and 14.08 dB at ss_hot,
-with gain steps of 7.88 and 7.89 dB, as the conversion rows of the tables
+At 50 MHz the curves give cg_high of 14.95 dB at tt and 14.01 dB at ss_hot,
+with gain steps of 7.90 and 7.91 dB, as the conversion rows of the tables
 do, and the worst S11 from 50 to 100 MHz is that of the s11 rows.
 
 .. figure:: datasheet_conversion_gain.png
 
    Conversion gain against IF frequency, both modes, at tt and ss_hot. Bench
-   curves, corners tt and ss_hot, netlist: upmix_core extracted, other cells
-   schematic. Drawn by plots/conversion_gain.gp.
+   curves, corners tt and ss_hot, netlist: the four drawn blocks extracted,
+   the tank schematic. Drawn by plots/conversion_gain.gp.
 
 .. figure:: datasheet_s11.png
 
    Differential S11 at the IF port against 100 ohm, both modes, at tt. Bench
-   curves, corner tt, netlist: upmix_core extracted, other cells schematic.
-   Drawn by plots/s11.gp.
+   curves, corner tt, netlist: the four drawn blocks extracted, the tank
+   schematic. Drawn by plots/s11.gp.
 
 Two-tone linearity of the model
 -------------------------------
 
 The IIP3 rows are judged on the behavioural model (model/upmix.va), whose
 parameters the model bench fits at each corner from block simulations of the
-extracted core. The plots below come from the model_sweep bench of
+extracted blocks. The plots below come from the model_sweep bench of
 bench/datasheet.toml at tt, which makes the same fit and then runs the
 model's two-tone transient at input levels from -35 to -15 dBm per tone
 (tones at 50 and 55 MHz, IM3 at LO + 45 and LO + 60 MHz, high mode from 500
 to 700 ns and low mode from 800 to 1000 ns). The intercepts are read at
 -25 dBm per tone, as in the model bench, and referred to the available power
-of the 100 ohm source: -5.13 dBm in high mode and 2.17 dBm in low mode at tt.
+of the 100 ohm source: -5.08 dBm in high mode and 2.21 dBm in low mode at tt.
 
 The model's third-order term is a plain cubic, so it describes the mixer
 only well below the intercept. The high-mode fundamental already compresses
 at -15 dBm per tone. A transistor two-tone at tt with the same tones and
-windows gives -4.83 dBm in high mode and 2.10 dBm in low mode, so the model
-reads 0.30 dB low and 0.08 dB high (doc/linearity.rst, ``make linearity``,
-on 61c37df, whose cells are those of 2484ca7). The same record holds ss_cold
-and ss_hot, where the model lies within 0.42 dB of the transistors.
+windows gives -4.77 dBm in high mode and 2.15 dBm in low mode, so the model
+reads 0.31 dB low and 0.05 dB high (doc/linearity.rst, ``make linearity``,
+on 3d5f31a, whose cells are those of b212081). The same record holds ss_cold
+and ss_hot, where the model lies within 0.43 dB of the transistors.
 
 .. figure:: datasheet_model_twotone.png
 
    Output of the model around the upper sideband with two tones of -25 dBm,
    both modes. Bench model_sweep, corner tt, netlist: model fitted on the
-   extracted core. Drawn by plots/model_twotone.gp.
+   extracted blocks. Drawn by plots/model_twotone.gp.
 
 .. figure:: datasheet_model_im3.png
 
    Fundamental and IM3 per tone against input level, both modes, with the
    lines of slope 1 and 3 through the -25 dBm point meeting at the
    intercept. Bench model_sweep, corner tt, netlist: model fitted on the
-   extracted core. Drawn by plots/model_im3.gp.
+   extracted blocks. Drawn by plots/model_im3.gp.
 
 Layout
 ------
 
-upmix_core (the pair, the degeneration resistor and its switch, the tails and
-the quad) measures 73.3 by 49.7 um. The picture is drawn by
-scripts/layout_png.py from build/layout/upmix_core.gds, which
-layout/upmix_core.tcl writes (``make layout-png``).
+Every transistor block is drawn. The tank stays schematic, because the kit has
+no inductor.
+
+============  ===============  ========
+cell          size (um)        area
+============  ===============  ========
+upmix_core    73.3 by 49.7     3644 um²
+upmix_ifamp   107.1 by 93.1    9967 um²
+upmix_bias    111.1 by 67.8    7532 um²
+upmix_lobias  75.4 by 46.8     3529 um²
+============  ===============  ========
+
+The pictures are drawn by scripts/layout_png.py from build/layout/CELL.gds,
+which layout/CELL.tcl writes (``make layout-png``), as the scripts draw them
+at b212081.
 
 .. figure:: upmix_core_layout.png
 
-   Layout of upmix_core as layout/upmix_core.tcl draws it at 1672c9c, unchanged
-   at 2484ca7, rendered by ``make layout-png``.
+   upmix_core: the pair, the degeneration resistor and its switch, the tails
+   and the quad.
+
+.. figure:: upmix_ifamp_layout.png
+
+   upmix_ifamp: the head source, the two inverters, the feedback resistors
+   between dummies, the gate bias resistors and the coupling capacitors.
+
+.. figure:: upmix_bias_layout.png
+
+   upmix_bias: the mirror masters, the cascodes and the VBG replica, the head
+   units, the constant-gm reference and the string of feedback-resistor
+   copies.
+
+.. figure:: upmix_lobias_layout.png
+
+   upmix_lobias: the coupling capacitors, the divider and the two gate feeds.
 
 Regenerating
 ------------
@@ -162,14 +190,14 @@ DATASHEET_RUN. Another run's folders are given with DATASHEET_UPMIX and
 DATASHEET_CORE (``make datasheet-tables`` writes the tables alone), for
 example::
 
-   make datasheet-tables DATASHEET_RUN="CI run of 2484ca7" \
+   make datasheet-tables DATASHEET_RUN="CI run of b212081" \
        DATASHEET_UPMIX=CLONE/build/signoff/upmix \
        DATASHEET_CORE=CLONE/build/signoff/core
 
 where CLONE is the clean clone that CI ran in.
 
 signoff writes "schematic" in the netlist column of values.csv for every row
-of the whole mixer even when the core is extracted. The script therefore
+of the whole mixer even when the drawn blocks are extracted. The script therefore
 names the source of each figure from the netlists that the run simulated,
 as scripts/results_table.tcl does. A row without a figure is printed as not
 run, with its reason, and the script warns about it.

@@ -272,7 +272,8 @@ with ``signoff sim`` or in the sign-off run named in the README.
        tt and ff, 1.62 V, 85 C with low R and C.
      - doc/transients.rst; the CPU time of .ci/run, measured with ``time``
        and written in the README (15.7 CPU-minutes on a clean clone of
-       2484ca7).
+       2484ca7 with the core drawn, 17.3 on b212081 with every block
+       drawn).
    * - 24
      - The model's IIP3 read 1.3 to 2.1 dB under the transistor two-tone
        at tt, ss_cold and ss_hot, and after the pair grew 1.5 to 2.5 dB.
@@ -281,15 +282,18 @@ with ``signoff sim`` or in the sign-off run named in the README.
        gates (0.87 of the swing at tt in high mode), fit the amplifier
        against the port voltage that a linear input would give, use
        seventh-order odd fits, and the model's two-tone steps at 5 ps.
-     - doc/linearity.rst (``make linearity``): the model within 0.42 dB
-       of the transistors in both modes at tt, ss_cold and ss_hot.
+     - doc/linearity.rst (``make linearity``): the model within 0.43 dB
+       of the transistors in both modes at tt, ss_cold and ss_hot, with
+       every block extracted (3d5f31a).
    * - 25
      - Conversion gain spreads by about 2 dB over the ten seeds at tt while
        the step holds, which would limit the image rejection of an I/Q pair
        to about 26 dB from the gain error between the paths alone.
      - moderate
-     - Not mended yet. The blocks that set the spread are to be found and
-       matched where each path owns them, with the I/Q pair.
+     - The feedback resistors, which set nearly all of the gain ratio
+       between two paths, are sized for matching (row 31). The rest of the
+       spread is common to both modes and, where the paths share the bias,
+       to both paths.
      - none yet. The I/Q pair's image-rejection row over the seeds is to
        cover it, and the pair is not built.
    * - 26
@@ -301,9 +305,9 @@ with ``signoff sim`` or in the sign-off run named in the README.
        fixed seeds at tt in each mode, at most 13 mV. The pair is four
        times the area (120 by 0.3 um a side), and its bias replicas and the
        degeneration followed.
-     - carrier_leakage_high and carrier_leakage_low (at most 10.89 and
-       7.47 mV over the ten seeds on the extracted core in the CI run named
-       in the README); the attempts are in doc/failures.rst.
+     - carrier_leakage_high and carrier_leakage_low (at most 12.58 and
+       6.97 mV over the ten seeds with every block extracted in the CI run
+       named in the README); the attempts are in doc/failures.rst.
    * - 27
      - Extracted finger by finger, the IF amplifier and the bias would grow
        a conversion run from about 250 to 735 devices and 6.2 CPU-minutes.

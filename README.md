@@ -42,7 +42,7 @@ The linearity rows and the model's agreement are judged on a behavioural model, 
 
 where v is the IF port voltage, v_LO the voltage between the quad gates, and g1 and g3 are those of the selected mode. Each output also carries a capacitance and a conductance, and each quad gate a capacitance. The model drives the real upmix_tank with 0.5 pF on each output, and its LO comes through the real upmix_lobias. It has no fixed quad-loss factor, because the tanh carries the switching.
 
-The model bench (scripts/model.tcl) fits these parameters at each corner from block simulations through the run's own netlists, so the core is the extracted one and is read only at its ports. A short transient of the whole mixer gives the quad gate levels at a flat part of the LO (1.769 and 1.040 V at tt) and the IF port's DC level. The coupling capacitors are open in .dc and .ac, so every fit then holds LOGP and LOGN at those two levels, in both LO states:
+The model bench (scripts/model.tcl) fits these parameters at each corner from block simulations through the run's own netlists, so every drawn block is its merged extraction, and the core is read only at its ports. A short transient of the whole mixer gives the quad gate levels at a flat part of the LO (1.769 and 1.040 V at tt) and the IF port's DC level. The coupling capacitors are open in .dc and .ac, so every fit then holds LOGP and LOGN at those two levels, in both LO states:
 
 | fit | simulation | gives |
 |---|---|---|
@@ -56,55 +56,87 @@ g1 = k·a1·b1 and g3 = k·b1·a3 + b3·(k·a1)³, so the IF amplifier's own thi
 
 ## Results
 
-The tables come from `.ci/run` on a clean clone of commit 2484ca7 (2026-12-24) with an empty HOME, which ran the unit tests (168 passed) and `signoff run` on signoff/core.toml and signoff/upmix.toml with the PDK's device models. scripts/results_table.tcl wrote them from that run's report and from the netlists it simulated. The source column names the netlist of each figure: "extracted layout" is the whole circuit with upmix_core's merged extraction and the other cells schematic, and "model" is the behavioural model fitted in the same run from block simulations of that netlist. Rows with several runs give their range: the mismatch, carrier leakage and start-up seed rows run 10 fixed seeds at tt, gain_step_crossing 10 seeds at ff with 1.62 V and 85 C, and function_corners runs each process corner at both ends of supply and temperature. A dash marks a corner at which the row is not run. The rows after model_agreement are the project's own. `signoff run` ended SIGNOFF PASS on both configurations.
+The tables come from `.ci/run` on a clean clone of commit b212081 (2026-12-24) with an empty HOME, which ran the unit tests (173 passed) and `signoff run` on signoff/bias.toml, core.toml, ifamp.toml, lobias.toml and upmix.toml with the PDK's device models. scripts/results_table.tcl wrote them from that run's reports and from the netlists it simulated. The source column names the netlist of each figure: "extracted layout" is the merged extraction of the drawn cells that the table's first line names, with the other cells schematic, and "model" is the behavioural model fitted in the same run from block simulations of that netlist. Rows with several runs give their range: the mismatch, carrier leakage and start-up seed rows run 10 fixed seeds at tt, gain_step_crossing 10 seeds at ff with 1.62 V and 85 C, and function_corners runs each process corner at both ends of supply and temperature. A dash marks a corner at which the row is not run. `signoff run` ended SIGNOFF PASS on all five configurations.
 
-CPU time. `time bash .ci/run` on that clean clone took 189 s of wall time on 8 cores and 15.7 CPU-minutes (user 15 min 33 s, system 12 s). A run of cf64691 before the last review commit gave the same tables and 15.4 CPU-minutes. Before the merged extraction and the shorter transients a clean-clone CI run took 133 CPU-minutes. The drawn blocks of the next step have 60 CPU-minutes, and the I/Q pair 100.
+CPU time. `time bash .ci/run` on that clean clone took 224 s of wall time on 8 cores and 17.3 CPU-minutes (user 16 min 49 s, system 27 s), within the 30 CPU-minutes that the single mixer with every block drawn may take. A run of 8f3dded, with the same cells and the LO bias row still without a unit, took 18.7 CPU-minutes. With only the core drawn a clean-clone run took 15.7 CPU-minutes (2484ca7), and before the merged extraction and the shorter transients 133.
 
-The drawn core alone (bench/core.spice), from signoff/core.toml. DRC has zero errors in KLayout's deck and Magic's rules, LVS matches, and the layout fault is caught.
+Each drawn block alone, with the rest of the mixer around it as schematic. DRC has zero errors in KLayout's deck and Magic's rules for every cell, LVS matches, and the layout faults of the core and the LO bias are caught.
+
+The core (bench/core.spice), from signoff/core.toml:
 
 <!-- written by scripts/results_table.tcl -->
 Netlists of this run (extracted from the layout: upmix_core).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | source | status |
 |---|---|---|---|---|---|---|---|
-| core_step | at least 6, at most 10 dB | 7.878 | 8.851 | 7.899 | 7.858 | extracted layout | met |
+| core_step | at least 6, at most 10 dB | 7.879 | 8.852 | 7.901 | 7.858 | extracted layout | met |
 <!-- end of the written table -->
 
-The whole mixer, from signoff/upmix.toml. Note that signoff labels these rows "met on the schematic" although the run's netlist of upmix_core is the merged extraction, which signoff/pending lists as a fault of the tool.
+The IF amplifier (bench/ifamp.spice), from signoff/ifamp.toml:
 
 <!-- written by scripts/results_table.tcl -->
-Netlists of this run (extracted from the layout: upmix_core; schematic: upmix_bias, upmix_ifamp, upmix_lobias, upmix_tank).
+Netlists of this run (extracted from the layout: upmix_ifamp).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | source | status |
 |---|---|---|---|---|---|---|---|
-| cg_high | at least 5 dB | 15.01 | 16.55 | 14.08 | 15.3 | extracted layout | met |
-| gain_step | at least 6, at most 10 dB | 7.875 | 8.844 | 7.894 | 7.861 | extracted layout | met |
-| gain_step_mismatch | at least 6, at most 10 dB | 7.767 to 7.94 (10 runs) | - | - | - | extracted layout | met |
-| idd_change | at most 2 % | 0.00494 | 0.0071 | 0.00551 | 0.00443 | extracted layout | met |
-| idd_change_mismatch | at most 2 % | 0.00422 to 0.00621 (10 runs) | - | - | - | extracted layout | met |
-| power | at most 12 mW | 7.813 | - | - | - | extracted layout | met |
-| s11_high | at most -10 dB | -44.65 | -31.6 | -20.48 | -19.94 | extracted layout | met |
-| s11_low | at most -10 dB | -44.94 | -31.78 | -20.5 | -19.94 | extracted layout | met |
-| flatness | at most 1 dB | 0.101 | 0.582 | 0.6136 | 0.3491 | extracted layout | met |
-| iip3_low | at least -5 dBm | - | 0.2006 | 1.948 | - | model | met |
-| iip3_high | at least -8 dBm | -5.132 | -6.812 | -4.665 | -5.821 | model | stretch, met |
-| nf_high | at most 15 dB | 12.36 | 10.56 | 12.83 | 11.95 | extracted layout | stretch, met |
-| function_typical | at least 5 dB | 15.01 | - | - | - | extracted layout | met |
-| function_corners | at least 5 dB | 13.42 to 16.89 (4 runs) | - | 14.08 to 17.69 (4 runs) | 11.74 to 15.3 (4 runs) | extracted layout | met |
-| stability | at most 1 dB | 0 | 0 | 0 | 0 | extracted layout | met |
-| startup | at most 2000 ns | 524.5 | 913.5 | 692.5 | 416.5 | extracted layout | met |
-| model_agreement | at most 1 dB | 0.1681 | 0.3383 | 0.2972 | 0.1107 | model | met |
-| stability_emf | at most 1 dB | 0.0006399 | 0.0001642 | 4.534e-05 | 0.001412 | extracted layout | met |
-| startup_current | at least 3.3, at most 5.0 mA | 4.337 | 3.652 | 4.045 | 4.534 | extracted layout | met |
-| loop_margin | at least 45 deg | 132.3 | 128.1 | 123.7 | 142.4 | extracted layout | met |
-| gain_step_crossing | at least 6, at most 10 dB | - | - | - | 6.696 to 6.873 (10 runs) | extracted layout | met |
-| carrier_leakage_high | at most 13 mV | 1.044 to 10.89 (10 runs) | - | - | - | extracted layout | met |
-| carrier_leakage_low | at most 13 mV | 0.1768 to 7.466 (10 runs) | - | - | - | extracted layout | met |
-| startup_mismatch | at most 2000 ns | 517.5 to 662.5 (10 runs) | - | - | - | extracted layout | met |
-| startup_current_mismatch | at least 3.3, at most 5.0 mA | 4.206 to 4.561 (10 runs) | - | - | - | extracted layout | met |
+| ifamp_s11 | at most -10 dB | -43.27 | -32.61 | -20.79 | -20.14 | extracted layout | met |
 <!-- end of the written table -->
 
-No row misses its limit. The model meets iip3_low with 0.20 dBm at ss_cold and 1.95 dBm at ss_hot, and agrees with the transistors' conversion gain within 0.11 to 0.34 dB at the four corners. The stretch row iip3_high is lowest at ss_cold, -6.81 dBm against -8 dBm. The LO at the output (carrier leakage) is set by the pair's offset, which the quad commutates to the LO frequency. Over the ten seeds it reaches 10.89 mV in high mode and 7.47 mV in low mode against 13 mV, and with no mismatch it stays under 0.1 mV at every corner (doc/datasheet_tables.rst). All three planted faults are caught in that run. The switch tied to VSS fails idd_change on the extracted core (116 to 157 percent). The degeneration halves drawn and written 2 um long fail iip3_low at ss_cold (-5.32 dBm against -5 dBm, a thin catch that the transistor two-tone under the same fault confirms at -5.16 dBm, doc/failures.rst). A quad gate strapped to the wrong LO net in the layout script fails LVS. The transistor two-tone (doc/linearity.rst) puts the model within 0.42 dB of the transistors' IIP3 in both modes at tt, ss_cold and ss_hot. Outside the rows, the crossings of the specification's ranges are recorded in doc/crossings.rst. There the gain step is lowest at ss, 1.62 V, 85 C with low R and C (6.36 dB on the lowest of 10 seeds) and highest at ff, 1.98 V, -40 C with high R and C (9.58 dB), and cg_high is lowest at ff, 1.62 V, 85 C with low R and C (11.74 dB, 3.26 dB under tt). The transient lengths and the check that the shorter ones give the same figures are in doc/transients.rst.
+The bias (bench/bias.spice), from signoff/bias.toml:
+
+<!-- written by scripts/results_table.tcl -->
+Netlists of this run (extracted from the layout: upmix_bias).
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | source | status |
+|---|---|---|---|---|---|---|---|
+| bias_tail | at least 0.9, at most 1.1 mA | 1.007 | 1.015 | 1.002 | 1.012 | extracted layout | met |
+<!-- end of the written table -->
+
+The LO bias (bench/lobias.spice), from signoff/lobias.toml:
+
+<!-- written by scripts/results_table.tcl -->
+Netlists of this run (extracted from the layout: upmix_lobias).
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | source | status |
+|---|---|---|---|---|---|---|---|
+| lobias_swing | at least 0.9 V/V | 0.9476 | 0.9533 | 0.9532 | 0.9406 | extracted layout | met |
+<!-- end of the written table -->
+
+The whole mixer, from signoff/upmix.toml. Note that signoff labels these rows "met on the schematic" although the run's netlists of the four drawn cells are their merged extractions, which signoff/pending lists as a fault of the tool.
+
+<!-- written by scripts/results_table.tcl -->
+Netlists of this run (extracted from the layout: upmix_bias, upmix_core, upmix_ifamp, upmix_lobias; schematic: upmix_tank).
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | source | status |
+|---|---|---|---|---|---|---|---|
+| cg_high | at least 5 dB | 14.95 | 16.48 | 14.01 | 15.27 | extracted layout | met |
+| gain_step | at least 6, at most 10 dB | 7.897 | 8.861 | 7.909 | 7.889 | extracted layout | met |
+| gain_step_mismatch | at least 6, at most 10 dB | 7.779 to 8.003 (10 runs) | - | - | - | extracted layout | met |
+| idd_change | at most 2 % | 0.00499 | 0.00737 | 0.00544 | 0.00491 | extracted layout | met |
+| idd_change_mismatch | at most 2 % | 0.0044 to 0.0057 (10 runs) | - | - | - | extracted layout | met |
+| power | at most 12 mW | 7.82 | - | - | - | extracted layout | met |
+| s11_high | at most -10 dB | -43.02 | -32.55 | -20.79 | -20.13 | extracted layout | met |
+| s11_low | at most -10 dB | -43.96 | -32.86 | -20.81 | -20.14 | extracted layout | met |
+| flatness | at most 1 dB | 0.102 | 0.5849 | 0.6174 | 0.3486 | extracted layout | met |
+| iip3_low | at least -5 dBm | - | 0.2626 | 2.011 | - | model | met |
+| iip3_high | at least -8 dBm | -5.079 | -6.719 | -4.574 | -5.819 | model | stretch, met |
+| nf_high | at most 15 dB | 12.36 | 10.58 | 12.85 | 11.9 | extracted layout | stretch, met |
+| function_typical | at least 5 dB | 14.95 | - | - | - | extracted layout | met |
+| function_corners | at least 5 dB | 13.36 to 16.84 (4 runs) | - | 14.01 to 17.62 (4 runs) | 11.71 to 15.27 (4 runs) | extracted layout | met |
+| stability | at most 1 dB | 0 | 0 | 0 | 0 | extracted layout | met |
+| startup | at most 2000 ns | 599.5 | 984.5 | 778.5 | 479.5 | extracted layout | met |
+| model_agreement | at most 1 dB | 0.1667 | 0.3338 | 0.2938 | 0.1322 | model | met |
+| stability_emf | at most 1 dB | 0.0002541 | 9.399e-06 | 0 | 0.0009043 | extracted layout | met |
+| startup_current | at least 3.3, at most 5.0 mA | 4.341 | 3.667 | 4.066 | 4.518 | extracted layout | met |
+| loop_margin | at least 45 deg | 132.5 | 128.5 | 124 | 142.3 | extracted layout | met |
+| gain_step_crossing | at least 6, at most 10 dB | - | - | - | 6.726 to 6.926 (10 runs) | extracted layout | met |
+| carrier_leakage_high | at most 13 mV | 0.8479 to 12.58 (10 runs) | - | - | - | extracted layout | met |
+| carrier_leakage_low | at most 13 mV | 0.3225 to 6.973 (10 runs) | - | - | - | extracted layout | met |
+| startup_mismatch | at most 2000 ns | 575.5 to 674.5 (10 runs) | - | - | - | extracted layout | met |
+| startup_current_mismatch | at least 3.3, at most 5.0 mA | 4.043 to 4.566 (10 runs) | - | - | - | extracted layout | met |
+<!-- end of the written table -->
+
+No row misses its limit. The model meets iip3_low with 0.26 dBm at ss_cold and 2.01 dBm at ss_hot, and agrees with the transistors' conversion gain within 0.13 to 0.33 dB at the four corners. The stretch row iip3_high is lowest at ss_cold, -6.72 dBm against -8 dBm. The LO at the output (carrier leakage) is set by the pair's offset, which the quad commutates to the LO frequency. Over the ten seeds it reaches 12.58 mV in high mode and 6.97 mV in low mode against 13 mV, and with no mismatch it stays under 0.1 mV at every corner (doc/datasheet_tables.rst). With every block extracted the devices draw other values on each seed than with the core alone, and 40 seeds at tt stay within 12.58 and 8.08 mV (doc/failures.rst). The conversion gain spreads from 13.92 to 15.60 dB over the ten seeds. All four planted faults are caught in that run. The switch tied to VSS fails idd_change (115 to 156 percent). The degeneration halves drawn and written 2 um long fail iip3_low at ss_cold (-5.23 dBm against -5 dBm, a thin catch that the transistor two-tone under the same fault confirmed at -5.16 dBm on earlier cells, doc/failures.rst). A quad gate strapped to the wrong LO net in the core's layout script fails LVS, and so do the LO bias's two gate feeds joined at their LO ends (LOGP and LOGN shorted). The transistor two-tone (doc/linearity.rst, run from 3d5f31a with every block extracted) puts the model within 0.43 dB of the transistors' IIP3 in both modes at tt, ss_cold and ss_hot. Outside the rows, the crossings of the specification's ranges are recorded in doc/crossings.rst on earlier cells, with the core extracted and the other blocks schematic. There the gain step is lowest at ss, 1.62 V, 85 C with low R and C (6.36 dB on the lowest of 10 seeds) and highest at ff, 1.98 V, -40 C with high R and C (9.58 dB), and cg_high is lowest at ff, 1.62 V, 85 C with low R and C (11.74 dB, 3.26 dB under tt). The transient lengths and the check that the shorter ones give the same figures are in doc/transients.rst.
 
 ## Ports
 
