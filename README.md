@@ -32,7 +32,7 @@ The pair's sources, the quad's drains and the LO gates of the core run mirror-sy
 ![upmix_bias layout](doc/upmix_bias_layout.png)
 ![upmix_lobias layout](doc/upmix_lobias_layout.png)
 
-The tank stays schematic, because the kit has no inductor. Every whole-circuit row runs with the four drawn blocks extracted by Magic (capacitance only), and the tank's MIM is tuned to the extracted capacitance of RFP and RFN. Magic extracts every finger as its own device (230 devices for the core's 11), so `make layout` also writes build/merged/CELL.spice, the same extraction with each device's parallel fingers merged into one device of the summed width and finger count (layout/extract.tcl, then scripts/merge_fingers.tcl). Fingers are never merged with m, which would give the whole device one finger's mismatch. Every capacitor of the extraction is kept, and the configurations hand the merged netlist to signoff by the cell's `extracted` key, which checks that it matches the schematic and holds at least half of Magic's capacitance.
+The tank stays schematic, because the kit has no inductor. Every whole-circuit row runs with the four drawn blocks extracted by Magic (capacitance only), and the tank's MIM is tuned to the extracted capacitance of RFP and RFN. The RF nets lie in the core alone, so drawing the other three blocks left that tuning as it was (flatness 0.102 dB at tt in the CI run below, as with the core alone). Magic extracts every finger as its own device (230 devices for the core's 11), so `make layout` also writes build/merged/CELL.spice, the same extraction with each device's parallel fingers merged into one device of the summed width and finger count (layout/extract.tcl, then scripts/merge_fingers.tcl). Fingers are never merged with m, which would give the whole device one finger's mismatch. Every capacitor of the extraction is kept, and the configurations hand the merged netlist to signoff by the cell's `extracted` key, which checks that it matches the schematic and holds at least half of Magic's capacitance.
 
 ## Model
 
