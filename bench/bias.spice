@@ -32,9 +32,9 @@ xlobias lop lon logp logn vdd 0 upmix_lobias
 xtank rfp rfn vdd 0 upmix_tank
 
 * Tail copy
-* Twenty tail units as XM3 in upmix_core, with the drain held at 0.3 V, near the pair's sources
+* Twenty tail units as XM3 in upmix_core, the drain held at 0.25 V where the pair's sources sit
 xcopy copy vtail 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=40 as=36.54 ad=34.8 ps=264.18 pd=251.6
-vcopy copy 0 0.3
+vcopy copy 0 0.25
 
 .control
 set num_threads=1

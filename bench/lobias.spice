@@ -37,9 +37,8 @@ let level = v(logp) / v(vdd)
 echo "gate_dc_v = $&gate"
 echo "gate_level = $&level"
 
-ac lin 3 1850meg 1950meg
-let ratio = abs((v(logp) - v(logn)) / (v(lop) - v(lon)))
-let swing = ratio[1]
+ac lin 1 1900meg 1900meg
+let swing = abs((v(logp) - v(logn)) / (v(lop) - v(lon)))
 echo "swing_ratio = $&swing"
 .endc
 .end

@@ -33,6 +33,7 @@ let zin = (v(ifp) - v(ifn)) / ((v(ifep) - v(ifap)) / 50)
 let s11 = db((zin - 100) / (zin + 100))
 let worst = vecmax(s11)
 echo "s11_high_db = $&worst"
+set high = "$&worst"
 
 alter vmode dc = 0
 ac lin 51 50meg 100meg
@@ -40,5 +41,10 @@ let zin = (v(ifp) - v(ifn)) / ((v(ifep) - v(ifap)) / 50)
 let s11 = db((zin - 100) / (zin + 100))
 let worst = vecmax(s11)
 echo "s11_low_db = $&worst"
+
+* the worse mode, for the IF amplifier's own row
+let high = $high
+let worst = max(high, worst)
+echo "s11_db = $&worst"
 .endc
 .end

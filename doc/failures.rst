@@ -362,11 +362,13 @@ Guard rings of unequal height in the bias
    grew from 7288 to 7532 um².
 
 IF amplifier match bench lost its first figure
-   The IF amplifier's own bench read the high mode's S11 into a vector, ran
-   the low mode, and then compared the two. The second ``ac`` opens a new
-   plot, where that vector no longer exists, so every run ended in an
-   ngspice error and gave no figure. The first figure is now kept in a
-   variable across the second analysis.
+   The IF amplifier's first bench read the high mode's S11 into a vector,
+   ran the low mode, and then compared the two. The second ``ac`` opens a
+   new plot, where that vector no longer exists, so every run ended in an
+   ngspice error and gave no figure. That bench also repeated the s11
+   bench line for line. The s11 bench now keeps the high mode's figure in a
+   variable across the second analysis and prints the worse mode as s11_db,
+   which the IF amplifier's row reads.
 
 LO bias and tank
 ----------------

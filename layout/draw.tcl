@@ -80,6 +80,15 @@ proc generate {kind device params} {
     set ::halfHeight($kind) $y2
 }
 
+# Gate contacts along the whole of both ends of every finger
+set gateContacts {viagl 100 viagr 100}
+
+# A transistor unit of KIND and its dummy of dummyFingers fingers, both with gate contacts
+proc generateUnit {kind device params} {
+    generate $kind $device [concat $params $::gateContacts]
+    generate ${kind}Dummy $device [concat [dict replace $params nf $::dummyFingers] $::gateContacts]
+}
+
 proc place {kind name x y} {
     box values [format %.3fum [expr {$x - $::halfWidth($kind)}]] [format %.3fum [expr {$y - $::halfHeight($kind)}]] \
         [format %.3fum [expr {$x - $::halfWidth($kind)}]] [format %.3fum [expr {$y - $::halfHeight($kind)}]]

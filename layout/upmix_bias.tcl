@@ -66,15 +66,12 @@ set right 50.5
 
 # Unit cells
 drc off
-set ringVias {viagl 100 viagr 100}
 foreach unit [array names size] {
-    set params [lrange $size($unit) 1 end]
-    generate $unit [lindex $size($unit) 0] [concat $params $ringVias]
-    generate ${unit}Dummy [lindex $size($unit) 0] [concat [dict replace $params nf $dummyFingers] $ringVias]
+    generateUnit $unit [lindex $size($unit) 0] [lrange $size($unit) 1 end]
 }
-generate string res_generic_po [concat $string $ringVias]
-generate reference res_generic_po [concat $reference $ringVias]
-generate shift res_high_po_0p69 [concat $shift $ringVias]
+generate string res_generic_po [concat $string $gateContacts]
+generate reference res_generic_po [concat $reference $gateContacts]
+generate shift res_high_po_0p69 [concat $shift $gateContacts]
 
 load upmix_bias
 

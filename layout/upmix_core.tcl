@@ -39,13 +39,9 @@ set joins {VSS 0 SP 1.6 SN 3.2 DP 6.0 DN 7.5}
 source [file join [file dirname [info script]] draw.tcl]
 
 # Unit cells
-# Gate contacts along the whole of both ends of every finger
 drc off
-set gateContacts {viagl 100 viagr 100}
-generate quad nfet_01v8 [concat $quad $gateContacts]
-generate quadDummy nfet_01v8 [concat [dict replace $quad nf $dummyFingers] $gateContacts]
-generate pair nfet_01v8 [concat $pair $gateContacts]
-generate pairDummy nfet_01v8 [concat [dict replace $pair nf $dummyFingers] $gateContacts]
+generateUnit quad nfet_01v8 $quad
+generateUnit pair nfet_01v8 $pair
 generate switch nfet_01v8 [concat $switch $gateContacts]
 generate tail nfet_01v8 [concat $tail $gateContacts]
 generate resistor res_generic_po [concat $degeneration $gateContacts]

@@ -41,11 +41,8 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # Unit cells
 drc off
-set gateContacts {viagl 100 viagr 100}
-generate nmos nfet_01v8_lvt [concat $nmos $gateContacts]
-generate nmosDummy nfet_01v8_lvt [concat [dict replace $nmos nf $dummyFingers] $gateContacts]
-generate pmos pfet_01v8_lvt [concat $pmos $gateContacts]
-generate pmosDummy pfet_01v8_lvt [concat [dict replace $pmos nf $dummyFingers] $gateContacts]
+generateUnit nmos nfet_01v8_lvt $nmos
+generateUnit pmos pfet_01v8_lvt $pmos
 generate head pfet_01v8 [concat $head $gateContacts]
 generate feedback res_generic_po $feedback
 generate gateBias res_high_po_0p69 $gateBias

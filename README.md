@@ -72,7 +72,7 @@ Netlists of this run (extracted from the layout: upmix_core).
 | core_step | at least 6, at most 10 dB | 7.879 | 8.852 | 7.901 | 7.858 | extracted layout | met |
 <!-- end of the written table -->
 
-The IF amplifier (bench/ifamp.spice), from signoff/ifamp.toml:
+The IF amplifier (bench/s11.spice, the worse mode), from signoff/ifamp.toml:
 
 <!-- written by scripts/results_table.tcl -->
 Netlists of this run (extracted from the layout: upmix_ifamp).
@@ -151,7 +151,7 @@ No row misses its limit. The model meets iip3_low with 0.26 dBm at ss_cold and 2
 
 ## Cells and benches
 
-Each cell is one hand-written SPICE subcircuit under spice/, and spice/upmix.spice only connects them. The benches under bench/ are plain ngspice decks that print their figures as `name = number`. The conversion, flatness and core benches write their waveforms, and scripts/conversion.tcl and scripts/flatness.tcl take the tones from them with the DFT in scripts/tone.tcl. The core bench (bench/core.spice) drives the drawn core alone, its gates through the IF amplifier's output resistance and coupling, with upmix_bias, upmix_lobias and upmix_tank around it. Each other drawn block has a bench of its own with the rest of the mixer around it as schematic: bench/ifamp.spice reads the IF port's S11 of the extracted IF amplifier in both modes, bench/bias.spice the current of a copy of one tail (twenty tail units at 0.3 V) on the extracted bias's VTAIL, and bench/lobias.spice the quad gates' DC level and the share of the LO port's swing that reaches the gates at 1900 MHz. The loop bench (scripts/loopgain.tcl) breaks the IF amplifier's loop at the inverter inputs and measures the loop gain by Tian's double injection. The model bench (scripts/model.tcl) is described under Model. The datasheet is doc/datasheet.rst. The crossings of the specification's ranges are recorded in doc/crossings.rst, the design review's findings and their coverage in doc/design_review.rst, the length of each bench's transient in doc/transients.rst, and the failures met on the way in doc/failures.rst.
+Each cell is one hand-written SPICE subcircuit under spice/, and spice/upmix.spice only connects them. The benches under bench/ are plain ngspice decks that print their figures as `name = number`. The conversion, flatness and core benches write their waveforms, and scripts/conversion.tcl and scripts/flatness.tcl take the tones from them with the DFT in scripts/tone.tcl. The core bench (bench/core.spice) drives the drawn core alone, its gates through the IF amplifier's output resistance and coupling, with upmix_bias, upmix_lobias and upmix_tank around it. Each other drawn block is judged alone with the rest of the mixer around it as schematic. The IF amplifier's row reads the worse mode's S11 from the s11 bench, bench/bias.spice reads the current of a copy of one tail (twenty tail units at 0.25 V) on the extracted bias's VTAIL, and bench/lobias.spice the quad gates' DC level and the share of the LO port's swing that reaches the gates at 1900 MHz. The loop bench (scripts/loopgain.tcl) breaks the IF amplifier's loop at the inverter inputs and measures the loop gain by Tian's double injection. The model bench (scripts/model.tcl) is described under Model. The datasheet is doc/datasheet.rst. The crossings of the specification's ranges are recorded in doc/crossings.rst, the design review's findings and their coverage in doc/design_review.rst, the length of each bench's transient in doc/transients.rst, and the failures met on the way in doc/failures.rst.
 
 ## Use
 
