@@ -72,13 +72,13 @@ Curves
 
 The curves come from the curves bench of bench/datasheet.toml, run by ``make
 datasheet`` at tt and at ss_hot, which gave the lowest high-mode conversion
-gain of the four corners in the CI run of b212081. As in sign-off, upmix_core,
+gain of the four corners in the CI run of 9bdbb1a. As in sign-off, upmix_core,
 upmix_ifamp, upmix_bias and upmix_lobias are the merged extractions of their
 layouts (Magic, capacitance only, each device's fingers merged) and the tank
 is schematic. The curves were run on 2ffa5f7, whose cells, benches and tone
-measurement are those of b212081 (the two differ in the unit of the LO bias
-row and in how the layout scripts share their helpers, which draw the same
-cells).
+measurement are those of 9bdbb1a. The two differ in the LO bias row's unit,
+in the blocks' own benches and in how the layout scripts share their
+helpers, which draw the same cells.
 
 Conversion gain is measured with one transient for each IF frequency, with
 the source, LO, load and mode sequence of the conversion bench (MODE falls at
@@ -123,7 +123,7 @@ only well below the intercept. The high-mode fundamental already compresses
 at -15 dBm per tone. A transistor two-tone at tt with the same tones and
 windows gives -4.77 dBm in high mode and 2.15 dBm in low mode, so the model
 reads 0.31 dB low and 0.05 dB high (doc/linearity.rst, ``make linearity``,
-on 3d5f31a, whose cells are those of b212081). The same record holds ss_cold
+on 3d5f31a, whose cells are those of 9bdbb1a). The same record holds ss_cold
 and ss_hot, where the model lies within 0.43 dB of the transistors.
 
 .. figure:: datasheet_model_twotone.png
@@ -156,7 +156,7 @@ upmix_lobias  75.4 by 46.8     3529 um²
 
 The pictures are drawn by scripts/layout_png.py from build/layout/CELL.gds,
 which layout/CELL.tcl writes (``make layout-png``), as the scripts draw them
-at b212081.
+at 9bdbb1a.
 
 .. figure:: upmix_core_layout.png
 
@@ -190,7 +190,7 @@ DATASHEET_RUN. Another run's folders are given with DATASHEET_UPMIX and
 DATASHEET_CORE (``make datasheet-tables`` writes the tables alone), for
 example::
 
-   make datasheet-tables DATASHEET_RUN="CI run of b212081" \
+   make datasheet-tables DATASHEET_RUN="CI run of 9bdbb1a" \
        DATASHEET_UPMIX=CLONE/build/signoff/upmix \
        DATASHEET_CORE=CLONE/build/signoff/core
 

@@ -272,7 +272,7 @@ with ``signoff sim`` or in the sign-off run named in the README.
        tt and ff, 1.62 V, 85 C with low R and C.
      - doc/transients.rst; the CPU time of .ci/run, measured with ``time``
        and written in the README (15.7 CPU-minutes on a clean clone of
-       2484ca7 with the core drawn, 17.3 on b212081 with every block
+       2484ca7 with the core drawn, 17.9 on 9bdbb1a with every block
        drawn).
    * - 24
      - The model's IIP3 read 1.3 to 2.1 dB under the transistor two-tone

@@ -56,9 +56,9 @@ g1 = k·a1·b1 and g3 = k·b1·a3 + b3·(k·a1)³, so the IF amplifier's own thi
 
 ## Results
 
-The tables come from `.ci/run` on a clean clone of commit b212081 (2026-12-24) with an empty HOME, which ran the unit tests (173 passed) and `signoff run` on signoff/bias.toml, core.toml, ifamp.toml, lobias.toml and upmix.toml with the PDK's device models. scripts/results_table.tcl wrote them from that run's reports and from the netlists it simulated. The source column names the netlist of each figure: "extracted layout" is the merged extraction of the drawn cells that the table's first line names, with the other cells schematic, and "model" is the behavioural model fitted in the same run from block simulations of that netlist. Rows with several runs give their range: the mismatch, carrier leakage and start-up seed rows run 10 fixed seeds at tt, gain_step_crossing 10 seeds at ff with 1.62 V and 85 C, and function_corners runs each process corner at both ends of supply and temperature. A dash marks a corner at which the row is not run. `signoff run` ended SIGNOFF PASS on all five configurations.
+The tables come from `.ci/run` on a clean clone of commit 9bdbb1a (2026-12-24) with an empty HOME, which ran the unit tests (173 passed) and `signoff run` on signoff/bias.toml, core.toml, ifamp.toml, lobias.toml and upmix.toml with the PDK's device models. scripts/results_table.tcl wrote them from that run's reports and from the netlists it simulated. The source column names the netlist of each figure: "extracted layout" is the merged extraction of the drawn cells that the table's first line names, with the other cells schematic, and "model" is the behavioural model fitted in the same run from block simulations of that netlist. Rows with several runs give their range: the mismatch, carrier leakage and start-up seed rows run 10 fixed seeds at tt, gain_step_crossing 10 seeds at ff with 1.62 V and 85 C, and function_corners runs each process corner at both ends of supply and temperature. A dash marks a corner at which the row is not run. `signoff run` ended SIGNOFF PASS on all five configurations.
 
-CPU time. `time bash .ci/run` on that clean clone took 224 s of wall time on 8 cores and 17.3 CPU-minutes (user 16 min 49 s, system 27 s), within the 30 CPU-minutes that the single mixer with every block drawn may take. A run of 8f3dded, with the same cells and the LO bias row still without a unit, took 18.7 CPU-minutes. With only the core drawn a clean-clone run took 15.7 CPU-minutes (2484ca7), and before the merged extraction and the shorter transients 133.
+CPU time. `time bash .ci/run` on that clean clone took 230 s of wall time on 8 cores and 17.9 CPU-minutes (user 17 min 23 s, system 28 s), within the 30 CPU-minutes that the single mixer with every block drawn may take. Clean-clone runs of b212081 and 8f3dded, with the same cells, took 17.3 and 18.7 CPU-minutes. With only the core drawn a clean-clone run took 15.7 CPU-minutes (2484ca7), and before the merged extraction and the shorter transients 133.
 
 Each drawn block alone, with the rest of the mixer around it as schematic. DRC has zero errors in KLayout's deck and Magic's rules for every cell, LVS matches, and the layout faults of the core and the LO bias are caught.
 
@@ -89,7 +89,7 @@ Netlists of this run (extracted from the layout: upmix_bias).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | source | status |
 |---|---|---|---|---|---|---|---|
-| bias_tail | at least 0.9, at most 1.1 mA | 1.007 | 1.015 | 1.002 | 1.012 | extracted layout | met |
+| bias_tail | at least 0.9, at most 1.1 mA | 0.9903 | 0.9994 | 0.9852 | 0.9963 | extracted layout | met |
 <!-- end of the written table -->
 
 The LO bias (bench/lobias.spice), from signoff/lobias.toml:
