@@ -14,9 +14,11 @@ MODEL := build/model/upmix.osdi
 DATASHEET_RUN ?= local sign-off run in build/signoff
 DATASHEET_UPMIX ?= build/signoff/upmix
 DATASHEET_CORE ?= build/signoff/core
+DATASHEET_IQ ?= build/signoff/upmix_iq
+IQ_SEEDS ?= 40
 PLOTS := plots/conversion_gain.gp plots/s11.gp plots/model_twotone.gp plots/model_im3.gp
 
-.PHONY: all sim test layout merged layout-png model check linearity crossings datasheet datasheet-plots datasheet-tables clean
+.PHONY: all sim test layout merged layout-png model check linearity crossings datasheet datasheet-plots datasheet-tables datasheet-iq-tables iq-seeds clean
 
 all: check
 
@@ -97,6 +99,15 @@ datasheet-plots:
 
 datasheet-tables:
 	tclsh scripts/datasheet.tcl "$(DATASHEET_RUN)" $(DATASHEET_UPMIX) $(DATASHEET_CORE)
+
+# the I/Q pair's tables of a sign-off run of signoff/upmix_iq.toml
+datasheet-iq-tables:
+	tclsh scripts/datasheet_iq.tcl "$(DATASHEET_RUN)" $(DATASHEET_IQ)
+
+# the I/Q pair's image rejection and carrier leakage over 40 seeds at tt, outside CI
+iq-seeds: layout
+	$(SIGNOFF) sim signoff/upmix_iq.toml iq_conversion --corner tt --samples $(IQ_SEEDS) -j 4 --out build/signoff/iq-seeds
+	tclsh scripts/iq_seeds.tcl "run of $$(git rev-parse --short HEAD), $(IQ_SEEDS) seeds at tt" build/signoff/iq-seeds doc/iq_seeds.rst
 
 clean:
 	rm -rf build
