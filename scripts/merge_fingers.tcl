@@ -156,6 +156,18 @@ proc merge::read {path} {
     return $text
 }
 
+# The schematic's own text, then that of each file it includes, so that a cell of subcells
+# (upmix_iqcore) still shows the kinds of device that its extraction must hold. The ports
+# come from the first .subckt line, the file's own.
+proc merge::schematic {path} {
+    set text [read $path]
+    set folder [file dirname $path]
+    foreach {line name} [regexp -all -inline -line -nocase {^\s*\.include\s+"?([^"\s]+)"?} $text] {
+        append text \n [schematic [file join $folder $name]]
+    }
+    return $text
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 3} {
         puts stderr "usage: tclsh scripts/merge_fingers.tcl SCHEMATIC FINGERS OUTPUT"
@@ -163,7 +175,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     lassign $argv schematicPath fingersPath outputPath
     if {[catch {
-        set text [merge::netlist [merge::read $schematicPath] [merge::read $fingersPath]]
+        set text [merge::netlist [merge::schematic $schematicPath] [merge::read $fingersPath]]
         set channel [open $outputPath w]
         puts -nonewline $channel $text
         close $channel

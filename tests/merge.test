@@ -108,6 +108,22 @@ test merge-no-device {an extraction of wire capacitance only fails} -body {
     merge::netlist [Case passives_schematic.spice] [Case capacitances_only.spice]
 } -returnCodes error -result {the extraction holds no device}
 
+test merge-instances {fingers of two instances of one subcell stay two devices, on their own sources} -body {
+    set text [merge::netlist [merge::schematic [file join $cases instances_schematic.spice]] [Case instances.spice]]
+    set lineI [DeviceLine $text DI net_xi_S]
+    set lineQ [DeviceLine $text DQ net_xq_S]
+    list [lindex [regexp -line -inline {^\.subckt .*$} $text] 0] \
+        [Value $lineI w] [Value $lineI nf] [Value $lineQ w] [Value $lineQ nf] [regexp -all -line {^XM} $text]
+} -result {{.subckt pair DI DQ G VSS} 6 2 6 2 2}
+
+test merge-included-transistor {a schematic's included subcell still asks for a transistor} -body {
+    merge::netlist [merge::schematic [file join $cases instances_schematic.spice]] [Case instances_no_transistor.spice]
+} -returnCodes error -result {the extraction holds no transistor}
+
+test merge-included-missing {a schematic whose included file is missing fails} -body {
+    merge::schematic [file join $cases instances_missing.spice]
+} -returnCodes error -match glob -result {couldn't open*nothing.spice*}
+
 test merge-no-subckt {a schematic without a .subckt line fails} -body {
     merge::netlist "* nothing\n" [Case fingers.spice]
 } -returnCodes error -result {no .subckt line in the schematic}
