@@ -15,8 +15,10 @@ DATASHEET_RUN ?= local sign-off run in build/signoff
 DATASHEET_UPMIX ?= build/signoff/upmix
 DATASHEET_CORE ?= build/signoff/core
 PLOTS := plots/conversion_gain.gp plots/s11.gp plots/model_twotone.gp plots/model_im3.gp
+IQ_CURVES_RUN ?= build/signoff/iq_curves
+IQ_CURVES_TABLES = $(IQ_CURVES_RUN)/spec/iq_curves/tt
 
-.PHONY: all sim test layout merged layout-png model check linearity crossings datasheet datasheet-plots datasheet-tables clean
+.PHONY: all sim test layout merged layout-png model check linearity crossings datasheet datasheet-plots datasheet-tables plot-tool iq-curves iq-curves-plot clean
 
 all: check
 
@@ -86,17 +88,28 @@ datasheet: layout model
 	$(SIGNOFF) sim bench/datasheet.toml model_sweep --corner tt
 	$(MAKE) datasheet-plots datasheet-tables
 
-datasheet-plots:
-	@command -v gnuplot >/dev/null || { \
-		echo "datasheet: installing gnuplot-nox"; \
-		export DEBIAN_FRONTEND=noninteractive; \
-		apt-get update -q && apt-get install -y -q gnuplot-nox; \
-	} || { echo "datasheet: gnuplot is missing and gnuplot-nox could not be installed"; exit 1; }
-	@command -v gnuplot >/dev/null || { echo "datasheet: gnuplot is still not on PATH"; exit 1; }
+datasheet-plots: plot-tool
 	for plot in $(PLOTS); do gnuplot $$plot || exit 1; done
 
 datasheet-tables:
 	tclsh scripts/datasheet.tcl "$(DATASHEET_RUN)" $(DATASHEET_UPMIX) $(DATASHEET_CORE)
+
+plot-tool:
+	@command -v gnuplot >/dev/null || { \
+		echo "gnuplot: installing gnuplot-nox"; \
+		export DEBIAN_FRONTEND=noninteractive; \
+		apt-get update -q && apt-get install -y -q gnuplot-nox; \
+	} || { echo "gnuplot: gnuplot is missing and gnuplot-nox could not be installed"; exit 1; }
+	@command -v gnuplot >/dev/null || { echo "gnuplot: gnuplot is still not on PATH"; exit 1; }
+
+# the I/Q pair's image rejection at tt, its plot and its table in doc/iq_curves.rst, outside CI
+iq-curves: layout
+	$(SIGNOFF) sim bench/iq_datasheet.toml iq_curves --corner tt -j 1 --out $(IQ_CURVES_RUN)
+	$(MAKE) iq-curves-plot
+
+iq-curves-plot: plot-tool
+	tclsh scripts/iq_curves.tcl rst $(IQ_CURVES_TABLES) doc/iq_curves.rst
+	gnuplot -e 'folder = "$(IQ_CURVES_TABLES)"' plots/iq_image_rejection.gp
 
 clean:
 	rm -rf build
