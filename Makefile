@@ -17,8 +17,10 @@ DATASHEET_CORE ?= build/signoff/core
 DATASHEET_IQ ?= build/signoff/upmix_iq
 IQ_SEEDS ?= 40
 PLOTS := plots/conversion_gain.gp plots/s11.gp plots/model_twotone.gp plots/model_im3.gp
+IQ_CURVES_RUN ?= build/signoff/iq_curves
+IQ_CURVES_TABLES = $(IQ_CURVES_RUN)/spec/iq_curves/tt
 
-.PHONY: all sim test layout merged layout-png model check linearity crossings datasheet datasheet-plots datasheet-tables datasheet-iq-tables iq-seeds clean
+.PHONY: all sim test layout merged layout-png model check linearity crossings datasheet datasheet-plots datasheet-tables datasheet-iq-tables iq-seeds plot-tool iq-curves iq-curves-plot clean
 
 all: check
 
@@ -88,13 +90,7 @@ datasheet: layout model
 	$(SIGNOFF) sim bench/datasheet.toml model_sweep --corner tt
 	$(MAKE) datasheet-plots datasheet-tables
 
-datasheet-plots:
-	@command -v gnuplot >/dev/null || { \
-		echo "datasheet: installing gnuplot-nox"; \
-		export DEBIAN_FRONTEND=noninteractive; \
-		apt-get update -q && apt-get install -y -q gnuplot-nox; \
-	} || { echo "datasheet: gnuplot is missing and gnuplot-nox could not be installed"; exit 1; }
-	@command -v gnuplot >/dev/null || { echo "datasheet: gnuplot is still not on PATH"; exit 1; }
+datasheet-plots: plot-tool
 	for plot in $(PLOTS); do gnuplot $$plot || exit 1; done
 
 datasheet-tables:
@@ -108,6 +104,23 @@ datasheet-iq-tables:
 iq-seeds: layout
 	$(SIGNOFF) sim signoff/upmix_iq.toml iq_conversion --corner tt --samples $(IQ_SEEDS) -j 4 --out build/signoff/iq-seeds
 	tclsh scripts/iq_seeds.tcl "run of $$(git rev-parse --short HEAD), $(IQ_SEEDS) seeds at tt" build/signoff/iq-seeds doc/iq_seeds.rst
+
+plot-tool:
+	@command -v gnuplot >/dev/null || { \
+		echo "gnuplot: installing gnuplot-nox"; \
+		export DEBIAN_FRONTEND=noninteractive; \
+		apt-get update -q && apt-get install -y -q gnuplot-nox; \
+	} || { echo "gnuplot: gnuplot is missing and gnuplot-nox could not be installed"; exit 1; }
+	@command -v gnuplot >/dev/null || { echo "gnuplot: gnuplot is still not on PATH"; exit 1; }
+
+# the I/Q pair's image rejection at tt, its plot and its table in doc/iq_curves.rst, outside CI
+iq-curves: layout
+	$(SIGNOFF) sim bench/iq_datasheet.toml iq_curves --corner tt -j 1 --out $(IQ_CURVES_RUN)
+	$(MAKE) iq-curves-plot
+
+iq-curves-plot: plot-tool
+	tclsh scripts/iq_curves.tcl rst $(IQ_CURVES_TABLES) doc/iq_curves.rst
+	gnuplot -e 'folder = "$(IQ_CURVES_TABLES)"' plots/iq_image_rejection.gp
 
 clean:
 	rm -rf build
