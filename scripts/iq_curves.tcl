@@ -84,7 +84,7 @@ proc iqcurves::Subcircuit {text name file} {
     error "$file holds no whole subcircuit $name"
 }
 
-proc iqcurves::deck {deckText iqText iqcoreText header netlist ifFrequency error} {
+proc iqcurves::deck {deckText iqText header netlist ifFrequency error} {
     variable modeLine
     variable tranLine
     variable loLines
@@ -115,7 +115,6 @@ proc iqcurves::deck {deckText iqText iqcoreText header netlist ifFrequency error
     }
     set body [join $body \n]
     set cells [join [list ".include $header" ".include $netlist" \
-        [Subcircuit $iqcoreText upmix_iqcore spice/upmix_iqcore.spice] \
         [Subcircuit $iqText upmix_iq spice/upmix_iq.spice]] \n]
     set cells [string map {\\ \\\\ & \\&} $cells]
     if {[regsub -all -line {^\.include \.\./spice/upmix_iq\.spice$} $body $cells body] != 1} {
@@ -285,9 +284,8 @@ proc iqcurves::run {} {
     set folder $env(SIGNOFF_DIR)
     set template [curves::Slurp bench/iq_conversion.spice]
     set iq [curves::Slurp spice/upmix_iq.spice]
-    set iqcore [curves::Slurp spice/upmix_iqcore.spice]
     set words [netlist_words [curves::Slurp $env(SIGNOFF_NETLIST)] \
-        {upmix_bias upmix_core upmix_ifamp upmix_lobias upmix_iqtank}]
+        {upmix_bias upmix_iqcore upmix_ifamp upmix_lobias upmix_iqtank}]
     set heading [list \
         "# bench iq_curves, corner $env(SIGNOFF_CORNER), netlist: $words" \
         "# design of [curves::Commit]"]
@@ -302,7 +300,7 @@ proc iqcurves::run {} {
     }
     set decks {}
     dict for {name point} $points {
-        set text [deck $template $iq $iqcore $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) {*}$point]
+        set text [deck $template $iq $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) {*}$point]
         curves::Spill [file join $folder $name.spice] $text
         lappend decks $name.spice
     }

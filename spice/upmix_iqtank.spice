@@ -12,7 +12,7 @@ Lcoiln VDD coiln 7n $ as Lcoilp
 Rcoiln coiln RFN 8.686 $ as Rcoilp
 
 * Tuning capacitor
-XCtune RFP RFN sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4 $ about 110 fF: the second quad and the joining tracks add about 80 fF on each side
+XCtune RFP RFN sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0 $ about 99 fF: centres the tank at 1975 MHz with the drawn I/Q core's two quads and joining tracks
 
 * Q resistor
 XRload RFP RFN VSS sky130_fd_pr__res_high_po w=1.41 l=6.3 $ 1.73 kohm, loaded Q near 5

@@ -9,7 +9,6 @@ set root [file join $here ..]
 set cases [file join $here cases iq_curves]
 set bench [curves::Slurp [file join $root bench iq_conversion.spice]]
 set iq [curves::Slurp [file join $root spice upmix_iq.spice]]
-set iqcore [curves::Slurp [file join $root spice upmix_iqcore.spice]]
 
 proc Nanoseconds {times} {
     lmap time $times {format %g [expr {$time * 1e9}]}
@@ -45,8 +44,8 @@ proc Output {start length ifFrequency wanted image} {
 }
 
 proc Deck {text ifFrequency error} {
-    global iq iqcore
-    iqcurves::deck $text $iq $iqcore HEADER NETLIST $ifFrequency $error
+    global iq
+    iqcurves::deck $text $iq HEADER NETLIST $ifFrequency $error
 }
 
 # Windows
@@ -103,9 +102,9 @@ test iq-deck-frequency {IF sources, timing and cells of a 70 MHz deck} -body {
         [regexp -all {50meg} $deck] [regexp -line -all {^tran 5p 410n 180n 10p$} $deck] \
         [regexp -line -all {^vloq[pn] .* td=131\.5789p$} $deck] \
         [regexp -line -all {^\.include (HEADER|NETLIST)$} $deck] [regexp -all {\.\./spice} $deck] \
-        [regexp -line -all {^\.subckt upmix_iq(core)? } $deck] [regexp -line -all {^xdut .* upmix_iq$} $deck] \
+        [regexp -line -all {^\.subckt upmix_iq } $deck] [regexp -line -all {^xdut .* upmix_iq$} $deck] \
         [regexp -line -all {^set num_threads=1$} $deck] [regexp -line -all {^wrdata irr_70mhz_0deg\.dat vrf$} $deck]
-} -result {2 2 0 1 2 2 0 2 1 1 1}
+} -result {2 2 0 1 2 2 0 1 1 1 1}
 
 test iq-deck-title {the deck's first line is its own title} -body {
     lindex [split [Deck $bench 60e6 3] \n] 0
@@ -139,9 +138,9 @@ test iq-deck-no-control {a bench without its control section fails} -body {
     Deck [string map {.control .contr} $bench] 50e6 0
 } -returnCodes error -result {bench/iq_conversion.spice has no .control line}
 
-test iq-deck-no-core {a core file without upmix_iqcore fails} -body {
-    iqcurves::deck $bench $iq "* nothing\n" HEADER NETLIST 50e6 0
-} -returnCodes error -result {spice/upmix_iqcore.spice holds no whole subcircuit upmix_iqcore}
+test iq-deck-no-pair {a top file without upmix_iq fails} -body {
+    iqcurves::deck $bench "* nothing\n" HEADER NETLIST 50e6 0
+} -returnCodes error -result {spice/upmix_iq.spice holds no whole subcircuit upmix_iq}
 
 # Image rejection
 
