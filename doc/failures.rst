@@ -489,6 +489,50 @@ Model decks with a floating IREF
    bench), the model's lines take the place of the mixer's instance, and
    IREF goes with it. The figures at tt came out the same to the last digit.
 
+I/Q pair
+--------
+
+Tank read with the LO idle
+   The tank bench first read the I/Q tank's centre and Q with the LO ports
+   idle, so the quad gates rested at their DC level and all eight quad
+   devices loaded RFP and RFN half on. It read 2073 MHz and a loaded Q of
+   3.1 (tt, upmix_core extracted), where the mixer's own tank reads 1974 MHz
+   and 4.96 by the tank bench's method. The bench now runs a 20 ns transient
+   to read the quad gates' two levels on a flat part of the LO, then holds
+   them on a static copy of the circuit in one LO state for the .ac sweep.
+
+Tank centre low with the second quad
+   With the mixer's MIM (w=l=7.4) the I/Q tank sat at 1954 MHz (Q 4.90,
+   tank bench, tt, upmix_core extracted) and, once the I/Q core was drawn
+   with its joining tracks, at 1952 MHz (Q 4.89, tt, upmix_iqcore
+   extracted, commit 471ee7b with the drawn core merged). The MIM is now
+   w=l=7.0, about 11 fF less across the tank, which gives 1976 MHz and a
+   loaded Q of 4.89 on the same run's netlists.
+
+Tank centre row written for every corner
+   The tank's centre row was first written for all four corners with the
+   band's 1950 to 2000 MHz. In the sign-off run of c0ab6f8 it read 1976 MHz
+   at tt, 1938 at ss_cold, 1937 at ss_hot and 2016 at ff_cold, because the
+   coil is fixed and the MIM and the quads' capacitance follow their
+   corners. The row judges the tuning, so it now runs at tt alone, and the
+   band at every corner is judged by iq_flatness (0.39 dB at most in the
+   same run). The datasheet's I/Q section quotes these corner figures from
+   that run.
+
+Port switch of the S11 bench left at its first value
+   The I/Q S11 bench drives the I port, then the Q port, in one deck.
+   ``alter`` of a source's ``ac`` value in the control section was taken
+   without a message and left the source as it was, so the pass meant for
+   the Q port still drove the I port. The bench alters ``acmag`` and
+   ``acphase`` instead, which ngspice does apply.
+
+Supply parameter in the control section
+   ``{vdd}``, the supply that signoff sets for each corner, is expanded in
+   the circuit's lines but not in the control section, where ngspice
+   stopped on it. The S11 bench's mode level now comes from a B source in
+   the circuit that picks VDD or 0 by a selector voltage the control
+   section alters.
+
 Benches and tools
 -----------------
 
