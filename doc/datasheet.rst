@@ -152,7 +152,11 @@ upmix_core    73.3 by 49.7     3644 um²
 upmix_ifamp   107.1 by 93.1    9967 um²
 upmix_bias    111.1 by 67.8    7532 um²
 upmix_lobias  75.4 by 46.8     3529 um²
+upmix_iqcore  147.4 by 49.7    7328 um²
 ============  ===============  ========
+
+upmix_iqcore is the I/Q pair's cell of two cores (see the I/Q core layout
+below).
 
 The pictures are drawn by scripts/layout_png.py from build/layout/CELL.gds,
 which layout/CELL.tcl writes (``make layout-png``), as the scripts draw them
@@ -178,6 +182,107 @@ at 9bdbb1a.
 
    upmix_lobias: the coupling capacitors, the divider and the two gate feeds.
 
+The transmit I/Q pair
+---------------------
+
+upmix_iq (spice/upmix_iq.spice) is the transmit I/Q pair: two mixer paths in
+quadrature, added in one tank. One upmix_bias feeds both paths, each path has
+its own upmix_ifamp and upmix_lobias, and both paths' cores stand in one
+drawn cell, upmix_iqcore, mirror-symmetric about its centre line, where the
+two cores' RF tracks join. The tank, upmix_iqtank, is the mixer's 7 nH tank
+with its MIM retuned for the two quads (w=l=7.0, about 99 fF): the tank bench
+reads a centre of 1976 MHz and a loaded Q of 4.89 at tt in the sign-off run
+of c0ab6f8. With a fixed coil and MIM the centre follows the corners, 1938,
+1937 and 2016 MHz at ss_cold, ss_hot and ff_cold in that run, and the
+flatness row judges the band at every corner.
+
+==================  =========  =====================================================
+port                direction  signal
+==================  =========  =====================================================
+IFIP, IFIN          in         I path's IF, 50 to 100 MHz differential from a 100
+                               ohm source, as the mixer's IF port
+IFQP, IFQN          in         Q path's IF, the same, leading IFIP - IFIN by 90
+                               degrees for the wanted sideband
+LOIP, LOIN          in         I path's LO, 1900 MHz, as the mixer's LO port
+LOQP, LOQN          in         Q path's LO, the same, lagging LOIP - LOIN by 90
+                               degrees
+MODE                in         gain mode of both paths, high selects high gain
+IREF                in         reference current, 50 uA into the cell
+RFP, RFN            out        RF, 1950 to 2000 MHz to the PA driver, tank nodes at
+                               VDD, 0.5 pF load per side
+VDD, VSS            supply     1.62 to 1.98 V, ground
+==================  =========  =====================================================
+
+Sideband convention. The LO's I leads its Q by a quarter period, and the
+IF's Q leads its I by 90 degrees (I is sin(wIF·t), Q is cos(wIF·t)). The
+tank then adds the two paths' upper sidebands, LO + IF, in phase and their
+lower sidebands, LO - IF, in opposition, so the pair sends out LO + IF
+(1950 to 2000 MHz) and rejects the image LO - IF (1800 to 1850 MHz). With I
+leading Q at both ports it sends out the image instead. The image rejection
+is the wanted sideband over the image at RFP - RFN, and the single-sideband
+gain is the wanted sideband over the I port's differential IF voltage. The
+carrier leakage is the LO at 1900 MHz at RFP - RFN against each mode's own
+wanted sideband, referred to -20 dBm on each IF port. The conversion bench,
+bench/iq_conversion.spice, drives -30 dBm of 50 MHz on each IF port and a
+1900 MHz square LO on each LO port, the Q sources a quarter period after the
+I sources, and reads both sidebands and the LO with the DFT of
+scripts/tone.tcl over whole periods of each tone (250 to 290 ns in high mode,
+310 to 350 ns in low mode).
+
+I/Q pair performance
+--------------------
+
+.. include:: datasheet_iq_tables.rst
+
+I/Q pair image rejection curves
+-------------------------------
+
+``make iq-curves`` runs the iq_curves bench of bench/iq_datasheet.toml at tt
+on the circuit of bench/iq_conversion.spice, with every drawn block its
+merged extraction and the tank schematic, and writes doc/iq_curves.rst with
+its tables. The figure below and those tables come from its run on c0ab6f8
+(the same cells as the sign-off run above). With ideal quadrature the
+rejection is 71.5 to 82.0 dB in high mode and 81.8 to 86.5 dB in low mode
+from 50 to 100 MHz. Against the LO's quadrature error at 50 MHz it follows
+the pure phase error's 10 log10((1 + cos e) / (1 - cos e)) within 0.4 dB from
+1 degree on: 41.4 dB at 1 degree, 32.0 dB at 3 and 27.5 dB at 5 in high
+mode, so 30 dB holds up to about 3.8 degrees of LO quadrature error with no
+mismatch.
+
+.. figure:: datasheet_iq_image_rejection.png
+
+   Image rejection against LO quadrature error (IF 50 MHz) and against IF
+   frequency (ideal quadrature), both modes. Bench iq_curves, corner tt,
+   design of c0ab6f8, netlist: upmix_bias, upmix_iqcore, upmix_ifamp and
+   upmix_lobias extracted, upmix_iqtank schematic. Drawn by
+   plots/iq_image_rejection.gp.
+
+I/Q pair over 40 seeds
+----------------------
+
+``make iq-seeds`` runs the conversion bench of signoff/upmix_iq.toml at tt
+over 40 fixed mismatch seeds, with every drawn block its merged extraction
+and the tank schematic, and writes the table below with scripts/iq_seeds.tcl.
+It was run on f51139a, whose cells are those of the sign-off run above. The
+image rejection stays at or above 32.8 dB on every seed, and both modes are
+worst on seed 18. The carrier leakage stays at or below -29.2 dBc in high mode and
+-28.1 dBc in low mode, both worst on seed 34, and no seed misses a limit of
+the ten-seed rows. The ten fixed seeds of the sign-off rows are seeds 1 to
+10 of these 40, with the same figures.
+
+.. include:: iq_seeds.rst
+
+I/Q core layout
+---------------
+
+.. figure:: upmix_iqcore_layout.png
+
+   upmix_iqcore, 147.4 by 49.7 um (7328 um²): the I path's core on the left
+   and the Q path's, its mirror image, on the right. RFP and RFN cross the
+   centre line at the quad rows' height with the quad's VSS track between
+   them, and VSS, VTAIL and MODE bridge the tail rows. Drawn by
+   scripts/layout_png.py from the GDS that layout/upmix_iqcore.tcl writes.
+
 Regenerating
 ------------
 
@@ -195,6 +300,13 @@ example::
        DATASHEET_CORE=CLONE/build/signoff/core
 
 where CLONE is the clean clone that CI ran in.
+
+The I/Q pair's tables, datasheet_iq_tables.rst, are written by
+scripts/datasheet_iq.tcl from a sign-off run of signoff/upmix_iq.toml
+(``make datasheet-iq-tables``, with the run's folder in DATASHEET_IQ and its
+name in DATASHEET_RUN). ``make iq-curves`` writes iq_curves.rst and the
+image rejection figure, and ``make iq-seeds`` writes iq_seeds.rst. CI runs
+none of the three.
 
 signoff writes "schematic" in the netlist column of values.csv for every row
 of the whole mixer even when the drawn blocks are extracted. The script therefore

@@ -294,8 +294,11 @@ with ``signoff sim`` or in the sign-off run named in the README.
        between two paths, are sized for matching (row 31). The rest of the
        spread is common to both modes and, where the paths share the bias,
        to both paths.
-     - none yet. The I/Q pair's image-rejection row over the seeds is to
-       cover it, and the pair is not built.
+     - iq_image_rejection_high_mismatch and
+       iq_image_rejection_low_mismatch over the ten fixed seeds at tt, at
+       least 30 dB (36.5 and 36.28 dB at worst in the CI run named in the
+       README), and the 40-seed record in doc/datasheet.rst (``make
+       iq-seeds``).
    * - 26
      - A carrier-leakage row without mismatch would pass a layout fix while
        the pair's offset, commutated to the LO frequency, put 6 to 34 mV on
@@ -336,20 +339,24 @@ with ``signoff sim`` or in the sign-off run named in the README.
      - moderate
      - Each cell is matched within itself. The head source's 264 fingers
        stand in upmix_ifamp alone, and the bias's head units, mirror masters
-       and resistor string in upmix_bias alone. The I/Q pair is to match
-       the two paths' own arrays.
+       and resistor string in upmix_bias alone. The I/Q core places the
+       drawn core twice, mirrored about its centre line, and draws only the
+       tracks that join them.
      - LVS of every drawn cell in signoff/core.toml, signoff/ifamp.toml,
-       signoff/bias.toml and signoff/lobias.toml (CI run named in the
-       README).
+       signoff/bias.toml, signoff/lobias.toml and signoff/iqcore.toml (CI
+       run named in the README).
    * - 30
      - An I/Q pair with I leading Q at both the IF and the LO, added in the
        tank, sends out the image: cos·cos + sin·sin = cos((wLO - wIF)·t),
        -57 dB of image rejection on the first-cut cells.
      - serious
-     - With the LO's I leading its Q, the IF's Q is to lead its I, and the
-       bench is to print both sidebands.
-     - none yet. The I/Q pair's image-rejection rows and its planted LO
-       swap are to cover it, and the pair is not built.
+     - With the LO's I leading its Q, the IF's Q leads its I, and the
+       bench prints both sidebands (bench/iq_conversion.spice,
+       scripts/iq.tcl).
+     - iq_image_rejection_high and iq_image_rejection_low at every corner
+       and iq_image_rejection_band at tt; the planted Q-path LO swap
+       (tests/faults/iq_lo_swap.patch) fails iq_image_rejection_band in the
+       CI run named in the README.
    * - 31
      - The IF amplifier's feedback resistors set an I/Q pair's image
        rejection: a trial pair of the cells of 4f775fc gave 78 dB with no
@@ -364,8 +371,10 @@ with ``signoff sim`` or in the sign-off run named in the README.
      - doc/failures.rst ("Feedback resistors set the gain spread over
        seeds"): cg_high over 40 seeds at tt, sigma 0.467 dB before and
        0.365 dB after, and every row of signoff/upmix.toml on the resized
-       resistors in the CI run named in the README. The I/Q pair's
-       image-rejection rows over the seeds are to cover the pair itself.
+       resistors in the CI run named in the README. For the I/Q pair
+       itself, iq_image_rejection_high_mismatch and
+       iq_image_rejection_low_mismatch over the ten seeds (36.5 and 36.28
+       dB at worst in the same CI run).
    * - 32
      - Ten seeds under-sample the carrier leakage: over 40 seeds of 4f775fc
        seed 23 gave 15.62 mV at tt against the 13 mV row, with 13 mV near
@@ -376,7 +385,9 @@ with ``signoff sim`` or in the sign-off run named in the README.
        not been built.
      - doc/failures.rst ("Carrier leakage from the pair's offset"): 40
        seeds at tt on af46d34 with every block extracted give at most
-       12.58 mV in high mode and 8.08 mV in low mode.
+       12.58 mV in high mode and 8.08 mV in low mode. For the I/Q pair,
+       relative to its wanted sideband, the 40-seed record in
+       doc/datasheet.rst (``make iq-seeds``).
    * - 33
      - An I/Q carrier-leakage row that names no mode judges only one, or
        holds low mode to a limit set for high, where low mode is 4.6 dB
@@ -384,8 +395,9 @@ with ``signoff sim`` or in the sign-off run named in the README.
      - moderate
      - One row per mode, each against its own sideband at -20 dBm on each
        IF port, -25 dBc in high mode and -20 dBc in low mode.
-     - none yet. The I/Q pair's carrier-leakage rows are to cover it, and
-       the pair is not built.
+     - iq_carrier_leakage_high (at most -25 dBc) and iq_carrier_leakage_low
+       (at most -20 dBc) over the ten fixed seeds at tt in the CI run named
+       in the README, and the 40-seed record in doc/datasheet.rst.
    * - 34
      - Sized for a 1/sqrt(w) law, the feedback resistors would have grown
        to about w=14 l=44 and the string in the bias to 2.4 times the
@@ -395,7 +407,9 @@ with ``signoff sim`` or in the sign-off run named in the README.
      - Sized from the kit's body law, 0.12/sqrt(w·l), and resized before
        the IF amplifier and the bias were drawn.
      - the same as row 31. spice/upmix_ifamp.spice and spice/upmix_bias.spice
-       carry w=5.3 l=16.7, and the drawn cells pass LVS against them.
+       carry w=5.3 l=16.7, and the drawn cells pass LVS against them. The
+       I/Q pair's image-rejection rows over the ten seeds run on those
+       drawn cells.
    * - 35
      - The I/Q pair's one bias starts two IF amplifier heads and four
        tails through the start-up devices sized for one, and no row showed
@@ -403,16 +417,19 @@ with ``signoff sim`` or in the sign-off run named in the README.
      - moderate
      - Start-up time and current rows on the I/Q top at every corner and
        over the ten seeds, with a window around the pair's own current.
-     - none yet. The I/Q pair's start-up rows are to cover it, and the
-       pair is not built.
+     - iq_startup and iq_startup_current at every corner and
+       iq_startup_mismatch and iq_startup_current_mismatch over the ten
+       fixed seeds at tt (at most 2000 ns, 6.7 to 10.1 mA around the pair's
+       8.4 mA), in the CI run named in the README.
    * - 36
      - A CPU budget of 100 minutes with the I/Q pair broke the
        specification's aim of 30 minutes on 2 cores.
      - moderate
      - At most 60 CPU-minutes for everything, I/Q pair included, and at
        most 30 for the single mixer with every block drawn.
-     - ``time bash .ci/run`` on a clean clone, written in the README. The
-       I/Q pair's share is to be measured when it is built.
+     - ``time bash .ci/run`` on a clean clone with the I/Q pair, written in
+       the README. The planted LO swap is aimed at iq_image_rejection_band,
+       a row at tt alone.
    * - 37
      - ``make sim`` on a fresh clone with an empty HOME stopped at once,
        because the merged extraction and the compiled model that

@@ -17,10 +17,11 @@ if (run_error ne run_frequency) {
     exit status 1
 }
 netlist = run_error[1:strstrt(run_error, "|") - 1]
+design = run_error[strstrt(run_error, "|") + 1:strlen(run_error) - 1]
 
 set terminal pngcairo size 880,360 font "sans,9"
 set output "doc/datasheet_iq_image_rejection.png"
-set multiplot layout 1,2 title sprintf("upmix_iq image rejection, bench iq_curves, corner tt\nnetlist: %s", netlist) noenhanced
+set multiplot layout 1,2 title sprintf("upmix_iq image rejection, bench iq_curves, corner tt, design of %s\nnetlist: %s", design, netlist) noenhanced
 set grid
 set ylabel "image rejection (dB)"
 set yrange [20:90]

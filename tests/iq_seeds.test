@@ -34,6 +34,29 @@ test table {the record reads only the seeds, not the nominal run} -body {
     lrange [regexp -all -inline {\S+} [string range $line 42 end]] 0 end
 } -result {>= 30 3 28.00 40.00 34.67 6.11 2 1}
 
+test table-columns {every entry starts under its column's rule, the longest label included} -body {
+    set text [iq_seeds::generate "test run" [file join $cases good]]
+    set lines [split $text \n]
+    set rule [lindex $lines 2]
+    set starts {}
+    foreach match [regexp -all -indices -inline {=+} $rule] {
+        lappend starts [lindex $match 0]
+    }
+    set bad {}
+    foreach line [lrange $lines 3 end-1] {
+        if {$line eq $rule} {
+            continue
+        }
+        foreach start [lrange $starts 1 end] {
+            if {[string index $line [expr {$start - 1}]] ne " " || [string index $line $start] eq " "} {
+                lappend bad $line
+                break
+            }
+        }
+    }
+    list [llength $starts] [llength $bad]
+} -result {9 0}
+
 test low-mode-misses {two low-mode seeds over -20 dBc are counted} -body {
     set text [iq_seeds::generate "test run" [file join $cases good]]
     set line [lsearch -inline [split $text \n] "LO at the output, low mode*"]

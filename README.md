@@ -16,7 +16,7 @@ The IF amplifier is a pair of low-threshold CMOS inverters with resistive feedba
 
 ## Layout
 
-Every transistor block is drawn: upmix_core, upmix_ifamp, upmix_bias and upmix_lobias each have one Magic script under layout/ that places the kit's device generators and draws straight wires between them. The small drawing helpers (rectangle, via, track, placing a generated cell, writing the GDS) are kept once in layout/draw.tcl, which every script sources. Each cell is matched within itself, because each has its own LVS, and no device array spans two cells. `make layout` writes build/layout/CELL.gds for every script, which is never committed, and the pictures below are drawn from them by scripts/layout_png.py (`make layout-png`).
+Every transistor block is drawn: upmix_core, upmix_ifamp, upmix_bias, upmix_lobias and the I/Q pair's upmix_iqcore each have one Magic script under layout/ that places the kit's device generators (upmix_iqcore places the drawn core twice) and draws straight wires between them. The small drawing helpers (rectangle, via, track, placing a generated cell, writing the GDS) are kept once in layout/draw.tcl, which every script sources. Each cell is matched within itself, because each has its own LVS, and no device array spans two cells. `make layout` writes build/layout/CELL.gds for every script, which is never committed, and the pictures below are drawn from them by scripts/layout_png.py (`make layout-png`).
 
 | cell | size | area | matching |
 |---|---|---|---|
@@ -24,6 +24,7 @@ Every transistor block is drawn: upmix_core, upmix_ifamp, upmix_bias and upmix_l
 | upmix_ifamp | 107.1 by 93.1 um | 9967 um² | inverter NMOS (D P N N P P N N P D) and PMOS (D P N N P D) common-centroid with dummies, feedback resistors mirror-symmetric between dummies (D XRFP XRFN D), coupling capacitors and gate bias resistors mirrored about the centre line |
 | upmix_bias | 111.1 by 67.8 um | 7532 um² | the fourteen copies of the feedback resistor in one row at its width and orientation with dummies, mirror masters as tail units (D XMN1 XMN2 XMN2 XMN1 D), cascodes and the VBG replica as pair fingers, head units in one row, each row with dummies |
 | upmix_lobias | 75.4 by 46.8 um | 3529 um² | coupling capacitors mirrored about the centre line, the divider's nine units and the two gate feeds each in a row of equal units with dummies |
+| upmix_iqcore | 147.4 by 49.7 um | 7328 um² | the drawn core placed twice, the Q path's mirrored about the centre line; RFP and RFN cross the centre at the quad rows' height with the quad's VSS track between them, so each core sees the same wire to the tank, and VSS, VTAIL and MODE bridge the tail rows; no LO track enters the gap |
 
 The pair's sources, the quad's drains and the LO gates of the core run mirror-symmetric about the centre line, and the quad row's tracks run DP, RFP, VSS, RFN, DN from the top, so each RF net sees both LO gate tracks alike (1.66 fF to each). Every port is labelled on metal in each top cell, and so is every inner net that a bench or a fit probes (SP, SN, DP and DN in the core, OUTP, OUTN and HEAD in the IF amplifier, MASTER, COPY, MIRROR, GATE, REPLICA, SHIFT, DEGENERATION and KICK in the bias, TAP in the LO bias), because an extracted netlist keeps only labelled names.
 
@@ -31,8 +32,9 @@ The pair's sources, the quad's drains and the LO gates of the core run mirror-sy
 ![upmix_ifamp layout](doc/upmix_ifamp_layout.png)
 ![upmix_bias layout](doc/upmix_bias_layout.png)
 ![upmix_lobias layout](doc/upmix_lobias_layout.png)
+![upmix_iqcore layout](doc/upmix_iqcore_layout.png)
 
-The tank stays schematic, because the kit has no inductor. Every whole-circuit row runs with the four drawn blocks extracted by Magic (capacitance only), and the tank's MIM is tuned to the extracted capacitance of RFP and RFN. The RF nets lie in the core alone, so drawing the other three blocks left that tuning as it was (flatness 0.102 dB at tt in the CI run below, as with the core alone). Magic extracts every finger as its own device (230 devices for the core's 11), so `make layout` also writes build/merged/CELL.spice, the same extraction with each device's parallel fingers merged into one device of the summed width and finger count (layout/extract.tcl, then scripts/merge_fingers.tcl). Fingers are never merged with m, which would give the whole device one finger's mismatch. Every capacitor of the extraction is kept, and the configurations hand the merged netlist to signoff by the cell's `extracted` key, which checks that it matches the schematic and holds at least half of Magic's capacitance.
+The tank stays schematic, because the kit has no inductor. Every whole-circuit row runs with the four drawn blocks extracted by Magic (capacitance only), and the tank's MIM is tuned to the extracted capacitance of RFP and RFN. The RF nets lie in the core alone, so drawing the other three blocks left that tuning as it was (flatness 0.102 dB at tt in the CI run below, as with the core alone). The I/Q pair's tank, upmix_iqtank, is tuned in the same way to the extracted upmix_iqcore, whose two quads and joining tracks load RFP and RFN (MIM w=l=7.0, centre 1976 MHz at tt by bench/iq_tank.spice). Magic extracts every finger as its own device (230 devices for the core's 11), so `make layout` also writes build/merged/CELL.spice, the same extraction with each device's parallel fingers merged into one device of the summed width and finger count (layout/extract.tcl, then scripts/merge_fingers.tcl). Fingers are never merged with m, which would give the whole device one finger's mismatch. For upmix_iqcore, whose schematic holds two upmix_core instances, scripts/merge_fingers.tcl reads the included upmix_core as well, so that it knows the kinds of device that the merged extraction must hold. Every capacitor of the extraction is kept, and the configurations hand the merged netlist to signoff by the cell's `extracted` key, which checks that it matches the schematic and holds at least half of Magic's capacitance.
 
 ## Model
 
