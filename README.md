@@ -151,13 +151,15 @@ No row misses its limit. The model meets iip3_low with 0.26 dBm at ss_cold and 2
 | IREF | in | 50 uA into the pin |
 | RFP, RFN | out | tank nodes at VDD, 0.5 pF load per side |
 
+The I/Q pair's ports (two IF ports, two LO ports, and MODE, IREF, RFP, RFN, VDD and VSS as the mixer's) are listed in the datasheet's section on the transmit I/Q pair, with its sideband convention.
+
 ## Cells and benches
 
-Each cell is one hand-written SPICE subcircuit under spice/, and spice/upmix.spice only connects them. The benches under bench/ are plain ngspice decks that print their figures as `name = number`. The conversion, flatness and core benches write their waveforms, and scripts/conversion.tcl and scripts/flatness.tcl take the tones from them with the DFT in scripts/tone.tcl. The core bench (bench/core.spice) drives the drawn core alone, its gates through the IF amplifier's output resistance and coupling, with upmix_bias, upmix_lobias and upmix_tank around it. Each other drawn block is judged alone with the rest of the mixer around it as schematic. The IF amplifier's row reads the worse mode's S11 from the s11 bench, bench/bias.spice reads the current of a copy of one tail (twenty tail units at 0.25 V) on the extracted bias's VTAIL, and bench/lobias.spice the quad gates' DC level and the share of the LO port's swing that reaches the gates at 1900 MHz. The loop bench (scripts/loopgain.tcl) breaks the IF amplifier's loop at the inverter inputs and measures the loop gain by Tian's double injection. The model bench (scripts/model.tcl) is described under Model. The datasheet is doc/datasheet.rst. The crossings of the specification's ranges are recorded in doc/crossings.rst, the design review's findings and their coverage in doc/design_review.rst, the length of each bench's transient in doc/transients.rst, and the failures met on the way in doc/failures.rst.
+Each cell is one hand-written SPICE subcircuit under spice/, and spice/upmix.spice only connects them. The benches under bench/ are plain ngspice decks that print their figures as `name = number`. The conversion, flatness and core benches write their waveforms, and scripts/conversion.tcl and scripts/flatness.tcl take the tones from them with the DFT in scripts/tone.tcl. The core bench (bench/core.spice) drives the drawn core alone, its gates through the IF amplifier's output resistance and coupling, with upmix_bias, upmix_lobias and upmix_tank around it. Each other drawn block is judged alone with the rest of the mixer around it as schematic. The IF amplifier's row reads the worse mode's S11 from the s11 bench, bench/bias.spice reads the current of a copy of one tail (twenty tail units at 0.25 V) on the extracted bias's VTAIL, and bench/lobias.spice the quad gates' DC level and the share of the LO port's swing that reaches the gates at 1900 MHz. The loop bench (scripts/loopgain.tcl) breaks the IF amplifier's loop at the inverter inputs and measures the loop gain by Tian's double injection. The model bench (scripts/model.tcl) is described under Model. The I/Q pair's benches drive spice/upmix_iq.spice: bench/iq_conversion.spice (both sidebands and the LO at the output in each mode, read by scripts/iq.tcl), bench/iq_flatness.spice (IF tones at 50, 70 and 100 MHz together, scripts/iq_flatness.tcl), bench/iq_s11.spice (each IF port with the other terminated), bench/iq_startup.spice and bench/iq_tank.spice (the tank's centre and loaded Q with both quads held in one LO state). bench/iqcore.spice drives the drawn I/Q core alone, as the core bench does the core. The datasheet is doc/datasheet.rst. The crossings of the specification's ranges are recorded in doc/crossings.rst, the design review's findings and their coverage in doc/design_review.rst, the length of each bench's transient in doc/transients.rst, and the failures met on the way in doc/failures.rst.
 
 ## Use
 
-`make sim` builds the layouts, their merged extractions and the model, then runs the whole mixer's conversion bench at the typical corner (`signoff sim signoff/upmix.toml conversion --corner tt`) and prints its figures. On a fresh clone with an empty HOME it prints one line per drawn cell ("layout: upmix_bias" and so on, then "merged: ..."), the openvaf line, then seven lines of figures (the nominal run, its ten seeds, tt at the four ends of supply and temperature, and ten seeds at 1.62 V and 85 C), one line per row (`row cg_high, met ...`) and "Not a sign-off. Schematic of upmix_tank". That took 67 s of wall time on 8 cores and 6.3 CPU-minutes (commit af46d34), nearly all of it the 25 transient runs at tt. `make check` runs the unit tests (`tclsh tests/all.tcl`), builds the layouts and the model and then runs `signoff run` on every configuration in signoff/: core.toml, ifamp.toml, bias.toml and lobias.toml sign off each drawn block alone, and upmix.toml the whole mixer with every drawn block extracted. This is the test command that CI runs through .ci/run. These targets run outside CI:
+`make sim` builds the layouts, their merged extractions and the model, then runs the whole mixer's conversion bench at the typical corner (`signoff sim signoff/upmix.toml conversion --corner tt`) and prints its figures. On a fresh clone with an empty HOME it prints one line per drawn cell ("layout: upmix_bias" and so on, then "merged: ..."), the openvaf line, then seven lines of figures (the nominal run, its ten seeds, tt at the four ends of supply and temperature, and ten seeds at 1.62 V and 85 C), one line per row (`row cg_high, met ...`) and "Not a sign-off. Schematic of upmix_tank". That took 67 s of wall time on 8 cores and 6.3 CPU-minutes (commit af46d34), nearly all of it the 25 transient runs at tt. `make check` runs the unit tests (`tclsh tests/all.tcl`), builds the layouts and the model and then runs `signoff run` on every configuration in signoff/: core.toml, ifamp.toml, bias.toml and lobias.toml sign off each drawn block alone, upmix.toml the whole mixer with every drawn block extracted, iqcore.toml the drawn I/Q core alone, and upmix_iq.toml the I/Q pair with every drawn block extracted. This is the test command that CI runs through .ci/run. These targets run outside CI:
 
 | target | does |
 |---|---|
@@ -165,5 +167,8 @@ Each cell is one hand-written SPICE subcircuit under spice/, and spice/upmix.spi
 | `make linearity` | transistor and model two-tone at tt, ss_cold and ss_hot, written to doc/linearity.rst |
 | `make crossings` | each block's shortest bench at the crossings of bench/crossings.toml, recorded in doc/crossings.rst |
 | `make layout-png` | the layout pictures of doc/ |
+| `make iq-curves` | the I/Q pair's image rejection against LO quadrature error and IF frequency at tt, doc/iq_curves.rst and its figure |
+| `make iq-seeds` | the I/Q pair's image rejection and carrier leakage over 40 seeds at tt, doc/iq_seeds.rst |
+| `make datasheet-iq-tables` | the I/Q pair's datasheet tables from a sign-off run of signoff/upmix_iq.toml (DATASHEET_IQ, DATASHEET_RUN) |
 
 The project needs these tools on PATH: ngspice 45, Magic with the sky130A PDK under $PDK_ROOT, OpenVAF (`openvaf`), tclsh 8.6 with tcllib and tcltest, GNU make, and `signoff`, the sign-off command of the design flow. `make layout-png` also needs KLayout's Python module ($PYTHON_EXE), and `make datasheet` needs gnuplot, which it installs (Debian package gnuplot-nox) when it is missing. `signoff` judges every row of the specification, and the IP is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that every failing item stands in signoff/pending, the list of rows not yet met and parts not yet built, which CI prints. signoff/upmix.limits.toml and signoff/core.limits.toml are unchanged copies of the locked rows, and `signoff run` checks them against the lock.
