@@ -1,6 +1,15 @@
 # upmix
 
-upmix is the transmit up-conversion mixer of a 2 GHz transceiver in SKY130 at 1.8 V. It takes a 50 to 100 MHz differential IF and delivers 1950 to 2000 MHz to the PA driver. Two gain modes about 8 dB apart are set by a switch across the source degeneration of a split-tail NMOS pair. The switch sees no DC voltage between its terminals, so the bias is the same in both modes.
+This repository holds two products in SKY130 at 1.8 V, both transistor-level IP with every transistor block drawn:
+
+- **upmix**, the transmit up-conversion mixer of a 2 GHz transceiver: a 50 to 100 MHz differential IF in, 1950 to 2000 MHz out to the PA driver, two gain modes about 8 dB apart.
+- **upmix_iq**, the transmit I/Q pair built from upmix's drawn cells: two mixer paths in quadrature, added in one tank, that send out the upper sideband (LO + IF) and reject the image (LO - IF).
+
+Each product's table of results below comes from the CI run named under Results, and only a last line of SIGNOFF PASS from `signoff run` is signed off.
+
+## The mixer: upmix
+
+upmix takes a 50 to 100 MHz differential IF and delivers 1950 to 2000 MHz to the PA driver. Two gain modes about 8 dB apart are set by a switch across the source degeneration of a split-tail NMOS pair. The switch sees no DC voltage between its terminals, so the bias is the same in both modes.
 
 ```
           IFP/IFN                 GP/GN                                        RFP/RFN
@@ -13,6 +22,87 @@ upmix is the transmit up-conversion mixer of a 2 GHz transceiver in SKY130 at 1.
 ```
 
 The IF amplifier is a pair of low-threshold CMOS inverters with resistive feedback, matched to 100 ohm differential. Both inverters draw their 2 mA from one PMOS head source. We feed that head from a constant-gm reference in upmix_bias, a beta multiplier whose resistor is a string of copies of the feedback resistor, so the inverters' gm follows 1/Rf over the poly corners and the amplifier's gain holds. The inverter outputs are AC coupled to the gates of the pair (M1, M2 in upmix_core). Each pair device has its own 1 mA tail, a 20-unit mirror of IREF whose master is held at the tails' drain voltage, and a 264 ohm res_generic_po in two 132 ohm halves links the two sources. The pair is 120 um by 0.3 um a side, four times the area of the 60 by 0.15 um pair it replaced, because the quad commutates the pair's offset current straight to the LO frequency and the LO at the output falls with the offset. The 1.8 pF coupling capacitors then pass 0.87 of the inverters' swing to the larger gates at tt. In high mode an nfet_01v8 switch shorts that resistor. Gain control by switched source degeneration of an inverter transconductor is described in J.-J. Wang et al., "Low power up-conversion mixer with gain control function", AEÜ International Journal of Electronics and Communications, 2016, Section 2. Here the inverters form a separate matched IF amplifier, and the switched degeneration sits in the split-tail pair. The quad (M5 to M8) is driven by a 1900 MHz LO through on-chip coupling with its gates biased at 7/9 of VDD, and the load is a 7 nH parallel tank with a loaded Q near 5, centred at 1975 MHz.
+
+
+Results of the whole mixer, from signoff/upmix.toml in the CI run of f5aad3c named under Results. signoff labels these rows "met on the schematic" although the run's netlists of the four drawn cells are their merged extractions, which signoff/pending lists as a fault of the tool; the source column names the netlist that each figure really came from.
+
+<!-- written by scripts/results_table.tcl -->
+Netlists of this run (extracted from the layout: upmix_bias, upmix_core, upmix_ifamp, upmix_lobias; schematic: upmix_tank).
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | source | status |
+|---|---|---|---|---|---|---|---|
+| cg_high | at least 5 dB | 14.95 | 16.48 | 14.01 | 15.27 | extracted layout | met |
+| gain_step | at least 6, at most 10 dB | 7.897 | 8.861 | 7.909 | 7.889 | extracted layout | met |
+| gain_step_mismatch | at least 6, at most 10 dB | 7.779 to 8.003 (10 runs) | - | - | - | extracted layout | met |
+| idd_change | at most 2 % | 0.00499 | 0.00737 | 0.00544 | 0.00491 | extracted layout | met |
+| idd_change_mismatch | at most 2 % | 0.0044 to 0.0057 (10 runs) | - | - | - | extracted layout | met |
+| power | at most 12 mW | 7.82 | - | - | - | extracted layout | met |
+| s11_high | at most -10 dB | -43.02 | -32.55 | -20.79 | -20.13 | extracted layout | met |
+| s11_low | at most -10 dB | -43.96 | -32.86 | -20.81 | -20.14 | extracted layout | met |
+| flatness | at most 1 dB | 0.102 | 0.5849 | 0.6174 | 0.3486 | extracted layout | met |
+| iip3_low | at least -5 dBm | - | 0.2626 | 2.011 | - | model | met |
+| iip3_high | at least -8 dBm | -5.079 | -6.719 | -4.574 | -5.819 | model | stretch, met |
+| nf_high | at most 15 dB | 12.36 | 10.58 | 12.85 | 11.9 | extracted layout | stretch, met |
+| function_typical | at least 5 dB | 14.95 | - | - | - | extracted layout | met |
+| function_corners | at least 5 dB | 13.36 to 16.84 (4 runs) | - | 14.01 to 17.62 (4 runs) | 11.71 to 15.27 (4 runs) | extracted layout | met |
+| stability | at most 1 dB | 0 | 0 | 0 | 0 | extracted layout | met |
+| startup | at most 2000 ns | 599.5 | 984.5 | 778.5 | 479.5 | extracted layout | met |
+| model_agreement | at most 1 dB | 0.1667 | 0.3338 | 0.2938 | 0.1322 | model | met |
+| stability_emf | at most 1 dB | 0.0002541 | 9.399e-06 | 0 | 0.0009043 | extracted layout | met |
+| startup_current | at least 3.3, at most 5.0 mA | 4.341 | 3.667 | 4.066 | 4.518 | extracted layout | met |
+| loop_margin | at least 45 deg | 132.5 | 128.5 | 124 | 142.3 | extracted layout | met |
+| gain_step_crossing | at least 6, at most 10 dB | - | - | - | 6.726 to 6.926 (10 runs) | extracted layout | met |
+| carrier_leakage_high | at most 13 mV | 0.8479 to 12.58 (10 runs) | - | - | - | extracted layout | met |
+| carrier_leakage_low | at most 13 mV | 0.3225 to 6.973 (10 runs) | - | - | - | extracted layout | met |
+| startup_mismatch | at most 2000 ns | 575.5 to 674.5 (10 runs) | - | - | - | extracted layout | met |
+| startup_current_mismatch | at least 3.3, at most 5.0 mA | 4.043 to 4.566 (10 runs) | - | - | - | extracted layout | met |
+<!-- end of the written table -->
+
+## The transmit I/Q pair: upmix_iq
+
+upmix_iq (spice/upmix_iq.spice) connects one upmix_bias, two upmix_ifamp, two upmix_lobias, one drawn upmix_iqcore and a retuned tank, upmix_iqtank. The one bias feeds both paths: its VPB the two IF amplifiers' head sources and its VTAIL the four tails. upmix_iqcore holds the drawn core twice, the Q path's a mirror image of the I path's about the cell's centre line, where the two cores' RF tracks join, so each core sees the same wire to the tank. The tank is upmix's 7 nH tank with the MIM retuned for the two quads (w=l=7.0, about 99 fF): centre 1976 MHz and loaded Q 4.89 at tt. The sideband convention is the architecture's: the LO's I leads its Q by a quarter period and the IF's Q leads its I by 90 degrees, so the tank adds the two paths' LO + IF in phase and their LO - IF in opposition. With I leading Q at both ports the pair would send out the image. The datasheet's I/Q sections give the ports, the convention, every row at every corner, the image rejection against LO quadrature error and IF frequency, and the rejection and carrier leakage over 40 seeds.
+
+```
+ IFIP/IFIN ──► upmix_ifamp* ──GIP/GIN──►┌──────────────────────────┐
+                                        │ upmix_iqcore*            │ RFP/RFN,
+ IFQP/IFQN ──► upmix_ifamp* ──GQP/GQN──►│  upmix_core, I path      ├─ joined on ─► upmix_iqtank ──► PA driver
+ (Q leads I)       ▲      ▲             │  upmix_core, Q path,     │  the centre    7 nH, 99 fF     0.5 pF per side
+                  VPB    VBG            │  its mirror image        │  line
+                   │      │             └──────────────────────────┘
+ IREF 50 uA ──► upmix_bias* (one)          ▲ MODE  ▲ VTAIL   ▲ LOGIP/LOGIN   ▲ LOGQP/LOGQN
+                    └──── VTAIL ───────────────────┘         upmix_lobias*   upmix_lobias*
+                                                             ◄── LOIP/LOIN   ◄── LOQP/LOQN (I leads Q)
+
+ * drawn and extracted; upmix_iqtank stays schematic
+```
+
+Results of the I/Q pair, from signoff/upmix_iq.toml in the same CI run, with the same corners. These rows are the project's own, beyond the specification: single-sideband gain at 50 MHz on each IF port, image rejection (wanted LO + IF over the image LO - IF) in both modes at every corner and over the ten fixed seeds at tt, carrier leakage against each mode's own wanted sideband referred to -20 dBm on each IF port, and start-up with the one bias driving two heads and four tails. The same tool row of signoff/pending applies to their label.
+
+<!-- written by scripts/results_table.tcl -->
+Netlists of this run (extracted from the layout: upmix_bias, upmix_ifamp, upmix_iqcore, upmix_lobias; schematic: upmix_iqtank).
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | source | status |
+|---|---|---|---|---|---|---|---|
+| iq_ssb_gain_high | at least 5 dB | 20.36 | 21.99 | 19.53 | 20.78 | extracted layout | met |
+| iq_gain_step | at least 6, at most 10 dB | 7.872 | 8.839 | 7.902 | 7.843 | extracted layout | met |
+| iq_idd_change | at most 2 % | 0.0077 | 0.0093 | 0.0084 | 0.007 | extracted layout | met |
+| iq_power | at most 16 mW | 15.2 | - | - | - | extracted layout | met |
+| iq_image_rejection_high | at least 30 dB | 78.29 | 82.09 | 77.13 | 81.69 | extracted layout | met |
+| iq_image_rejection_low | at least 30 dB | 81.77 | 81.65 | 82.64 | 80.39 | extracted layout | met |
+| iq_image_rejection_band | at least 30 dB | 76.99 | - | - | - | extracted layout | met |
+| iq_image_rejection_high_mismatch | at least 30 dB | 36.5 to 54.82 (10 runs) | - | - | - | extracted layout | met |
+| iq_image_rejection_low_mismatch | at least 30 dB | 36.28 to 49.18 (10 runs) | - | - | - | extracted layout | met |
+| iq_carrier_leakage_high | at most -25 dBc | -45.84 to -29.42 (10 runs) | - | - | - | extracted layout | met |
+| iq_carrier_leakage_low | at most -20 dBc | -54.86 to -28.84 (10 runs) | - | - | - | extracted layout | met |
+| iq_flatness | at most 1 dB | 0.0642 | 0.3656 | 0.3905 | 0.3083 | extracted layout | stretch, met |
+| iq_tank_centre | at least 1950, at most 2000 MHz | 1976 | - | - | - | extracted layout | stretch, met |
+| iq_s11_i | at most -10 dB | -43.02 | -32.55 | -20.78 | -20.13 | extracted layout | met |
+| iq_s11_q | at most -10 dB | -43.02 | -32.55 | -20.78 | -20.13 | extracted layout | met |
+| iq_startup | at most 2000 ns | 607.5 | 1010 | 794.5 | 481.5 | extracted layout | met |
+| iq_startup_current | at least 6.7, at most 10.1 mA | 8.437 | 7.123 | 7.9 | 8.779 | extracted layout | met |
+| iq_startup_mismatch | at most 2000 ns | 587.5 to 647.5 (10 runs) | - | - | - | extracted layout | met |
+| iq_startup_current_mismatch | at least 6.7, at most 10.1 mA | 8.139 to 8.876 (10 runs) | - | - | - | extracted layout | met |
+<!-- end of the written table -->
 
 ## Layout
 
@@ -58,11 +148,11 @@ g1 = k·a1·b1 and g3 = k·b1·a3 + b3·(k·a1)³, so the IF amplifier's own thi
 
 ## Results
 
-The tables come from `.ci/run` on a clean clone of commit 9bdbb1a (2026-12-24) with an empty HOME, which ran the unit tests (173 passed) and `signoff run` on signoff/bias.toml, core.toml, ifamp.toml, lobias.toml and upmix.toml with the PDK's device models. scripts/results_table.tcl wrote them from that run's reports and from the netlists it simulated. The source column names the netlist of each figure: "extracted layout" is the merged extraction of the drawn cells that the table's first line names, with the other cells schematic, and "model" is the behavioural model fitted in the same run from block simulations of that netlist. Rows with several runs give their range: the mismatch, carrier leakage and start-up seed rows run 10 fixed seeds at tt, gain_step_crossing 10 seeds at ff with 1.62 V and 85 C, and function_corners runs each process corner at both ends of supply and temperature. A dash marks a corner at which the row is not run. `signoff run` ended SIGNOFF PASS on all five configurations.
+The tables of this README come from `.ci/run` on a clean clone of commit f5aad3c (2026-12-24) with an empty HOME, which ran the unit tests (247 passed) and `signoff run` on signoff/bias.toml, core.toml, ifamp.toml, iqcore.toml, lobias.toml, upmix.toml and upmix_iq.toml with the PDK's device models. scripts/results_table.tcl wrote them from that run's reports and from the netlists it simulated. The source column names the netlist of each figure: "extracted layout" is the merged extraction of the drawn cells that the table's first line names, with the other cells schematic, and "model" is the behavioural model fitted in the same run from block simulations of that netlist. Rows with several runs give their range: the mismatch, carrier leakage and start-up seed rows of both products run 10 fixed seeds at tt, gain_step_crossing 10 seeds at ff with 1.62 V and 85 C, and function_corners runs each process corner at both ends of supply and temperature. A dash marks a corner at which the row is not run. `signoff run` ended SIGNOFF PASS on all seven configurations.
 
-CPU time. `time bash .ci/run` on that clean clone took 230 s of wall time on 8 cores and 17.9 CPU-minutes (user 17 min 23 s, system 28 s), within the 30 CPU-minutes that the single mixer with every block drawn may take. Clean-clone runs of b212081 and 8f3dded, with the same cells, took 17.3 and 18.7 CPU-minutes. With only the core drawn a clean-clone run took 15.7 CPU-minutes (2484ca7), and before the merged extraction and the shorter transients 133.
+CPU time. `time bash .ci/run` on that clean clone, the I/Q pair included, took 266 s of wall time on 8 cores and 19.5 CPU-minutes (user 19 min 3 s, system 30 s), within the 60 CPU-minutes that everything may take (30 minutes on 2 cores), and so within the 30 that the single mixer with every block drawn may take. Before the I/Q pair a clean-clone run of 9bdbb1a took 17.9 CPU-minutes (230 s of wall time), and runs of b212081 and 8f3dded, with the same mixer cells, 17.3 and 18.7. Alone, `signoff run signoff/upmix_iq.toml -j 4` took 5.6 CPU-minutes (c0ab6f8), more than the 1.6 by which the whole run's reading rose over 9bdbb1a's. The cause of that difference was not looked into; readings of clean-clone runs with the same cells have differed by 1.4 CPU-minutes (17.3 and 18.7), and the budget leaves 40 CPU-minutes of margin. With only the core drawn a clean-clone run took 15.7 CPU-minutes (2484ca7), and before the merged extraction and the shorter transients 133.
 
-Each drawn block alone, with the rest of the mixer around it as schematic. DRC has zero errors in KLayout's deck and Magic's rules for every cell, LVS matches, and the layout faults of the core and the LO bias are caught.
+Each drawn block alone, with the rest of the mixer around it as schematic. DRC has zero errors in KLayout's deck and Magic's rules for every cell, upmix_iqcore included, LVS matches, and the layout faults of the core and the LO bias are caught.
 
 The core (bench/core.spice), from signoff/core.toml:
 
@@ -104,41 +194,21 @@ Netlists of this run (extracted from the layout: upmix_lobias).
 | lobias_swing | at least 0.9 V/V | 0.9476 | 0.9533 | 0.9532 | 0.9406 | extracted layout | met |
 <!-- end of the written table -->
 
-The whole mixer, from signoff/upmix.toml. Note that signoff labels these rows "met on the schematic" although the run's netlists of the four drawn cells are their merged extractions, which signoff/pending lists as a fault of the tool.
+The I/Q core (bench/iqcore.spice: the drawn upmix_iqcore alone, high mode, its gates fed through the IF amplifiers' output resistance and coupling with Q leading I, LO through two upmix_lobias, the upmix_iqtank as load), from signoff/iqcore.toml:
 
 <!-- written by scripts/results_table.tcl -->
-Netlists of this run (extracted from the layout: upmix_bias, upmix_core, upmix_ifamp, upmix_lobias; schematic: upmix_tank).
+Netlists of this run (extracted from the layout: upmix_iqcore).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | source | status |
 |---|---|---|---|---|---|---|---|
-| cg_high | at least 5 dB | 14.95 | 16.48 | 14.01 | 15.27 | extracted layout | met |
-| gain_step | at least 6, at most 10 dB | 7.897 | 8.861 | 7.909 | 7.889 | extracted layout | met |
-| gain_step_mismatch | at least 6, at most 10 dB | 7.779 to 8.003 (10 runs) | - | - | - | extracted layout | met |
-| idd_change | at most 2 % | 0.00499 | 0.00737 | 0.00544 | 0.00491 | extracted layout | met |
-| idd_change_mismatch | at most 2 % | 0.0044 to 0.0057 (10 runs) | - | - | - | extracted layout | met |
-| power | at most 12 mW | 7.82 | - | - | - | extracted layout | met |
-| s11_high | at most -10 dB | -43.02 | -32.55 | -20.79 | -20.13 | extracted layout | met |
-| s11_low | at most -10 dB | -43.96 | -32.86 | -20.81 | -20.14 | extracted layout | met |
-| flatness | at most 1 dB | 0.102 | 0.5849 | 0.6174 | 0.3486 | extracted layout | met |
-| iip3_low | at least -5 dBm | - | 0.2626 | 2.011 | - | model | met |
-| iip3_high | at least -8 dBm | -5.079 | -6.719 | -4.574 | -5.819 | model | stretch, met |
-| nf_high | at most 15 dB | 12.36 | 10.58 | 12.85 | 11.9 | extracted layout | stretch, met |
-| function_typical | at least 5 dB | 14.95 | - | - | - | extracted layout | met |
-| function_corners | at least 5 dB | 13.36 to 16.84 (4 runs) | - | 14.01 to 17.62 (4 runs) | 11.71 to 15.27 (4 runs) | extracted layout | met |
-| stability | at most 1 dB | 0 | 0 | 0 | 0 | extracted layout | met |
-| startup | at most 2000 ns | 599.5 | 984.5 | 778.5 | 479.5 | extracted layout | met |
-| model_agreement | at most 1 dB | 0.1667 | 0.3338 | 0.2938 | 0.1322 | model | met |
-| stability_emf | at most 1 dB | 0.0002541 | 9.399e-06 | 0 | 0.0009043 | extracted layout | met |
-| startup_current | at least 3.3, at most 5.0 mA | 4.341 | 3.667 | 4.066 | 4.518 | extracted layout | met |
-| loop_margin | at least 45 deg | 132.5 | 128.5 | 124 | 142.3 | extracted layout | met |
-| gain_step_crossing | at least 6, at most 10 dB | - | - | - | 6.726 to 6.926 (10 runs) | extracted layout | met |
-| carrier_leakage_high | at most 13 mV | 0.8479 to 12.58 (10 runs) | - | - | - | extracted layout | met |
-| carrier_leakage_low | at most 13 mV | 0.3225 to 6.973 (10 runs) | - | - | - | extracted layout | met |
-| startup_mismatch | at most 2000 ns | 575.5 to 674.5 (10 runs) | - | - | - | extracted layout | met |
-| startup_current_mismatch | at least 3.3, at most 5.0 mA | 4.043 to 4.566 (10 runs) | - | - | - | extracted layout | met |
+| iqcore_irr | at least 30 dB | 80.46 | 85.26 | 78.79 | 84.84 | extracted layout | met |
 <!-- end of the written table -->
 
-No row misses its limit. The model meets iip3_low with 0.26 dBm at ss_cold and 2.01 dBm at ss_hot, and agrees with the transistors' conversion gain within 0.13 to 0.33 dB at the four corners. The stretch row iip3_high is lowest at ss_cold, -6.72 dBm against -8 dBm. The LO at the output (carrier leakage) is set by the pair's offset, which the quad commutates to the LO frequency. Over the ten seeds it reaches 12.58 mV in high mode and 6.97 mV in low mode against 13 mV, and with no mismatch it stays under 0.1 mV at every corner (doc/datasheet_tables.rst). With every block extracted the devices draw other values on each seed than with the core alone, and 40 seeds at tt stay within 12.58 and 8.08 mV (doc/failures.rst). The conversion gain spreads from 13.92 to 15.60 dB over the ten seeds. All four planted faults are caught in that run. The switch tied to VSS fails idd_change (115 to 156 percent). The degeneration halves drawn and written 2 um long fail iip3_low at ss_cold (-5.23 dBm against -5 dBm, a thin catch that the transistor two-tone under the same fault confirmed at -5.16 dBm on earlier cells, doc/failures.rst). A quad gate strapped to the wrong LO net in the core's layout script fails LVS, and so do the LO bias's two gate feeds joined at their LO ends (LOGP and LOGN shorted). The transistor two-tone (doc/linearity.rst, run from 3d5f31a with every block extracted) puts the model within 0.43 dB of the transistors' IIP3 in both modes at tt, ss_cold and ss_hot. Outside the rows, the crossings of the specification's ranges are recorded in doc/crossings.rst on earlier cells, with the core extracted and the other blocks schematic. There the gain step is lowest at ss, 1.62 V, 85 C with low R and C (6.36 dB on the lowest of 10 seeds) and highest at ff, 1.98 V, -40 C with high R and C (9.58 dB), and cg_high is lowest at ff, 1.62 V, 85 C with low R and C (11.74 dB, 3.26 dB under tt). The transient lengths and the check that the shorter ones give the same figures are in doc/transients.rst.
+The whole mixer's table and the I/Q pair's stand at the top of this README.
+
+The mixer. No row misses its limit. The model meets iip3_low with 0.26 dBm at ss_cold and 2.01 dBm at ss_hot, and agrees with the transistors' conversion gain within 0.13 to 0.33 dB at the four corners. The stretch row iip3_high is lowest at ss_cold, -6.72 dBm against -8 dBm. The LO at the output (carrier leakage) is set by the pair's offset, which the quad commutates to the LO frequency. Over the ten seeds it reaches 12.58 mV in high mode and 6.97 mV in low mode against 13 mV, and with no mismatch it stays under 0.1 mV at every corner (doc/datasheet_tables.rst). With every block extracted the devices draw other values on each seed than with the core alone, and 40 seeds at tt stay within 12.58 and 8.08 mV (doc/failures.rst). The conversion gain spreads from 13.92 to 15.60 dB over the ten seeds. All four planted faults are caught in that run. The switch tied to VSS fails idd_change (115 to 156 percent). The degeneration halves drawn and written 2 um long fail iip3_low at ss_cold (-5.23 dBm against -5 dBm, a thin catch that the transistor two-tone under the same fault confirmed at -5.16 dBm on earlier cells, doc/failures.rst). A quad gate strapped to the wrong LO net in the core's layout script fails LVS, and so do the LO bias's two gate feeds joined at their LO ends (LOGP and LOGN shorted). The transistor two-tone (doc/linearity.rst, run from 3d5f31a with every block extracted) puts the model within 0.43 dB of the transistors' IIP3 in both modes at tt, ss_cold and ss_hot. Outside the rows, the crossings of the specification's ranges are recorded in doc/crossings.rst on earlier cells, with the core extracted and the other blocks schematic. There the gain step is lowest at ss, 1.62 V, 85 C with low R and C (6.36 dB on the lowest of 10 seeds) and highest at ff, 1.98 V, -40 C with high R and C (9.58 dB), and cg_high is lowest at ff, 1.62 V, 85 C with low R and C (11.74 dB, 3.26 dB under tt). The transient lengths and the check that the shorter ones give the same figures are in doc/transients.rst.
+
+The I/Q pair. No row misses its limit. The single-sideband gain in high mode is 19.53 dB at worst (ss_hot), with the gain step 7.84 to 8.84 dB and the supply current changing by under 0.01 percent between the modes. With no mismatch the image rejection is 77.1 to 82.6 dB at the four corners in both modes. Over the ten fixed seeds it falls to 36.5 dB in high mode and 36.28 dB in low mode at worst, the paths' gain ratio set by the matched feedback resistors (doc/design_review.rst, rows 31 and 34), and over 40 seeds (`make iq-seeds`, run of f51139a, doc/iq_seeds.rst) to 35.82 and 32.82 dB. The carrier leakage over the ten seeds is -29.42 dBc at worst in high mode against -25 dBc, and -28.84 dBc in low mode against -20 dBc, and over the 40 seeds -29.19 and -28.12 dBc. The power at tt is 15.2 mW against 16 mW, nearly twice the mixer's 7.82, and the pair starts within 1010 ns at every corner and settles at 7.12 to 8.78 mA. The tank's centre is 1976 MHz at tt with a loaded Q of 4.89. The planted LO swap on the Q path's LO bias (tests/faults/iq_lo_swap.patch) sends out the image and fails iq_image_rejection_band at tt with -73.86 dB. `make iq-curves` (run of c0ab6f8, doc/iq_curves.rst) gives 71.5 to 82.0 dB of rejection in high mode with ideal quadrature from 50 to 100 MHz, and 41.4 dB at 1 degree, 32.0 at 3 and 27.5 at 5 degrees of LO quadrature error at 50 MHz, so the LO's quadrature, not the cells, sets the pair's rejection once it is off by more than a fraction of a degree.
 
 ## Ports
 
