@@ -254,21 +254,22 @@ proc datasheet::read_values {path cornerNames} {
     return $values
 }
 
-# Source of the run's transistor rows, from the netlist it simulated of
-# upmix_core. signoff writes "schematic" in the netlist column of values.csv
-# for an extracted core as well, so that column is never read.
-proc datasheet::source_of {folder} {
+# Source of the run's transistor rows, from the netlist it simulated of the
+# cell that holds the cores (upmix_core, or upmix_iqcore for the I/Q pair).
+# signoff writes "schematic" in the netlist column of values.csv for an
+# extracted cell as well, so that column is never read.
+proc datasheet::source_of {folder {cell upmix_core}} {
     if {[catch {netlists::sources $folder} sources]} {
-        error "$sources, so the run has no netlist of upmix_core"
+        error "$sources, so the run has no netlist of $cell"
     }
     lassign $sources extracted schematic
-    if {"upmix_core" in $extracted} {
+    if {$cell in $extracted} {
         return "extracted layout"
     }
-    if {"upmix_core" in $schematic} {
+    if {$cell in $schematic} {
         return schematic
     }
-    error "[file join $folder netlists]: no netlist of upmix_core"
+    error "[file join $folder netlists]: no netlist of $cell"
 }
 
 # A figure that a bench printed at one corner, or "" if the corner's run
@@ -415,6 +416,40 @@ proc datasheet::LowGainCells {values corners} {
 }
 
 # The tables' text and the warnings, as {text warnings}
+# The table line of a figure that a bench prints and no row judges, with the
+# note and the warning for the corners where it is missing, as {line note warning}
+proc datasheet::BenchEntry {folder figure unit quantity corners source} {
+    lassign [BenchCells $folder $figure $corners] cells missing
+    set words [expr {$unit eq "" ? $quantity : "$quantity ($unit)"}]
+    set line [list bench $words none {*}$cells $source]
+    if {[llength $missing] == 0} {
+        return [list $line {} {}]
+    }
+    set reason "no log of bench [lindex [split $figure .] 0] there holds it"
+    list $line "The figure $figure is not run at [join $missing {, }], because $reason." \
+        "$figure: not run at [join $missing {, }], $reason"
+}
+
+# The table line of a row, with the note and the warning for the corners
+# where the run holds no figure of it, as {line note warning}. VALUES and
+# PATH are those of the run that judged the row.
+proc datasheet::RowEntry {row quantity values path corners source} {
+    set name [dict get $row name]
+    lassign [RowCells $row $values $corners] cells missing
+    set line [list $name $quantity [limit_text $row] {*}$cells $source]
+    if {[llength $missing] == 0} {
+        return [list $line {} {}]
+    }
+    set figure [dict get $row figure]
+    set where [expr {$missing eq [row_corners $row $corners] ? "" : " at [join $missing {, }]"}]
+    if {![dict exists $values $name]} {
+        set reason "the run holds no figure $figure from bench [lindex [split $figure .] 0]"
+    } else {
+        set reason "the run holds no figure$where"
+    }
+    list $line "$name is not run$where, because $reason." "$name: not run$where, $reason ($path)"
+}
+
 proc datasheet::generate {label upmixFolder coreFolder upmixLimits coreLimits} {
     variable tables
     variable quantities
@@ -495,13 +530,13 @@ proc datasheet::generate {label upmixFolder coreFolder upmixLimits coreLimits} {
             if {[dict exists $benchFigures $name]} {
                 lassign [dict get $benchFigures $name] figure unit quantity
                 set info [dict get $runs $run]
-                lassign [BenchCells [dict get $info folder] $figure $corners] cells missing
                 set source [expr {[string match model.* $figure] ? "model" : [dict get $info source]}]
-                lappend body [list bench "$quantity ($unit)" none {*}$cells $source]
-                if {[llength $missing]} {
-                    set reason "no log of bench [lindex [split $figure .] 0] there holds it"
-                    lappend notes "The figure $figure is not run at [join $missing {, }], because $reason."
-                    lappend warnings "$figure: not run at [join $missing {, }], $reason"
+                lassign [BenchEntry [dict get $info folder] $figure $unit $quantity $corners $source] \
+                    line note warning
+                lappend body $line
+                if {$note ne ""} {
+                    lappend notes $note
+                    lappend warnings $warning
                 }
                 continue
             }
@@ -524,21 +559,14 @@ proc datasheet::generate {label upmixFolder coreFolder upmixLimits coreLimits} {
             }
             set row [dict get $byName $name]
             set info [dict get $runs [dict get $row run]]
-            lassign [RowCells $row [dict get $info values] $corners] cells missing
-            set figure [dict get $row figure]
-            set bench [lindex [split $figure .] 0]
-            set source [expr {[string match model.* $figure] ? "model" : [dict get $info source]}]
+            set source [expr {[string match model.* [dict get $row figure]] ? "model" : [dict get $info source]}]
             set quantity [expr {[dict exists $quantities $name] ? [dict get $quantities $name] : $name}]
-            lappend body [list $name $quantity [limit_text $row] {*}$cells $source]
-            if {[llength $missing]} {
-                set where [expr {$missing eq [row_corners $row $corners] ? "" : " at [join $missing {, }]"}]
-                if {![dict exists $info values $name]} {
-                    set reason "the run holds no figure $figure from bench $bench"
-                } else {
-                    set reason "the run holds no figure$where"
-                }
-                lappend notes "$name is not run$where, because $reason."
-                lappend warnings "$name: not run$where, $reason ([dict get $info path])"
+            lassign [RowEntry $row $quantity [dict get $info values] [dict get $info path] $corners $source] \
+                line note warning
+            lappend body $line
+            if {$note ne ""} {
+                lappend notes $note
+                lappend warnings $warning
             }
         }
         if {[llength $body] == 1} {

@@ -4,7 +4,8 @@ source [file join [file dirname [info script]] datasheet.tcl]
 
 namespace eval datasheet_iq {
     variable output doc/datasheet_iq_tables.rst
-    variable limits {signoff/upmix_iq.toml}
+    # the corners stand in the file that signoff/upmix_iq.toml includes
+    variable limits {signoff/blocks/corners.toml signoff/upmix_iq.toml}
 
     # tables in order; a row of no table goes to the last
     variable tables {
@@ -47,21 +48,6 @@ namespace eval datasheet_iq {
     }
 }
 
-# Source of the run's transistor rows, from the netlist it simulated of upmix_iqcore
-proc datasheet_iq::source_of {folder} {
-    if {[catch {netlists::sources $folder} sources]} {
-        error "$sources, so the run has no netlist of upmix_iqcore"
-    }
-    lassign $sources extracted schematic
-    if {"upmix_iqcore" in $extracted} {
-        return "extracted layout"
-    }
-    if {"upmix_iqcore" in $schematic} {
-        return schematic
-    }
-    error "[file join $folder netlists]: no netlist of upmix_iqcore"
-}
-
 # The tables' text and the warnings, as {text warnings}
 proc datasheet_iq::generate {label folder limits} {
     variable tables
@@ -77,7 +63,7 @@ proc datasheet_iq::generate {label folder limits} {
     }
     set path [file join $folder spec values.csv]
     set values [datasheet::read_values $path $cornerNames]
-    set source [source_of $folder]
+    set source [datasheet::source_of $folder upmix_iqcore]
 
     set byName [dict create]
     foreach row $rows {
@@ -126,27 +112,18 @@ proc datasheet_iq::generate {label folder limits} {
         foreach name $names {
             if {[dict exists $benchFigures $name]} {
                 lassign [dict get $benchFigures $name] figure unit quantity
-                lassign [datasheet::BenchCells $folder $figure $corners] cells missing
-                set words [expr {$unit eq "" ? $quantity : "$quantity ($unit)"}]
-                lappend body [list bench $words none {*}$cells $source]
-                if {[llength $missing]} {
-                    set reason "no log of bench [lindex [split $figure .] 0] there holds it"
-                    lappend notes "The figure $figure is not run at [join $missing {, }], because $reason."
-                    lappend warnings "$figure: not run at [join $missing {, }], $reason"
-                }
+                set entry [datasheet::BenchEntry $folder $figure $unit $quantity $corners $source]
+            } elseif {[dict exists $byName $name]} {
+                set quantity [expr {[dict exists $quantities $name] ? [dict get $quantities $name] : $name}]
+                set entry [datasheet::RowEntry [dict get $byName $name] $quantity $values $path $corners $source]
+            } else {
                 continue
             }
-            if {![dict exists $byName $name]} {
-                continue
-            }
-            set row [dict get $byName $name]
-            lassign [datasheet::RowCells $row $values $corners] cells missing
-            set quantity [expr {[dict exists $quantities $name] ? [dict get $quantities $name] : $name}]
-            lappend body [list $name $quantity [datasheet::limit_text $row] {*}$cells $source]
-            if {[llength $missing]} {
-                set reason "the run holds no figure [dict get $row figure]"
-                lappend notes "$name is not run at [join $missing {, }], because $reason."
-                lappend warnings "$name: not run at [join $missing {, }], $reason ($path)"
+            lassign $entry line note warning
+            lappend body $line
+            if {$note ne ""} {
+                lappend notes $note
+                lappend warnings $warning
             }
         }
         if {[llength $body] == 1} {

@@ -2,13 +2,14 @@
 
 namespace eval decks {}
 
-# The subcircuit upmix of spice/upmix.spice, without the includes around it,
-# because a run's netlist supplies the leaf cells.
-proc decks::top_cell {upmixText} {
+# The top subcircuit (upmix of spice/upmix.spice, or upmix_iq of
+# spice/upmix_iq.spice), without the includes around it, because a run's
+# netlist supplies the leaf cells.
+proc decks::top_cell {upmixText {cell upmix}} {
     set top {}
     set inside 0
     foreach line [split $upmixText \n] {
-        if {[string match -nocase ".subckt upmix *" $line]} {
+        if {[string match -nocase ".subckt $cell *" $line]} {
             set inside 1
         }
         if {$inside} {
@@ -19,14 +20,14 @@ proc decks::top_cell {upmixText} {
         }
     }
     if {![string match -nocase ".ends*" [lindex $top end]]} {
-        error "spice/upmix.spice holds no whole subcircuit upmix"
+        error "spice/$cell.spice holds no whole subcircuit $cell"
     }
     return [join $top \n]
 }
 
 # The circuit part of a sign-off deck (between its title line and .control),
 # with the run's header and netlist and the top cell in place of its include.
-proc decks::circuit {deckText upmixText header netlist} {
+proc decks::circuit {deckText upmixText header netlist {cell upmix}} {
     set lines [split $deckText \n]
     set stop [lsearch -exact $lines .control]
     if {$stop < 1} {
@@ -41,9 +42,11 @@ proc decks::circuit {deckText upmixText header netlist} {
     }
     set body [join $body \n]
 
-    set include [join [list ".include $header" ".include $netlist" [top_cell $upmixText]] \n]
-    if {[regsub -all -line {^\.include \.\./spice/upmix\.spice$} $body $include body] != 1} {
-        error "the deck does not include ../spice/upmix.spice exactly once"
+    set include [join [list ".include $header" ".include $netlist" [top_cell $upmixText $cell]] \n]
+    # regsub would read & and \ in the replacement as its own
+    set include [string map {\\ \\\\ & \\&} $include]
+    if {[regsub -all -line "^\\.include \\.\\./spice/$cell\\.spice\$" $body $include body] != 1} {
+        error "the deck does not include ../spice/$cell.spice exactly once"
     }
     return $body
 }

@@ -13,6 +13,14 @@ namespace eval iq {
     variable referenceStepDb 10.0
 }
 
+# Amplitudes of the wanted sideband (LO + IF) and the image (LO - IF) at the output in a window,
+# as {wanted image}. The pair's other benches and the datasheet curves read their sidebands here.
+proc iq::sidebands {time vrf ifFrequency start stop} {
+    variable loFrequency
+    list [lindex [tone::phasor $time $vrf [expr {$loFrequency + $ifFrequency}] $start $stop] 0] \
+        [lindex [tone::phasor $time $vrf [expr {$loFrequency - $ifFrequency}] $start $stop] 0]
+}
+
 # Figures of one mode's window: wanted sideband (LO + IF) and image (LO - IF) over the I port's IF,
 # image rejection, LO at the output against the wanted sideband referred to -20 dBm per IF port
 proc iq::mode {data window} {
@@ -23,8 +31,7 @@ proc iq::mode {data window} {
     set time [dict get $data time]
     set vrf [dict get $data vrf]
     set if [lindex [tone::phasor $time [dict get $data vifi] $ifFrequency $start $stop] 0]
-    set wanted [lindex [tone::phasor $time $vrf [expr {$loFrequency + $ifFrequency}] $start $stop] 0]
-    set image [lindex [tone::phasor $time $vrf [expr {$loFrequency - $ifFrequency}] $start $stop] 0]
+    lassign [sidebands $time $vrf $ifFrequency $start $stop] wanted image
     set carrier [lindex [tone::phasor $time $vrf $loFrequency $start $stop] 0]
     return [dict create \
         ssb_db [tone::db [expr {$wanted / $if}]] \

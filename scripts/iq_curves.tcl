@@ -1,20 +1,13 @@
 # Image rejection curves of the I/Q pair, the iq_curves bench of bench/iq_datasheet.toml
 source [file join [file dirname [info script]] curves.tcl]
+source [file join [file dirname [info script]] iq.tcl]
 
 namespace eval iqcurves {
-    variable loFrequency 1900e6
     variable loPeriodPs 526.3158
     variable quarterPs 131.5789
     variable errors {0 1 2 3 4 5}
     variable errorFrequency 50e6
     variable ifFrequencies {50e6 60e6 70e6 80e6 90e6 100e6}
-    # MODE falls at 295 ns in bench/iq_conversion.spice
-    variable highEnd 290e-9
-    variable lowStart 310e-9
-    variable shortest 40e-9
-    variable longest 100e-9
-    # ngspice runs at once, one thread each
-    variable jobs 2
     variable modeLine "vmode modectl 0 pwl(0 {vdd} 295n {vdd} 296n 0)"
     variable tranLine "tran 5p 350n 240n 10p"
     variable loLines {
@@ -23,41 +16,15 @@ namespace eval iqcurves {
     }
     variable errorColumns {error_deg irr_high_db irr_low_db lo_q_delay_ps}
     variable frequencyColumns {if_mhz irr_high_db irr_low_db high_start_ns high_end_ns low_start_ns low_end_ns}
-    variable Running 0
-    variable Failures {}
 }
 
 # Windows
 
-# The same rule as curves::windows, with the image as a third tone: the
-# shortest span of at least 40 ns that holds whole periods of the IF, the
-# wanted sideband and the image, ending at 290 ns in high mode and starting
-# at 310 ns in low mode. Returns {highStart highEnd lowStart lowEnd} in seconds.
+# bench/iq_conversion.spice keeps the timing of bench/conversion.spice (MODE falls at 295 ns),
+# so the windows are those of curves::windows. They hold whole periods of the IF and the wanted
+# sideband LO + IF, and so of the image LO - IF too: both periods divide 1 / gcd(IF, LO).
 proc iqcurves::windows {ifFrequency} {
-    variable loFrequency
-    variable highEnd
-    variable lowStart
-    variable shortest
-    variable longest
-    set ifHz [expr {round($ifFrequency)}]
-    if {$ifHz <= 0 || abs($ifHz - $ifFrequency) > 1e-6 * $ifFrequency} {
-        error "IF frequency $ifFrequency is not a whole number of Hz"
-    }
-    set loHz [expr {round($loFrequency)}]
-    set common $ifHz
-    foreach tone [list [expr {$loHz + $ifHz}] [expr {$loHz - $ifHz}]] {
-        set common [curves::Gcd $common $tone]
-    }
-    set unit [expr {1.0 / $common}]
-    set length [expr {$unit * ceil($shortest / $unit - 1e-9)}]
-    if {$length > $longest * (1 + 1e-9)} {
-        error "IF $ifFrequency Hz needs a window of $length s, longer than the $longest s that the deck allows"
-    }
-    set result {}
-    foreach time [list [expr {$highEnd - $length}] $highEnd $lowStart [expr {$lowStart + $length}]] {
-        lappend result [expr {round($time * 1e12) * 1e-12}]
-    }
-    return $result
+    curves::windows $ifFrequency
 }
 
 # Decks
@@ -69,56 +36,22 @@ proc iqcurves::delay_ps {error} {
     expr {$quarterPs + $error / 360.0 * $loPeriodPs}
 }
 
-# One whole subcircuit of a SPICE file, by name
-proc iqcurves::Subcircuit {text name file} {
-    set cell {}
-    foreach line [split $text \n] {
-        if {$cell eq "" && ![string match -nocase ".subckt $name *" $line]} {
-            continue
-        }
-        lappend cell $line
-        if {[string match -nocase ".ends*" $line]} {
-            return [join $cell \n]
-        }
-    }
-    error "$file holds no whole subcircuit $name"
-}
-
 proc iqcurves::deck {deckText iqText header netlist ifFrequency error} {
     variable modeLine
     variable tranLine
     variable loLines
     variable quarterPs
-    set lines [split $deckText \n]
     foreach line [list $modeLine $tranLine {*}$loLines] {
-        if {[lsearch -exact $lines $line] < 0} {
+        if {[lsearch -exact [split $deckText \n] $line] < 0} {
             error "bench/iq_conversion.spice has no line \"$line\""
         }
     }
-    set stop [lsearch -exact $lines .control]
-    if {$stop < 1} {
-        error "bench/iq_conversion.spice has no .control line"
-    }
-
-    # circuit, with the pair inlined
-    # Comments go, because some name the sign-off deck's own windows and quadrature.
+    # the circuit with the pair inlined; comments go, because some name the sign-off deck's own
+    # windows and quadrature
+    set body [decks::circuit $deckText $iqText $header $netlist upmix_iq]
     set delay [format %.4fp [delay_ps $error]]
-    set body {}
-    foreach line [lrange $lines 1 [expr {$stop - 1}]] {
-        if {[string match "\\**" $line]} {
-            continue
-        }
-        if {$line in $loLines} {
-            set line [string map [list "td=[format %.4f $quarterPs]p" td=$delay] $line]
-        }
-        lappend body $line
-    }
-    set body [join $body \n]
-    set cells [join [list ".include $header" ".include $netlist" \
-        [Subcircuit $iqText upmix_iq spice/upmix_iq.spice]] \n]
-    set cells [string map {\\ \\\\ & \\&} $cells]
-    if {[regsub -all -line {^\.include \.\./spice/upmix_iq\.spice$} $body $cells body] != 1} {
-        error "bench/iq_conversion.spice does not include ../spice/upmix_iq.spice exactly once"
+    foreach line $loLines {
+        set body [string map [list $line [string map [list "td=[format %.4f $quarterPs]p" td=$delay] $line]] $body]
     }
 
     # IF tone
@@ -156,16 +89,12 @@ proc iqcurves::Name {ifFrequency error} {
 
 # Wanted sideband (LO + IF) over the image (LO - IF) at the output, in dB
 proc iqcurves::rejection {data ifFrequency start stop} {
-    variable loFrequency
     foreach column {time vrf} {
         if {![dict exists $data $column]} {
             error "the waveform has no column $column"
         }
     }
-    set time [dict get $data time]
-    set vrf [dict get $data vrf]
-    set wanted [lindex [tone::phasor $time $vrf [expr {$loFrequency + $ifFrequency}] $start $stop] 0]
-    set image [lindex [tone::phasor $time $vrf [expr {$loFrequency - $ifFrequency}] $start $stop] 0]
+    lassign [iq::sidebands [dict get $data time] [dict get $data vrf] $ifFrequency $start $stop] wanted image
     if {$image == 0} {
         error "no image at all at IF $ifFrequency Hz"
     }
@@ -182,63 +111,6 @@ proc iqcurves::ideal_rejection {error} {
     expr {10.0 * log10((1.0 + $cosine) / (1.0 - $cosine))}
 }
 
-# Runs
-
-proc iqcurves::Finished {channel log deck} {
-    variable Running
-    variable Failures
-    puts -nonewline $log [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        lappend Failures "ngspice failed on $deck: $message"
-    }
-    close $log
-    incr Running -1
-}
-
-# Every deck through ngspice, at most $jobs at once. The first failure
-# stops the queue, and those already running are let finish.
-proc iqcurves::simulate {decks} {
-    variable jobs
-    variable Running
-    variable Failures
-    set Failures {}
-    set queue $decks
-    set started {}
-    while {[llength $queue] > 0 || $Running > 0} {
-        if {[llength $Failures] > 0} {
-            set queue {}
-        }
-        while {$Running < $jobs && [llength $queue] > 0} {
-            set queue [lassign $queue deck]
-            lappend started $deck
-            set log [open [file rootname $deck].log w]
-            set channel [open |[list ngspice -b $deck 2>@1] r]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list iqcurves::Finished $channel $log $deck]
-            incr Running
-        }
-        if {$Running > 0} {
-            vwait iqcurves::Running
-        }
-    }
-    foreach deck $started {
-        set log [file rootname $deck].log
-        foreach line [split [curves::Slurp $log] \n] {
-            if {[regexp -nocase {^\s*error} $line]} {
-                lappend Failures "ngspice: $line (see $log)"
-            }
-        }
-    }
-    if {[llength $Failures] > 0} {
-        error [join $Failures \n]
-    }
-}
-
-# Cells of the run, as extracted or schematic
 proc iqcurves::netlist_words {text cells} {
     set extracted {}
     set schematic {}
@@ -298,14 +170,12 @@ proc iqcurves::run {} {
     foreach ifFrequency $ifFrequencies {
         dict set points [Name $ifFrequency 0] [list $ifFrequency 0]
     }
-    set decks {}
-    dict for {name point} $points {
-        set text [deck $template $iq $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) {*}$point]
-        curves::Spill [file join $folder $name.spice] $text
-        lappend decks $name.spice
-    }
+    # one ngspice run at a time, one thread each, in the run folder
     cd $folder
-    simulate $decks
+    dict for {name point} $points {
+        curves::Simulate $name.spice \
+            [deck $template $iq $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) {*}$point]
+    }
     cd $root
 
     # rejection of each run in both modes

@@ -1,41 +1,32 @@
 # Record of the I/Q pair's image rejection and carrier leakage over many seeds at tt
 #   tclsh scripts/iq_seeds.tcl LABEL FOLDER OUTPUT
 # FOLDER is the out folder of `signoff sim signoff/upmix_iq.toml iq_conversion --samples N`.
+source [file join [file dirname [info script]] datasheet.tcl]
 
 namespace eval iq_seeds {
-    # row, limit side, limit, unit, words
+    # the rows recorded, in order, with their words; each row's limit and unit come from its configuration
     variable rows {
-        {iq_image_rejection_high_mismatch min 30 dB {image rejection, high mode}}
-        {iq_image_rejection_low_mismatch min 30 dB {image rejection, low mode}}
-        {iq_carrier_leakage_high max -25 dBc {LO at the output, high mode, at -20 dBm IF}}
-        {iq_carrier_leakage_low max -20 dBc {LO at the output, low mode, at -20 dBm IF}}
+        iq_image_rejection_high_mismatch {image rejection, high mode}
+        iq_image_rejection_low_mismatch {image rejection, low mode}
+        iq_carrier_leakage_high {LO at the output, high mode, at -20 dBm IF}
+        iq_carrier_leakage_low {LO at the output, low mode, at -20 dBm IF}
     }
+    variable limits [lmap path {signoff/blocks/corners.toml signoff/upmix_iq.toml} {
+        file join [file dirname [file dirname [file normalize [info script]]]] $path
+    }]
 }
 
-# Seed figures of each row of a values.csv, as a dict of row to a list of {seed value unit}
+# Seed figures of each row of a values.csv, as a dict of row to a list of {seed value unit}.
+# The file is read and checked by the datasheet's reader; only the runs at tt with a seed are kept.
 proc iq_seeds::read_values {path} {
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$path: no header line row,where,value,unit,netlist"
-    }
     set values [dict create]
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            error "$path line $number: unparsed line \"$line\""
+    dict for {row entries} [datasheet::read_values $path tt] {
+        foreach entry $entries {
+            lassign $entry corner where value unit
+            if {[regexp {^tt sample (\d+)$} $where -> seed]} {
+                dict lappend values $row [list $seed $value $unit]
+            }
         }
-        lassign $fields row where value unit
-        if {![regexp {^tt sample (\d+)$} $where -> seed]} {
-            continue
-        }
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-            error "$path line $number: \"$value\" is not a number"
-        }
-        dict lappend values $row [list $seed [expr {double($value)}] $unit]
     }
     return $values
 }
@@ -70,10 +61,21 @@ proc iq_seeds::summary {entries side limit} {
 
 proc iq_seeds::generate {label folder} {
     variable rows
+    variable limits
     set values [read_values [file join $folder spec values.csv]]
+    set specs [dict create]
+    foreach spec [lindex [datasheet::read_limits $limits] 1] {
+        dict set specs [dict get $spec name] $spec
+    }
     set body {}
-    foreach row $rows {
-        lassign $row name side limit unit words
+    foreach {name words} $rows {
+        if {![dict exists $specs $name]} {
+            error "[join $limits {, }]: no row $name"
+        }
+        set spec [dict get $specs $name]
+        set side [expr {[dict exists $spec min] ? "min" : "max"}]
+        set limit [dict get $spec $side]
+        set unit [dict get $spec unit]
         if {![dict exists $values $name]} {
             error "[file join $folder spec values.csv]: no seed figures of row $name"
         }

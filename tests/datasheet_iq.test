@@ -47,7 +47,7 @@ test other-rows {a row of no table goes to the last table} -body {
 test not-run {a bench figure or a row corner that the run lacks is marked and warned} -body {
     lassign [Generate] text warnings
     list [lrange [Cells $text bench "loaded Q"] 3 4] [lrange [Cells $text iq_own] 3 4] \
-        [lsearch -all -inline -glob $warnings iq_tank.q_loaded:*] [llength [lsearch -all -glob $warnings {iq_own: not run at ss_hot, the run holds no figure iq_conversion.own_db (*)}]]
+        [lsearch -all -inline -glob $warnings iq_tank.q_loaded:*] [llength [lsearch -all -glob $warnings {iq_own: not run at ss_hot, the run holds no figure at ss_hot (*values.csv)}]]
 } -result {{{not run} {not run}} {2.5 {not run}} {{iq_tank.q_loaded: not run at tt, ss_hot, no log of bench iq_tank there holds it}} 1}
 
 test schematic {a run on the schematic of the I/Q core says so} -body {

@@ -132,11 +132,11 @@ test iq-deck-if-moved {a bench with one IF source at another frequency fails} -b
 
 test iq-deck-no-include {a bench that does not include the pair fails} -body {
     Deck [string map {../spice/upmix_iq.spice upmix_iq.spice} $bench] 50e6 0
-} -returnCodes error -result {bench/iq_conversion.spice does not include ../spice/upmix_iq.spice exactly once}
+} -returnCodes error -result {the deck does not include ../spice/upmix_iq.spice exactly once}
 
 test iq-deck-no-control {a bench without its control section fails} -body {
     Deck [string map {.control .contr} $bench] 50e6 0
-} -returnCodes error -result {bench/iq_conversion.spice has no .control line}
+} -returnCodes error -result {the deck has no .control line}
 
 test iq-deck-no-pair {a top file without upmix_iq fails} -body {
     iqcurves::deck $bench "* nothing\n" HEADER NETLIST 50e6 0

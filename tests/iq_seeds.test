@@ -69,14 +69,14 @@ test too-few {one seed fails} -body {
 
 test garbled {a short line fails} -body {
     iq_seeds::generate "test run" [file join $cases garbled]
-} -returnCodes error -match glob -result {*line 14: unparsed line*}
+} -returnCodes error -match glob -result {*line 14: 4 fields where the header names 5}
 
 test nan {a value that is not a number fails} -body {
     iq_seeds::generate "test run" [file join $cases nan]
-} -returnCodes error -match glob -result {*line 14: "nan" is not a number}
+} -returnCodes error -match glob -result {*line 14: value "nan" is not a finite number}
 
 test missing {a missing folder fails} -body {
     iq_seeds::generate "test run" [file join $cases nothing]
-} -returnCodes error -match glob -result {*couldn't open*}
+} -returnCodes error -match glob -result {*nothing/spec/values.csv: no such file}
 
 cleanupTests
