@@ -519,6 +519,14 @@ Tank centre row written for every corner
    same run). The datasheet's I/Q section quotes these corner figures from
    that run.
 
+Seed record's table broken by a long label
+   The first 40-seed record of the I/Q pair (run of f51139a) wrote its
+   table with a first column 41 characters wide, and the carrier-leakage
+   labels are 48, so the reStructuredText reader rejected the table
+   ("Text in column margin"). scripts/iq_seeds.tcl now sizes the column to
+   its longest label, and tests/iq_seeds.test checks that every entry
+   starts under its column's rule.
+
 Port switch of the S11 bench left at its first value
    The I/Q S11 bench drives the I port, then the Q port, in one deck.
    ``alter`` of a source's ``ac`` value in the control section was taken
