@@ -31,15 +31,16 @@ sim: layout model
 test:
 	tclsh tests/all.tcl
 
-# every drawn cell, one Magic script each
-# Magic does not fail on a script error, so the old GDS goes first and a missing one fails.
+# every drawn cell, one Magic script each, with its LEF abstract
+# Magic does not fail on a script error, so the old GDS and LEF go first and a missing one fails.
 layout:
-	mkdir -p build/layout
+	mkdir -p build/layout build/lef
 	@for cell in $(DRAWN); do \
 		echo "layout: $$cell"; \
-		rm -f build/layout/$$cell.gds; \
+		rm -f build/layout/$$cell.gds build/lef/$$cell.lef; \
 		$(MAGIC_RUN) layout/$$cell.tcl </dev/null >build/layout/$$cell.log 2>&1; \
 		test -s build/layout/$$cell.gds || { tail -n 20 build/layout/$$cell.log; echo "layout: build/layout/$$cell.gds was not written"; exit 1; }; \
+		test -s build/lef/$$cell.lef || { tail -n 20 build/layout/$$cell.log; echo "layout: build/lef/$$cell.lef was not written"; exit 1; }; \
 	done
 	$(MAKE) merged
 

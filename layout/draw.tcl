@@ -34,13 +34,51 @@ proc track {net y x1 x2} {
     paintRect metal2 [expr {$x1 - 0.5}] [expr {$y - 0.15}] [expr {$x2 + 0.5}] [expr {$y + 0.15}]
 }
 
+# Ports of CELL in the order of its .subckt line in spice/CELL.spice
+proc schematicPorts {cell} {
+    set channel [open spice/$cell.spice r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
+        error "schematicPorts: spice/$cell.spice has no .subckt $cell"
+    }
+    return [regexp -all -inline {\S+} $ports]
+}
+
+# Only the schematic's ports become LEF pins. Every other label stays a plain label, because
+# an inner net declared a port would be a pin that the schematic lacks.
+set portList {}
+array set declared {}
+proc usePorts {cell} {
+    set ::portList [schematicPorts $cell]
+}
+
+# Label NET on LAYER at the box, and declare it a port if the schematic has one of that name
+proc labelNet {net layer} {
+    label $net c $layer
+    set index [lsearch -exact $::portList $net]
+    if {$index < 0} {
+        return
+    }
+    if {[info exists ::declared($net)]} {
+        error "labelNet: port $net is labelled twice"
+    }
+    port make [expr {$index + 1}]
+    switch -- $net {
+        VDD {port class inout; port use power}
+        VSS {port class inout; port use ground}
+        default {port use signal}
+    }
+    set ::declared($net) 1
+}
+
 # Label NET on metal2 at the left end of its first track
 proc labelTrack {net} {
     foreach entry $::trackList {
         lassign $entry name y x1
         if {$name eq $net} {
             box values [format %.3fum [expr {$x1 + 0.3}]] [format %.3fum $y] [format %.3fum [expr {$x1 + 0.3}]] [format %.3fum $y]
-            label $net c metal2
+            labelNet $net metal2
             return
         }
     }
@@ -115,8 +153,17 @@ proc tieDummy {kind x y offset} {
     }
 }
 
-# GDS of the top cell into build/layout
+# GDS of the top cell into build/layout and its LEF abstract into build/lef
 proc writeLayout {cell} {
-    file mkdir build/layout
+    if {[llength $::portList] == 0} {
+        error "writeLayout: no ports were named for $cell"
+    }
+    foreach net $::portList {
+        if {![info exists ::declared($net)]} {
+            error "writeLayout: the port $net of $cell has no label"
+        }
+    }
+    file mkdir build/layout build/lef
     gds write build/layout/$cell.gds
+    lef write build/lef/$cell.lef
 }

@@ -1,5 +1,6 @@
 # upmix_bias layout from the kit's device generators, written to build/layout/upmix_bias.gds
 source [file join [file dirname [info script]] draw.tcl]
+usePorts upmix_bias
 
 # Unit sizes
 # Every transistor is drawn as whole units, so units times fingers times finger width give the

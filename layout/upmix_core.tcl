@@ -37,6 +37,7 @@ set tailTracks   {SP 1.2 VSS 0 SN -1.2}
 set joins {VSS 0 SP 1.6 SN 3.2 DP 6.0 DN 7.5}
 
 source [file join [file dirname [info script]] draw.tcl]
+usePorts upmix_core
 
 # Unit cells
 drc off

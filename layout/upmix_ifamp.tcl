@@ -38,6 +38,7 @@ set joins {
 }
 
 source [file join [file dirname [info script]] draw.tcl]
+usePorts upmix_ifamp
 
 # Unit cells
 drc off

@@ -1,6 +1,7 @@
 # upmix_iqcore layout: two drawn cores mirrored about x = 0, written to build/layout/upmix_iqcore.gds
 
 source [file join [file dirname [info script]] draw.tcl]
+usePorts upmix_iqcore
 
 drc off
 gds read build/layout/upmix_core.gds
@@ -71,7 +72,7 @@ foreach {net y end} [list \
 proc portLabel {net x y} {
     paintRect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    label $net c metal2
+    labelNet $net metal2
 }
 foreach net {RFP RFN MODE VTAIL VSS} {
     portLabel $net 0 [height $net]

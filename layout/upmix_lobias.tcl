@@ -18,6 +18,7 @@ set plateX 24
 set plateY 12.2
 
 source [file join [file dirname [info script]] draw.tcl]
+usePorts upmix_lobias
 
 # Metal3 to metal4 via, its metal3 landing large enough to stand alone
 proc viaThree {x y} {
