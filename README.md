@@ -242,3 +242,16 @@ Each cell is one hand-written SPICE subcircuit under spice/, and spice/upmix.spi
 | `make datasheet-iq-tables` | the I/Q pair's datasheet tables from a sign-off run of signoff/upmix_iq.toml (DATASHEET_IQ, DATASHEET_RUN) |
 
 The project needs these tools on PATH: ngspice 45, Magic with the sky130A PDK under $PDK_ROOT, OpenVAF (`openvaf`), tclsh 8.6 with tcllib and tcltest, GNU make, and `signoff`, the sign-off command of the design flow. `make layout-png` also needs KLayout's Python module ($PYTHON_EXE), and `make datasheet` needs gnuplot, which it installs (Debian package gnuplot-nox) when it is missing. `signoff` judges every row of the specification, and the IP is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that every failing item stands in signoff/pending, the list of rows not yet met and parts not yet built, which CI prints. signoff/upmix.limits.toml and signoff/core.limits.toml are unchanged copies of the locked rows, and `signoff run` checks them against the lock.
+
+### Placing the IP in xschem
+
+Each product has a symbol in xschem/ (upmix.sym and upmix_iq.sym) with the inputs on the left, RFP and RFN on the right, VDD on top and VSS at the bottom. To place one, we add the folder to the library path in xschemrc and insert the symbol as usual. The symbol writes only the instance line, with its pins in the order of the .subckt line, and calls the subcircuit of the same name, so the netlist must .include the product's file from spice/ next to the SKY130 models. `make test` netlists one instance of each symbol with xschem in batch and compares the instance line with the .subckt line, so xschem (3.4.7 here) must be on PATH for the unit tests too.
+
+```
+# xschemrc
+append XSCHEM_LIBRARY_PATH :/path/to/upmix/xschem
+
+# in the netlist of a schematic with upmix_iq.sym placed as x1
+x1 IFIP IFIN IFQP IFQN LOIP LOIN LOQP LOQN MODE IREF RFP RFN VDD VSS upmix_iq
+.include /path/to/upmix/spice/upmix_iq.spice
+```
