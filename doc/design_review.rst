@@ -439,3 +439,80 @@ with ``signoff sim`` or in the sign-off run named in the README.
        model first.
      - ``make sim`` on a fresh clone with an empty HOME, its output and
        time in the README.
+   * - 38
+     - upmix_iq's start-up bench holds every listed node, the LO gates
+       among them, within 2 percent of its operating point with the LO
+       still. A CML divide-by-two with a still, balanced clock either
+       latches or runs at its own frequency, so the row would fail on a
+       working divider.
+     - serious
+     - The start-up bench of the pair on its divider holds the bias nodes
+       alone. A separate division bench ramps the supply and IREF with LO2
+       running and counts and orders the I and Q zero crossings in a window
+       ending 2 us after the ramp, also with LO2 starting 1 us late, at the
+       four corners.
+     - Not built yet. It belongs to the LO divider (upmix_lodiv and
+       upmix_iqdiv), the next step of the work beyond the specification.
+   * - 39
+     - Each divider buffer drives about 0.2 pF through about 360 ohm,
+       0.17 degree per fF at 1900 MHz. With the divider at one end of the
+       147 um I/Q core the I and Q routes differ by about 15 fF, 2.5
+       degrees, while a row on the divider alone reads no error, because
+       cells joined in a schematic top get symmetric wire estimates.
+     - serious
+     - The divider and the I/Q core are drawn in one parent cell,
+       upmix_iqdivcore, with the divider on the centre line, the I and Q
+       buffers mirrored and the four LO routes inside it. Sign-off lists
+       the parent, and the quadrature row runs on its extraction.
+     - Not built yet. It belongs to the LO divider, as row 38.
+   * - 40
+     - Magic's ``lef write`` makes a PIN only from a label declared a
+       port, and the layout scripts wrote plain labels, so every LEF would
+       have held no pins. Declaring every label a port would have made the
+       probed inner nets (SP, DP, OUTP, TAP and the rest) pins that the
+       schematic lacks.
+     - serious
+     - Each layout script declares exactly the ports of its cell's .subckt
+       line, in that order, with VDD and VSS as supplies (class inout, use
+       power and ground). Inner nets stay plain labels. ``make layout``
+       writes build/lef/CELL.lef, and every configuration of kind analog
+       names it.
+     - Sign-off's lef check in signoff/core.toml, ifamp.toml, bias.toml,
+       lobias.toml and iqcore.toml, in the CI run named in the README.
+       The extraction match (``signoff extract``) gave the same netlists as
+       before the change, and a KLayout XOR of every layer of every drawn
+       cell against the layouts of 98fc3b2 found no difference.
+   * - 41
+     - Master and slave latches toggle on opposite LO2 edges, so a duty
+       error d of the LO2 port becomes 180·d degrees of quadrature error (1
+       percent is 1.8 degrees), and the benches drive exactly 50 percent.
+     - moderate
+     - The LO2 port asks for 50 ± 0.5 percent duty, at most 0.9 degree,
+       counted in the quadrature budget. The datasheet gives the rejection
+       with LO2 at 49 and 51 percent.
+     - Not built yet. It belongs to the LO divider, as row 38.
+   * - 42
+     - An xschem symbol netlists its pins in its own order, and a symbol of
+       upmix_iq with LOIP and LOQP (or IFIP and IFQP) swapped would send
+       out the image with nothing to see it.
+     - moderate
+     - xschem/upmix.sym and xschem/upmix_iq.sym carry their pins in the
+       .subckt's order. A test netlists a wrapper schematic of each with
+       xschem in batch and compares the instance line with the .subckt's
+       port order.
+     - tests/symbols.test in CI, which also netlists a copy of the I/Q
+       symbol with LOIP and LOQP swapped and expects the comparison to
+       report it.
+   * - 43
+     - With every block drawn the gain step is lowest at ss, 1.62 V, 85 C
+       with low R and C (6.50 dB for upmix and 6.49 dB for the I/Q pair,
+       0.5 dB from the limit). The crossing and transient records were
+       still on the earlier cells and held upmix alone, and the project's
+       crossing row sits at ff with low R and C, since a row cannot flip a
+       locked corner's R and C.
+     - moderate
+     - The crossing and transient records were run again on today's
+       cells, for both products, with that crossing over its ten seeds.
+       The README and the datasheet state where the step is lowest and by
+       how much.
+     - CROSSINGS_COVER

@@ -241,7 +241,7 @@ Each cell is one hand-written SPICE subcircuit under spice/, and spice/upmix.spi
 | `make iq-seeds` | the I/Q pair's image rejection and carrier leakage over 40 seeds at tt, doc/iq_seeds.rst |
 | `make datasheet-iq-tables` | the I/Q pair's datasheet tables from a sign-off run of signoff/upmix_iq.toml (DATASHEET_IQ, DATASHEET_RUN) |
 
-The project needs these tools on PATH: ngspice 45, Magic with the sky130A PDK under $PDK_ROOT, OpenVAF (`openvaf`), tclsh 8.6 with tcllib and tcltest, GNU make, and `signoff`, the sign-off command of the design flow. `make layout-png` also needs KLayout's Python module ($PYTHON_EXE), and `make datasheet` needs gnuplot, which it installs (Debian package gnuplot-nox) when it is missing. `signoff` judges every row of the specification, and the IP is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that every failing item stands in signoff/pending, the list of rows not yet met and parts not yet built, which CI prints. signoff/upmix.limits.toml and signoff/core.limits.toml are unchanged copies of the locked rows, and `signoff run` checks them against the lock.
+The project needs these tools on PATH: ngspice 45, Magic with the sky130A PDK under $PDK_ROOT, OpenVAF (`openvaf`), tclsh 8.6 with tcllib and tcltest, xschem (its batch netlister, for the symbols' pin-order test), GNU make, and `signoff`, the sign-off command of the design flow. `make layout-png` also needs KLayout's Python module ($PYTHON_EXE), and `make datasheet` needs gnuplot, which it installs (Debian package gnuplot-nox) when it is missing. `signoff` judges every row of the specification, and the IP is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that every failing item stands in signoff/pending, the list of rows not yet met and parts not yet built, which CI prints. signoff/upmix.limits.toml and signoff/core.limits.toml are unchanged copies of the locked rows, and `signoff run` checks them against the lock.
 
 ### Placing the IP in xschem
 
