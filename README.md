@@ -106,7 +106,7 @@ Netlists of this run (extracted from the layout: upmix_bias, upmix_ifamp, upmix_
 
 ## Layout
 
-Every transistor block is drawn: upmix_core, upmix_ifamp, upmix_bias, upmix_lobias and the I/Q pair's upmix_iqcore each have one Magic script under layout/ that places the kit's device generators (upmix_iqcore places the drawn core twice) and draws straight wires between them. The small drawing helpers (rectangle, via, track, placing a generated cell, writing the GDS) are kept once in layout/draw.tcl, which every script sources. Each cell is matched within itself, because each has its own LVS, and no device array spans two cells. `make layout` writes build/layout/CELL.gds for every script, which is never committed, and the pictures below are drawn from them by scripts/layout_png.py (`make layout-png`).
+Every transistor block is drawn: upmix_core, upmix_ifamp, upmix_bias, upmix_lobias and the I/Q pair's upmix_iqcore each have one Magic script under layout/ that places the kit's device generators (upmix_iqcore places the drawn core twice) and draws straight wires between them. The small drawing helpers (rectangle, via, track, placing a generated cell, writing the GDS) are kept once in layout/draw.tcl, which every script sources. Each cell is matched within itself, because each has its own LVS, and no device array spans two cells. `make layout` writes build/layout/CELL.gds and build/lef/CELL.lef for every script, which are never committed, and the pictures below are drawn from them by scripts/layout_png.py (`make layout-png`).
 
 | cell | size | area | matching |
 |---|---|---|---|
@@ -123,6 +123,20 @@ The pair's sources, the quad's drains and the LO gates of the core run mirror-sy
 ![upmix_bias layout](doc/upmix_bias_layout.png)
 ![upmix_lobias layout](doc/upmix_lobias_layout.png)
 ![upmix_iqcore layout](doc/upmix_iqcore_layout.png)
+
+### Integration views
+
+Each drawn block has a LEF abstract for a user who places it in a chip. `make layout` writes build/lef/CELL.lef from Magic's `lef write` in the same script that draws the cell (never committed): the cell's size, each port's pin on the port's own metal, and the rest of its metal as obstruction. Magic makes a pin only from a label declared a port, so each script declares exactly the ports of its cell's .subckt line in spice/, in that order (layout/draw.tcl reads the line), with VDD and VSS as supplies (class inout, use power and ground). The inner nets that benches probe (SP, DP, OUTP, HEAD, TAP and the rest) stay plain labels, because a pin that the schematic lacks would fail the lef check. Every configuration of kind analog names its LEF, so sign-off's lef check judges the abstract against the layout: size, every pin on its own net's metal, and all metal under a pin or an obstruction.
+
+| cell | LEF pins, in order |
+|---|---|
+| upmix_core | GP GN MODE VTAIL LOGP LOGN RFP RFN VSS |
+| upmix_ifamp | IFP IFN GP GN VBG VPB VDD VSS |
+| upmix_bias | IREF VTAIL VBG VPB VDD VSS |
+| upmix_lobias | LOP LON LOGP LOGN VDD VSS |
+| upmix_iqcore | GIP GIN GQP GQN MODE VTAIL LOGIP LOGIN LOGQP LOGQN RFP RFN VSS |
+
+Declaring the ports changed neither the drawing nor the netlists. A KLayout XOR of every layer of the five GDS files against those of 98fc3b2 found no difference in area, shape count or labels, and `signoff extract` on each analog configuration gave the same devices, nets and capacitors as on 98fc3b2, with the match passing. The products' tops, upmix and upmix_iq, have xschem symbols (xschem/, see Use).
 
 The tank stays schematic, because the kit has no inductor. Every whole-circuit row runs with the four drawn blocks extracted by Magic (capacitance only), and the tank's MIM is tuned to the extracted capacitance of RFP and RFN. The RF nets lie in the core alone, so drawing the other three blocks left that tuning as it was (flatness 0.102 dB at tt in the CI run below, as with the core alone). The I/Q pair's tank, upmix_iqtank, is tuned in the same way to the extracted upmix_iqcore, whose two quads and joining tracks load RFP and RFN (MIM w=l=7.0, centre 1976 MHz at tt by bench/iq_tank.spice). Magic extracts every finger as its own device (230 devices for the core's 11), so `make layout` also writes build/merged/CELL.spice, the same extraction with each device's parallel fingers merged into one device of the summed width and finger count (layout/extract.tcl, then scripts/merge_fingers.tcl). Fingers are never merged with m, which would give the whole device one finger's mismatch. For upmix_iqcore, whose schematic holds two upmix_core instances, scripts/merge_fingers.tcl reads the included upmix_core as well, so that it knows the kinds of device that the merged extraction must hold. Every capacitor of the extraction is kept, and the configurations hand the merged netlist to signoff by the cell's `extracted` key, which checks that it matches the schematic and holds at least half of Magic's capacitance.
 
