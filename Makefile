@@ -79,8 +79,8 @@ linearity: layout model
 	$(SIGNOFF) sim signoff/upmix.toml model --corner $(LINEARITY_CORNERS) -j 2 --out build/signoff/linearity-model
 	tclsh scripts/linearity.tcl build/signoff/linearity/spec/twotone build/signoff/linearity-model/spec/model doc/linearity.rst $(LINEARITY_CORNERS)
 
-# each block's shortest bench at every crossing of bench/crossings.toml, outside CI
-crossings:
+# every bench of bench/crossings.toml and bench/crossings_iq.toml at every crossing, and their seed rows, outside CI
+crossings: layout
 	SIGNOFF=$(SIGNOFF) tclsh scripts/crossings.tcl run
 
 # curves at tt and ss_hot, their plots and the tables of a sign-off run, outside CI

@@ -1,15 +1,17 @@
-# Crossing runs of bench/crossings.toml, one signoff sim at a time
-#   tclsh scripts/crossings.tcl run             every bench at every corner, into build/crossings/table.txt
+# Crossing runs of bench/crossings.toml (upmix) and bench/crossings_iq.toml (upmix_iq), one signoff sim at a time
+#   tclsh scripts/crossings.tcl run             every bench at every corner, then the seed runs, into build/crossings/table.txt
 #   tclsh scripts/crossings.tcl record LABEL    that table as column LABEL of doc/crossings.rst
+source [file join [file dirname [info script]] datasheet.tcl]
 
 namespace eval crossings {
-    variable config bench/crossings.toml
+    variable configs {bench/crossings.toml bench/crossings_iq.toml}
     variable folder build/crossings
     variable record doc/crossings.rst
     # read device parameters by instance name, which an extracted netlist renumbers
     variable schematicOnly {margins}
     variable begin ".. written by scripts/crossings.tcl"
     variable end ".. end of the written table"
+    variable includeDepth 8
 }
 
 proc crossings::Slurp {path} {
@@ -28,16 +30,174 @@ proc crossings::Spill {path text} {
 # Names of the [[corner]] or [[bench]] tables, in file order
 proc crossings::names {text section} {
     set names {}
+    foreach table [Tables $text $section] {
+        if {[dict exists $table name]} {
+            lappend names [String [dict get $table name]]
+        }
+    }
+    return $names
+}
+
+# Each [[SECTION]] table of a TOML text as a dict of key to its value as written
+proc crossings::Tables {text section} {
+    set tables {}
     set inside 0
     foreach line [split $text \n] {
         set line [string trim $line]
         if {[string match {\[*} $line]} {
+            if {$inside} {
+                lappend tables $table
+            }
             set inside [expr {$line eq "\[\[$section\]\]"}]
-        } elseif {$inside && [regexp {^name\s*=\s*"([^"]+)"} $line -> name]} {
-            lappend names $name
+            set table [dict create]
+        } elseif {$inside && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            dict set table $key [string trim $value]
         }
     }
+    if {$inside} {
+        lappend tables $table
+    }
+    return $tables
+}
+
+# A TOML string or array of strings as a Tcl list
+proc crossings::Strings {value} {
+    if {[regexp {^\[(.*)\]$} $value -> items]} {
+        set result {}
+        foreach item [split $items ,] {
+            if {[string trim $item] ne ""} {
+                lappend result [String [string trim $item]]
+            }
+        }
+        return $result
+    }
+    list [String $value]
+}
+
+proc crossings::String {value} {
+    if {![regexp {^"([^"]*)"$} $value -> text]} {
+        error "not a string: $value"
+    }
+    return $text
+}
+
+# Texts of a configuration and of every file it includes, the configuration first
+proc crossings::configuration {path {depth 0}} {
+    variable includeDepth
+    if {$depth > $includeDepth} {
+        error "$path: includes nest deeper than $includeDepth files"
+    }
+    if {![file readable $path]} {
+        error "configuration $path can't be read"
+    }
+    set text [Slurp $path]
+    set texts [list $text]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            break
+        }
+        if {[regexp {^include\s*=\s*(.*)$} $line -> value]} {
+            foreach included [Strings [string trim $value]] {
+                lappend texts {*}[configuration $included [expr {$depth + 1}]]
+            }
+        }
+    }
+    return $texts
+}
+
+proc crossings::all_names {texts section} {
+    set names {}
+    foreach text $texts {
+        lappend names {*}[names $text $section]
+    }
     return $names
+}
+
+# Rows with samples of a configuration's texts, each {row bench figure samples corners}
+proc crossings::seed_rows {texts corners} {
+    set rows {}
+    foreach text $texts {
+        foreach table [Tables $text spec] {
+            if {![dict exists $table samples]} {
+                continue
+            }
+            set row [String [dict get $table name]]
+            if {![regexp {^(\w+)\.(\w+)$} [String [dict get $table figure]] -> bench figure]} {
+                error "row $row: figure is not BENCH.NAME"
+            }
+            set samples [dict get $table samples]
+            if {![string is integer -strict $samples] || $samples < 2} {
+                error "row $row: samples \"$samples\" is not a count of 2 or more"
+            }
+            if {![dict exists $table corners]} {
+                error "row $row: seeds need their corners"
+            }
+            set rowCorners [Strings [dict get $table corners]]
+            foreach corner $rowCorners {
+                if {$corner ni $corners} {
+                    error "row $row: unknown corner $corner"
+                }
+            }
+            lappend rows [list $row $bench $figure $samples $rowCorners]
+        }
+    }
+    return $rows
+}
+
+# Lowest and highest value over the seeds of each row at each of its corners, with their seeds,
+# as run-table rows {corner.seeds figure.statistic value}. VALUES is a values.csv as the
+# datasheet reads it. Every seed from 1 to the row's count must be there exactly once.
+proc crossings::seed_figures {rows values} {
+    set order {}
+    foreach row $rows {
+        foreach corner [lindex $row 4] {
+            if {$corner ni $order} {
+                lappend order $corner
+            }
+        }
+    }
+
+    set result {}
+    foreach corner $order {
+        foreach row $rows {
+            lassign $row name bench figure samples corners
+            if {$corner ni $corners} {
+                continue
+            }
+            if {![dict exists $values $name]} {
+                error "no seed figures of row $name"
+            }
+            set seeds {}
+            foreach entry [dict get $values $name] {
+                lassign $entry entryCorner where value
+                if {$entryCorner ne $corner} {
+                    continue
+                }
+                if {![regexp "^$corner sample (\\d+)\$" $where -> seed]} {
+                    error "row $name: \"$where\" is not a seed"
+                }
+                lappend seeds [list $seed $value]
+            }
+            set numbers [lsort -integer [lmap entry $seeds {lindex $entry 0}]]
+            set expected {}
+            for {set seed 1} {$seed <= $samples} {incr seed} {
+                lappend expected $seed
+            }
+            if {$numbers ne $expected} {
+                error "row $name at $corner: seeds [join $numbers ,] where 1 to $samples were asked"
+            }
+
+            set bySeed [lsort -integer -index 0 $seeds]
+            lassign [lindex [lsort -real -index 1 $bySeed] 0] lowSeed low
+            lassign [lindex [lsort -real -decreasing -index 1 $bySeed] 0] highSeed high
+            lappend result [list $corner.seeds $figure.lowest $low] \
+                [list $corner.seeds $figure.lowest_seed $lowSeed] \
+                [list $corner.seeds $figure.highest $high] \
+                [list $corner.seeds $figure.highest_seed $highSeed]
+        }
+    }
+    return $result
 }
 
 proc crossings::Finite {value} {
@@ -45,15 +205,21 @@ proc crossings::Finite {value} {
         && ![string match -nocase *inf* $value]}
 }
 
+proc crossings::Netlist {output} {
+    foreach line [split $output \n] {
+        if {[regexp {^Not a sign-off\. ([^;]+);} $line -> words]} {
+            return $words
+        }
+    }
+    return unknown
+}
+
 # One signoff sim's output and exit status as {ok figures netlist} or
 # {fail reason netlist}. Figures come from its line "BENCH CORNER: a=1, b=2".
 proc crossings::parse {bench corner output status} {
-    set netlist unknown
+    set netlist [Netlist $output]
     set summary ""
     foreach line [split $output \n] {
-        if {[regexp {^Not a sign-off\. ([^;]+);} $line -> words]} {
-            set netlist $words
-        }
         if {[string match "$bench $corner: *" $line]} {
             set summary [string range $line [string length "$bench $corner: "] end]
         }
@@ -87,15 +253,41 @@ proc crossings::Commit {} {
     expr {$changes eq "" ? "$commit, tree clean" : "$commit, with uncommitted changes"}
 }
 
+# One signoff sim, logged, as {status output}
+proc crossings::Sim {command log} {
+    set status [catch {exec {*}$command 2>@1} output options]
+    if {$status != 0} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $code}]
+    }
+    Spill $log "[join $command]\n$output\n"
+    list $status $output
+}
+
+proc crossings::Row {bench corner name value} {
+    format "%-13s %-20s %-26s %s" $bench $corner $name $value
+}
+
 proc crossings::run {signoff} {
-    variable config
+    variable configs
     variable folder
     variable schematicOnly
-    set text [Slurp $config]
-    set corners [names $text corner]
-    set benches [names $text bench]
-    if {[llength $corners] == 0 || [llength $benches] == 0} {
-        error "$config names no corner or no bench"
+    set plans {}
+    set seen {}
+    foreach config $configs {
+        set texts [configuration $config]
+        set corners [all_names $texts corner]
+        set benches [all_names $texts bench]
+        if {[llength $corners] == 0 || [llength $benches] == 0} {
+            error "$config names no corner or no bench"
+        }
+        foreach bench $benches {
+            if {$bench in $seen} {
+                error "bench $bench is in two configurations, so the table can't tell them apart"
+            }
+            lappend seen $bench
+        }
+        lappend plans [list $config $corners $benches [seed_rows $texts $corners]]
     }
     file delete -force $folder
     file mkdir [file join $folder logs]
@@ -103,34 +295,76 @@ proc crossings::run {signoff} {
     set rows {}
     set netlists [dict create]
     set failures 0
-    foreach corner $corners {
-        foreach bench $benches {
-            set command [list $signoff sim $config $bench --corner $corner]
-            if {$bench in $schematicOnly} {
-                lappend command --schematic
-            }
-            set status [catch {exec {*}$command 2>@1} output options]
-            if {$status != 0} {
-                set code [dict get $options -errorcode]
-                set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $code}]
-            }
-            Spill [file join $folder logs $bench.$corner.log] "[join $command]\n$output\n"
+    foreach plan $plans {
+        lassign $plan config corners benches
+        foreach corner $corners {
+            foreach bench $benches {
+                set command [list $signoff sim $config $bench --corner $corner --samples 0]
+                if {$bench in $schematicOnly} {
+                    lappend command --schematic
+                }
+                lassign [Sim $command [file join $folder logs $bench.$corner.log]] status output
 
-            lassign [parse $bench $corner $output $status] verdict result netlist
-            dict set netlists $bench $netlist
-            if {$verdict eq "ok"} {
-                foreach {name value} $result {
-                    lappend rows [format "%-11s %-17s %-18s %s" $bench $corner $name $value]
+                lassign [parse $bench $corner $output $status] verdict result netlist
+                dict set netlists $bench $netlist
+                if {$verdict eq "ok"} {
+                    foreach {name value} $result {
+                        lappend rows [Row $bench $corner $name $value]
+                    }
+                } else {
+                    incr failures
+                    lappend rows [Row $bench $corner - "FAIL $result"]
+                }
+                puts [lindex $rows end]
+            }
+        }
+    }
+
+    # seeds, one run of each bench that a row with samples names
+    foreach plan $plans {
+        lassign $plan config corners benches seedRows
+        set seedBenches {}
+        foreach row $seedRows {
+            if {[lindex $row 1] ni $seedBenches} {
+                lappend seedBenches [lindex $row 1]
+            }
+        }
+        foreach bench $seedBenches {
+            set rowsHere [lsearch -all -inline -exact -index 1 $seedRows $bench]
+            set out [file join $folder seeds $bench]
+            set command [list $signoff sim $config $bench -j 1 --out $out]
+            lassign [Sim $command [file join $folder logs $bench.seeds.log]] status output
+            dict set netlists "$bench seeds" [Netlist $output]
+
+            set reason ""
+            if {$status != 0} {
+                set reason "exit status $status: [lindex [split [string trim $output] \n] 0]"
+            } elseif {[catch {
+                set figures [seed_figures $rowsHere \
+                    [datasheet::read_values [file join $out spec values.csv] $corners]]
+            } message]} {
+                set reason $message
+            }
+
+            if {$reason eq ""} {
+                foreach figure $figures {
+                    lappend rows [Row $bench {*}$figure]
+                    puts [lindex $rows end]
                 }
             } else {
                 incr failures
-                lappend rows [format "%-11s %-17s %-18s FAIL %s" $bench $corner - $result]
+                foreach corner [lsort -unique [concat {*}[lmap row $rowsHere {lindex $row 4}]]] {
+                    lappend rows [Row $bench $corner.seeds - "FAIL $reason"]
+                    puts [lindex $rows end]
+                }
             }
-            puts [lindex $rows end]
         }
     }
 
     set lines [list "# [Commit]"]
+    foreach plan $plans {
+        lappend lines "# [lindex $plan 0]: [join [lindex $plan 2]]"
+    }
     dict for {bench netlist} $netlists {
         lappend lines "# $bench: $netlist"
     }
