@@ -9,7 +9,10 @@ reviewed once more (rows 13 to 20). The drawn and modelled design was then
 reviewed as built, with runs at crossings and mismatch seeds that CI does
 not make, and so was the plan for the work beyond the specification (rows
 21 to 28). The next landed design, the plan for the I/Q pair and a new
-user's first run were reviewed in the same way (rows 29 to 37). Each finding below was worked through a concrete case. The
+user's first run were reviewed in the same way (rows 29 to 37). The plan
+for the LO divider and the integration views, and the fourth landed design
+as built, were reviewed last (rows 38 to 43). Rows 38, 39 and 41 belong to
+the LO divider, which is not built yet. Each finding below was worked through a concrete case. The
 figures in the last column come from the netlists named beside them, run
 with ``signoff sim`` or in the sign-off run named in the README.
 
@@ -158,9 +161,11 @@ with ``signoff sim`` or in the sign-off run named in the README.
        and 85 C is kept as the project row gain_step_crossing with 10
        seeds. ss with low R and C pairs a slow corner with low passives,
        which no locked corner does, so only the crossing record holds it.
-     - gain_step_crossing; doc/crossings.rst, where the seeds at ss, 1.62
-       V, 85 C with low R and C give 6.52 to 6.74 dB and those at ff, 1.98
-       V, -40 C with high R and C 9.41 to 9.56 dB on the extracted core.
+     - gain_step_crossing; doc/crossings.rst, where with every block
+       drawn and extracted (drawn column, 0d84b27) the seeds at ss, 1.62 V,
+       85 C with low R and C give 6.40 to 6.58 dB for upmix and 6.45 to
+       6.56 dB for the I/Q pair, and those at ff, 1.98 V, -40 C with high R
+       and C 9.36 to 9.65 dB and 9.40 to 9.61 dB.
    * - 14
      - The conversion gain spread by 8.7 dB over the crossings, down to
        9.82 dB at ff, 1.62 V, 85 C with low R and C, because the IF
@@ -211,10 +216,10 @@ with ``signoff sim`` or in the sign-off run named in the README.
        seeds. The spread between the corners (about 2.8 dB) is left,
        because it comes from the poly corner and the pair's gm over
        temperature, and the tails must stay mirrors of IREF.
-     - doc/crossings.rst: 0.36 dB to the minimum at the lowest seed of ss,
-       1.62 V, 85 C with low R and C, and 0.42 dB to the maximum at the
-       highest seed of ff, 1.98 V, -40 C with high R and C, with the larger
-       pair of row 26 (extracted core).
+     - doc/crossings.rst: 0.40 dB to the minimum at the lowest seed of ss,
+       1.62 V, 85 C with low R and C, and 0.35 dB to the maximum at the
+       highest seed of ff, 1.98 V, -40 C with high R and C, both on upmix
+       with every block drawn and extracted (drawn column, 0d84b27).
    * - 19
      - The model's fits would read a balanced quad. In .dc and .ac the LO
        coupling is open, so LOGP and LOGN sit at the same level, the pair's
@@ -515,4 +520,10 @@ with ``signoff sim`` or in the sign-off run named in the README.
        cells, for both products, with that crossing over its ten seeds.
        The README and the datasheet state where the step is lowest and by
        how much.
-     - CROSSINGS_COVER
+     - doc/crossings.rst, drawn column (``make crossings`` at 0d84b27,
+       both products, every transistor block extracted, ten seeds at both
+       ends of the step): lowest 6.40 dB on seed 8 of upmix at ss, 1.62 V,
+       85 C with low R and C (6.50 dB nominal, the pair 6.49 dB nominal
+       and 6.45 dB at worst), highest 9.65 dB on seed 5 of upmix at ff,
+       1.98 V, -40 C with high R and C. doc/transients.rst holds the
+       transient check on the same cells.
