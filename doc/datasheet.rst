@@ -62,6 +62,15 @@ ss_hot   ss       1.62 V  85 C    high
 ff_cold  ff       1.98 V  -40 C   low
 =======  =======  ======  ======  =====================
 
+The gain step is lowest where the pair is hot and slow against low poly
+resistance, at ss, 1.62 V, 85 C with low R and C, a crossing that no locked
+corner holds. There ``make crossings`` (run of 0d84b27, every transistor
+block extracted, tank schematic) gives 6.50 dB nominal and 6.40 dB on the
+lowest of the ten fixed seeds (seed 8), 0.40 dB above the 6 dB minimum. The
+I/Q pair gives 6.49 dB nominal and 6.45 dB at worst there. The step is
+highest at ff, 1.98 V, -40 C with high R and C, 9.65 dB on seed 5 of upmix.
+doc/crossings.rst holds every figure of that run.
+
 Performance
 -----------
 
@@ -143,7 +152,11 @@ Layout
 ------
 
 Every transistor block is drawn. The tank stays schematic, because the kit has
-no inductor.
+no inductor. ``make layout`` also writes a LEF abstract of every drawn block
+(build/lef/CELL.lef), whose pins are exactly the ports of the cell's
+subcircuit in spice/, in its order, with VDD and VSS as power and ground.
+The tops upmix and upmix_iq have xschem symbols in xschem/ with their pins
+in the order of their subcircuits.
 
 ============  ===============  ========
 cell          size (um)        area
