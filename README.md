@@ -249,7 +249,7 @@ Each cell is one hand-written SPICE subcircuit under spice/, and spice/upmix.spi
 |---|---|
 | `make datasheet` | curves at tt and ss_hot, the model's two-tone sweep, the plots and the tables of doc/datasheet.rst |
 | `make linearity` | transistor and model two-tone at tt, ss_cold and ss_hot, written to doc/linearity.rst |
-| `make crossings` | each block's shortest bench at the crossings of bench/crossings.toml, recorded in doc/crossings.rst |
+| `make crossings` | each block's shortest bench of both products at the six crossings of bench/crossing_corners.toml (bench/crossings.toml for upmix, bench/crossings_iq.toml for the I/Q pair), and the conversion benches over the ten seeds at both ends of the gain step, recorded in doc/crossings.rst (about 20 CPU-minutes) |
 | `make layout-png` | the layout pictures of doc/ |
 | `make iq-curves` | the I/Q pair's image rejection against LO quadrature error and IF frequency at tt, doc/iq_curves.rst and its figure |
 | `make iq-seeds` | the I/Q pair's image rejection and carrier leakage over 40 seeds at tt, doc/iq_seeds.rst |
