@@ -580,3 +580,19 @@ Binned models and wide devices
 Parameter named ln
    A subcircuit parameter named ln clashes with ngspice's ln() and stops the
    run. No cell uses that name.
+
+Views
+-----
+
+Symbol netlisted an empty subcircuit
+   A first symbol of type subcircuit made xschem look for a schematic of the
+   same name, find none, and write an empty ``.subckt upmix_iq ... .ends``
+   into the user's netlist, which clashes with the real one that the user
+   includes from spice/. Each symbol now also carries spice_primitive=true,
+   so only the instance line is written, and tests/symbols.test checks that
+   the netlist holds no .subckt.
+
+xschem printed nothing with its output redirected
+   Without ``-r`` xschem closes its standard output when that is not a
+   terminal, and even ``--help`` printed nothing, so the test's log was
+   empty. The test runs xschem with ``-r``.
