@@ -3,7 +3,8 @@
 #   tclsh scripts/transients.tcl commands      one signoff sim line for each run, into build/transients/runs
 #   tclsh scripts/transients.tcl tables        the record's tables from those runs
 #   tclsh scripts/transients.tcl cpu           CPU seconds of those runs
-source [file join [file dirname [info script]] tone.tcl]
+#   tclsh scripts/transients.tcl settling      figures in windows at each start, from the traced runs
+source [file join [file dirname [info script]] iq.tcl]
 
 namespace eval transients {
     variable folder build/transients/forms
@@ -18,12 +19,12 @@ namespace eval transients {
     # The mixer's own benches take ff_hot_lv from bench/crossings.toml, the others from their
     # configuration's ff_cold at 1.62 V and 85 C, the same crossing.
     variable benches {
-        conversion {signoff/upmix.toml bench/crossings.toml {short long high low}}
+        conversion {signoff/upmix.toml bench/crossings.toml {short long high low trace_high trace}}
         core {signoff/core.toml signoff/core.toml {short long high low}}
         flatness {signoff/upmix.toml bench/crossings.toml {short long high low}}
         startup {signoff/upmix.toml bench/crossings.toml {short long}}
         model {signoff/upmix.toml signoff/upmix.toml {short long}}
-        iq_conversion {signoff/upmix_iq.toml signoff/upmix_iq.toml {short long high low}}
+        iq_conversion {signoff/upmix_iq.toml signoff/upmix_iq.toml {short long high low trace_high trace}}
         iq_flatness {signoff/upmix_iq.toml signoff/upmix_iq.toml {short long}}
         iq_startup {signoff/upmix_iq.toml signoff/upmix_iq.toml {short long}}
     }
@@ -39,7 +40,9 @@ namespace eval transients {
             long [list $conversionMode "vmode modectl 0 pwl(0 {vdd} 550n {vdd} 551n 0)" \
                 $conversionTran "tran 5p 640n 480n 10p"] \
             high [list $conversionMode "vmode modectl 0 {vdd}" $conversionTran "tran 5p 800n 740n 10p"] \
-            low [list $conversionMode "vmode modectl 0 0" $conversionTran "tran 5p 800n 740n 10p"]] \
+            low [list $conversionMode "vmode modectl 0 0" $conversionTran "tran 5p 800n 740n 10p"] \
+            trace_high [list $conversionMode "vmode modectl 0 {vdd}" $conversionTran "tran 5p 800n 0 10p"] \
+            trace [list $conversionTran "tran 5p 800n 240n 10p"]] \
         flatness [list \
             long [list "vmode modectl 0 pwl(0 {vdd} 300n {vdd} 301n 0)" \
                 "vmode modectl 0 pwl(0 {vdd} 600n {vdd} 601n 0)" \
@@ -51,7 +54,7 @@ namespace eval transients {
         iq_flatness [list long [list "tran 5p 300n 190n 10p" "tran 5p 600n 490n 10p"]] \
         startup [list long [list "tran 1n 3u uic" "tran 1n 4u uic"]] \
         iq_startup [list long [list "tran 1n 3u uic" "tran 1n 4u uic"]]]
-    dict set deckEdits core [dict get $deckEdits conversion]
+    dict set deckEdits core [dict remove [dict get $deckEdits conversion] trace_high trace]
     dict set deckEdits iq_conversion [dict get $deckEdits conversion]
 
     variable powerLine {    puts [format "power_mw = %.4f" [expr {$env(SIGNOFF_VDD) * $currentHigh * 1e3}]]}
@@ -88,14 +91,23 @@ namespace eval transients {
                 "set conversionWindows {high {250e-9 290e-9} low {310e-9 350e-9}}" \
                 "set conversionWindows {high {500e-9 540e-9} low {600e-9 640e-9}}"]]]
 
-    # post script of each bench's forms, by the name it has in the forms' folder
+    # post script of each bench's forms, by the name it has in the forms' folder; the traced
+    # runs print the settled figures when held high and the bench's own when MODE falls
     variable posts {
-        conversion {long conversion settled conversion_settled}
+        conversion {long conversion settled conversion_settled committed conversion}
         core {long conversion settled conversion_settled}
         flatness {long flatness settled flatness_settled}
-        iq_conversion {long iq settled iq_settled}
+        iq_conversion {long iq settled iq_settled committed iq}
         iq_flatness {long iq_flatness}
     }
+    variable formPosts {high settled low settled trace_high settled trace committed}
+
+    # window starts of the traced runs, in ns, and each window's length
+    variable traceStarts {
+        trace_high {100 150 200 250 300 400 500 600 760}
+        trace {310 320 330 350 400 450 500 600 700 760}
+    }
+    variable traceWindow 40e-9
 
     # Figures of each bench and how a difference is judged:
     #   db      0.02 dB
@@ -177,6 +189,7 @@ proc transients::form_bench {bench form} {
 proc transients::configuration {text config folder} {
     variable benches
     variable posts
+    variable formPosts
     set settled {}
     dict for {bench entry} $benches {
         lassign $entry tt ff forms
@@ -197,11 +210,14 @@ proc transients::configuration {text config folder} {
                 "post = \"tclsh $folder/scripts/$script.tcl\"" text
         }
         foreach form $forms {
-            if {$form in {high low}} {
-                append settled "\n\[\[bench\]\]\nname = \"[form_bench $bench $form]\"\n" \
-                    "deck = \"$folder/bench/${bench}_$form.spice\"\n" \
-                    "post = \"tclsh $folder/scripts/[dict get $posts $bench settled].tcl\"\n"
+            if {$form in {short long}} {
+                continue
             }
+            set kind [dict get $formPosts $form]
+            set script [expr {$kind eq "committed" ? "scripts" : "$folder/scripts"}]
+            append settled "\n\[\[bench\]\]\nname = \"[form_bench $bench $form]\"\n" \
+                "deck = \"$folder/bench/${bench}_$form.spice\"\n" \
+                "post = \"tclsh $script/[dict get $posts $bench $kind].tcl\"\n"
         }
     }
     set heading "# written by scripts/transients.tcl from $config: long and settled forms of its transient benches"
@@ -278,7 +294,7 @@ proc transients::commands {folder runs} {
                 }
             }
             foreach label $labels {
-                set form [lindex [split $label _] 0]
+                regsub {_repeat$} $label {} form
                 set file [expr {$form eq "short" ? $config : [file join $folder [file tail $config]]}]
                 set out [file join $runs $bench $corner $label]
                 lappend lines [join [list mkdir -p [file dirname $out] && \
@@ -294,16 +310,18 @@ proc transients::commands {folder runs} {
 # Figures
 
 # Figures printed as "name = number" by one run of BENCH in OUT, as a dict. They come from the
-# post script's log where the bench has one, else from ngspice's log.
+# post script's log where the bench has one, else from the command's or from ngspice's log.
 proc transients::read_run {out bench} {
     set folders [glob -nocomplain -types d -directory [file join $out spec $bench] *]
     if {[llength $folders] != 1} {
         error "$out: [llength $folders] run folders of $bench, expected one"
     }
     set folder [lindex $folders 0]
-    set log [file join $folder post.log]
-    if {![file exists $log]} {
-        set log [file join $folder run.log]
+    foreach name {post.log command.log run.log} {
+        set log [file join $folder $name]
+        if {[file exists $log]} {
+            break
+        }
     }
     set figures [dict create]
     foreach line [split [Slurp $log] \n] {
@@ -686,6 +704,81 @@ proc transients::cpu {runs} {
     return "[rst $rows]\n\nall runs: [format %.0f $total] CPU seconds\n"
 }
 
+# Settling
+
+# Figures of the window from START to STOP of a traced run's waveform, as a dict: the gain, or for
+# the pair the single-sideband gain and the image rejection, then the LO at the output in mV and
+# the mean supply current in mA
+proc transients::window {data start stop} {
+    foreach column {time vrf idd} {
+        if {![dict exists $data $column]} {
+            error "the waveform has no column $column"
+        }
+    }
+    set time [dict get $data time]
+    set figures [dict create]
+    if {[dict exists $data vifi]} {
+        set mode [iq::mode $data [list $start $stop]]
+        dict set figures ssb_db [dict get $mode ssb_db]
+        dict set figures irr_db [dict get $mode irr_db]
+        dict set figures lo_mv [dict get $mode lo_mv]
+    } elseif {[dict exists $data vif]} {
+        set rf [lindex [tone::phasor $time [dict get $data vrf] 1950e6 $start $stop] 0]
+        set if [lindex [tone::phasor $time [dict get $data vif] 50e6 $start $stop] 0]
+        dict set figures cg_db [tone::db [expr {$rf / $if}]]
+        dict set figures lo_mv [expr {1e3 * [lindex [tone::phasor $time [dict get $data vrf] 1900e6 $start $stop] 0]}]
+    } else {
+        error "the waveform has no IF column"
+    }
+    dict set figures idd_ma [expr {1e3 * [tone::mean $time [dict get $data idd] $start $stop]}]
+    return $figures
+}
+
+# A table of the figures of each window start of one traced run
+proc transients::trace_table {data starts} {
+    variable traceWindow
+    set rows {}
+    foreach start $starts {
+        set figures [window $data [expr {$start * 1e-9}] [expr {$start * 1e-9 + $traceWindow}]]
+        if {$rows eq ""} {
+            lappend rows [concat {"t0 (ns)"} [dict keys $figures]]
+        }
+        set row [list $start]
+        dict for {name value} $figures {
+            lappend row [format [expr {$name eq "idd_ma" ? "%.6f" : "%.4f"}] $value]
+        }
+        lappend rows $row
+    }
+    return [rst $rows]
+}
+
+# Every traced run's table
+proc transients::settling {runs} {
+    variable benches
+    variable corners
+    variable traceStarts
+    set text ""
+    dict for {bench entry} $benches {
+        foreach form [lindex $entry 2] {
+            if {![dict exists $traceStarts $form]} {
+                continue
+            }
+            foreach corner [dict keys $corners] {
+                set out [file join $runs $bench $corner $form]
+                set folders [glob -nocomplain -types d -directory \
+                    [file join $out spec [form_bench $bench $form]] *]
+                if {[llength $folders] != 1} {
+                    error "$out: [llength $folders] run folders, expected one"
+                }
+                set data [tone::read_table [file join [lindex $folders 0] $bench.dat]]
+                append text "$bench $form at $corner\n\n" \
+                    [trace_table $data [dict get $traceStarts $form]] \n\n
+            }
+        }
+    }
+    return $text
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
         switch -- [lindex $argv 0] {
@@ -693,7 +786,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             commands {puts [join [transients::commands $transients::folder $transients::runs] \n]}
             tables {puts -nonewline [transients::tables $transients::runs]}
             cpu {puts -nonewline [transients::cpu $transients::runs]}
-            default {error "usage: tclsh scripts/transients.tcl decks|commands|tables|cpu"}
+            settling {puts -nonewline [transients::settling $transients::runs]}
+            default {error "usage: tclsh scripts/transients.tcl decks|commands|tables|cpu|settling"}
         }
     } message]} {
         puts stderr "transients: $message"

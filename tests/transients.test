@@ -86,7 +86,7 @@ test commands {a short run uses the committed configuration, a long one the form
         [llength [lsearch -all -glob $lines "*signoff sim signoff/core.toml core --corner ff_cold --at vdd=1.62 --at temp=85 *--out runs/core/ff_hot_lv/short *"]] \
         [llength [lsearch -all -glob $lines "*signoff sim build/transients/forms/crossings.toml flatness_low --corner ff_hot_lv --samples 0 -j 1 *"]] \
         [llength [lsearch -all -glob $lines "*sim build/transients/forms/upmix_iq.toml iq_conversion --corner tt *--out runs/iq_conversion/tt/long_repeat *"]]
-} -result {64 1 1 1}
+} -result {72 1 1 1}
 
 # Figures of a run
 
@@ -189,6 +189,50 @@ test worst-either-order {the largest share of the tolerance, whichever comes fir
         [lindex [transients::worst [list $other $large $small] short-long] 0] \
         [transients::worst [list $small] long-settled]
 } -result {idd_change_pct idd_change_pct {}}
+
+# Figures of a window
+
+# A waveform from 0 to 100 ns: IF of 20 mV at 50 MHz, at the output the wanted sideband of AMPLITUDE
+# and an LO of 0.1 mV, and a supply current of 4.3 mA. With PAIR, the IF is on the I port and the
+# output holds an image 40 dB under the wanted sideband.
+proc Waveform {amplitude pair} {
+    set pi [expr {acos(-1.0)}]
+    set ifName [expr {$pair ? "vifi" : "vif"}]
+    set data [dict create time {} $ifName {} vrf {} idd {}]
+    for {set n 0} {$n <= 4000} {incr n} {
+        set t [expr {$n * 25e-12}]
+        set rf [expr {$amplitude * cos(2 * $pi * 1950e6 * $t + 0.3) + 1e-4 * sin(2 * $pi * 1900e6 * $t)}]
+        if {$pair} {
+            set rf [expr {$rf + 0.01 * $amplitude * cos(2 * $pi * 1850e6 * $t - 1.1)}]
+            dict lappend data vifq [expr {0.02 * cos(2 * $pi * 50e6 * $t)}]
+        }
+        dict lappend data time $t
+        dict lappend data $ifName [expr {0.02 * sin(2 * $pi * 50e6 * $t)}]
+        dict lappend data vrf $rf
+        dict lappend data idd 4.3e-3
+    }
+    return $data
+}
+
+test window-mixer {gain, LO and current of a window of the mixer's waveform} -body {
+    set figures [transients::window [Waveform 0.1 0] 20e-9 60e-9]
+    list [dict keys $figures] [Near [dict get $figures cg_db] 13.9794 0.001] \
+        [Near [dict get $figures lo_mv] 0.1 0.0005] [Near [dict get $figures idd_ma] 4.3 1e-9]
+} -result {{cg_db lo_mv idd_ma} ok ok ok}
+
+test window-pair {single-sideband gain and image rejection of the pair's waveform} -body {
+    set figures [transients::window [Waveform 0.04 1] 20e-9 60e-9]
+    list [dict keys $figures] [Near [dict get $figures ssb_db] 6.0206 0.001] \
+        [Near [dict get $figures irr_db] 40.0 0.01] [Near [dict get $figures lo_mv] 0.1 0.0005]
+} -result {{ssb_db irr_db lo_mv idd_ma} ok ok ok}
+
+test window-no-current {a waveform without the supply current fails} -body {
+    transients::window [dict remove [Waveform 0.1 0] idd] 20e-9 60e-9
+} -returnCodes error -result {the waveform has no column idd}
+
+test window-outside {a window past the waveform's end fails} -body {
+    transients::window [Waveform 0.1 0] 80e-9 120e-9
+} -returnCodes error -match glob -result {*do not cover the window*}
 
 # CPU time
 
