@@ -205,9 +205,8 @@ proc transients::configuration {text config folder} {
             "deck = \"$folder/bench/$bench.spice\""] $config]
         if {[dict exists $posts $bench]} {
             set script [dict get $posts $bench long]
-            # one post script can serve two benches of a configuration, so each is changed once
-            regsub -all "post = \"tclsh scripts/$script.tcl\"" $text \
-                "post = \"tclsh $folder/scripts/$script.tcl\"" text
+            set text [edit $text [list "post = \"tclsh scripts/$script.tcl\"" \
+                "post = \"tclsh $folder/scripts/$script.tcl\""] $config]
         }
         foreach form $forms {
             if {$form in {short long}} {
