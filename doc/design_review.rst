@@ -87,8 +87,10 @@ with ``signoff sim`` or in the sign-off run named in the README.
      - conversion, core and flatness benches. The IF tones rise over 100 ns,
        so the 1 nF DC block (100 ns) and the gate coupling (72 ns) are left
        uncharged, and the windows open at 200 ns (flatness) and 250 ns, once
-       the LO's kick on the pair's gates (about 110 ns) has settled. The LO
-       coupling has 5.3 ns at most. doc/transients.rst has the record.
+       the LO's kick on the pair's gates has settled (the supply current
+       settles with about 120 ns at tt in the mixer and 150 ns in the I/Q
+       pair, on today's cells). The LO coupling has 5.3 ns at most.
+       doc/transients.rst has the record.
    * - 7
      - A model with an ideal current output drops the quad drain
        capacitance and reads 0.3 to 0.7 dB low at 1950 MHz.
@@ -272,9 +274,15 @@ with ``signoff sim`` or in the sign-off run named in the README.
      - serious
      - The whole-circuit rows simulate the merged extraction (row 27), and
        the IF tones rise over 100 ns so that the windows open once the LO's
-       kick on the pair's gates has settled. Every figure stays within
-       0.0015 dB and idd_change within 0.0023 points of the long form at
-       tt and ff, 1.62 V, 85 C with low R and C.
+       kick on the pair's gates has settled. On today's cells every gain
+       of both products stays within 0.0023 dB and idd_change within
+       0.0037 points of the long form at tt and ff, 1.62 V, 85 C with low
+       R and C. Two figures of the I/Q pair lie outside the record's own
+       tolerances: its image rejection in windows that span a disturbance
+       of the solver at 240 to 270 ns (at most about 0.03 dB at the 30 dB
+       limit), and its low-mode LO at tt against the settled value (0.0316
+       against 0.03 mV). Both are listed in doc/transients.rst and in
+       signoff/pending.
      - doc/transients.rst; the CPU time of .ci/run, measured with ``time``
        and written in the README (15.7 CPU-minutes on a clean clone of
        2484ca7 with the core drawn, 17.9 on 9bdbb1a with every block

@@ -181,6 +181,16 @@ the step's own error and the same in the short and the long forms. The
 5 ps run took 29.1 CPU seconds against 20.6 s. We did not find the
 disturbance's cause.
 
+The committed conversion bench of the pair was also run once with only its
+largest step changed to 5 ps (``tran 5p 350n 240n 5p``, an edit of the
+working copy that was not committed, ``signoff sim signoff/upmix_iq.toml
+iq_conversion --samples 0 -j 1`` at the two corners of the record, on the
+cells of 7c3780d). Its high-mode image rejection read 87.77 dB at tt and
+86.55 dB at ff_hot_lv, which is within the tolerance below of the long
+forms' 84.35 and 84.66 dB, and the whole command took 33.4 CPU seconds at
+tt against about 21.5 for the committed bench. The benches keep their 10 ps
+step for now, and the misses below stay listed.
+
 The committed windows of the pair's conversion bench (high mode 250 to
 290 ns) and flatness bench (200 to 300 ns) both span it. The nominal image
 rejection reads 5 to 11 dB lower in them than in the long forms, which is
