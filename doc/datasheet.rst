@@ -260,7 +260,11 @@ from 50 to 100 MHz. Against the LO's quadrature error at 50 MHz it follows
 the pure phase error's 10 log10((1 + cos e) / (1 - cos e)) within 0.4 dB from
 1 degree on: 41.4 dB at 1 degree, 32.0 dB at 3 and 27.5 dB at 5 in high
 mode, so 30 dB holds up to about 3.8 degrees of LO quadrature error with no
-mismatch.
+mismatch. The high-mode windows of these curves span 240 to 270 ns, where the
+transient record (doc/transients.rst) finds a disturbance of the solver that
+lowers a rejection near 80 dB by up to about 10 dB. The curves were not run
+again, so the ideal-quadrature figures above 70 dB may carry it. At 30 to
+40 dB it moves the rejection by a few hundredths of a dB.
 
 .. figure:: datasheet_iq_image_rejection.png
 
