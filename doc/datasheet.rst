@@ -264,7 +264,7 @@ mismatch. The high-mode windows of these curves span 240 to 270 ns, where the
 transient record (doc/transients.rst) finds a disturbance of the solver that
 lowers a rejection near 80 dB by up to about 10 dB. The curves were not run
 again, so the ideal-quadrature figures above 70 dB may carry it. At 30 to
-40 dB it moves the rejection by a few hundredths of a dB.
+40 dB it moves the rejection by about 0.03 to 0.1 dB.
 
 .. figure:: datasheet_iq_image_rejection.png
 
