@@ -220,7 +220,7 @@ Netlists of this run (extracted from the layout: upmix_iqcore).
 
 The whole mixer's table and the I/Q pair's stand at the top of this README.
 
-The mixer. No row misses its limit. The model meets iip3_low with 0.26 dBm at ss_cold and 2.01 dBm at ss_hot, and agrees with the transistors' conversion gain within 0.13 to 0.33 dB at the four corners. The stretch row iip3_high is lowest at ss_cold, -6.72 dBm against -8 dBm. The LO at the output (carrier leakage) is set by the pair's offset, which the quad commutates to the LO frequency. Over the ten seeds it reaches 12.58 mV in high mode and 6.97 mV in low mode against 13 mV, and with no mismatch it stays under 0.1 mV at every corner (doc/datasheet_tables.rst). With every block extracted the devices draw other values on each seed than with the core alone, and 40 seeds at tt stay within 12.58 and 8.08 mV (doc/failures.rst). The conversion gain spreads from 13.92 to 15.60 dB over the ten seeds. All four planted faults are caught in that run. The switch tied to VSS fails idd_change (115 to 156 percent). The degeneration halves drawn and written 2 um long fail iip3_low at ss_cold (-5.23 dBm against -5 dBm, a thin catch that the transistor two-tone under the same fault confirmed at -5.16 dBm on earlier cells, doc/failures.rst). A quad gate strapped to the wrong LO net in the core's layout script fails LVS, and so do the LO bias's two gate feeds joined at their LO ends (LOGP and LOGN shorted). The transistor two-tone (doc/linearity.rst, run from 3d5f31a with every block extracted) puts the model within 0.43 dB of the transistors' IIP3 in both modes at tt, ss_cold and ss_hot. Outside the rows, `make crossings` (run of 0d84b27, doc/crossings.rst) runs each block's shortest bench of both products at six crossings of the specification's ranges, with every transistor block extracted, and the conversion benches over the ten seeds at both ends of the gain step. The step is lowest at ss, 1.62 V, 85 C with low R and C: 6.50 dB nominal and 6.40 dB on seed 8, which is 0.40 dB above the 6 dB minimum and the lowest point found for either product. It is highest at ff, 1.98 V, -40 C with high R and C, 9.65 dB on seed 5, 0.35 dB under the maximum. cg_high is lowest at ff, 1.62 V, 85 C with low R and C (11.71 dB, 3.25 dB under tt). Over the seeds at ff, 1.98 V, -40 C with high R and C the LO at the output reaches 16.30 mV in high mode on seed 4, above the 13 mV that carrier_leakage_high holds at tt, where the wanted sideband is also 2.5 dB above tt. No row holds leakage at that crossing, and the carrier-leakage trim planned after the LO divider is the way past it. The transient lengths and the check that the shorter ones give the same figures are in doc/transients.rst.
+The mixer. No row misses its limit. The model meets iip3_low with 0.26 dBm at ss_cold and 2.01 dBm at ss_hot, and agrees with the transistors' conversion gain within 0.13 to 0.33 dB at the four corners. The stretch row iip3_high is lowest at ss_cold, -6.72 dBm against -8 dBm. The LO at the output (carrier leakage) is set by the pair's offset, which the quad commutates to the LO frequency. Over the ten seeds it reaches 12.58 mV in high mode and 6.97 mV in low mode against 13 mV, and with no mismatch it stays under 0.1 mV at every corner (doc/datasheet_tables.rst). With every block extracted the devices draw other values on each seed than with the core alone, and 40 seeds at tt stay within 12.58 and 8.08 mV (doc/failures.rst). The conversion gain spreads from 13.92 to 15.60 dB over the ten seeds. All four planted faults are caught in that run. The switch tied to VSS fails idd_change (115 to 156 percent). The degeneration halves drawn and written 2 um long fail iip3_low at ss_cold (-5.23 dBm against -5 dBm, a thin catch that the transistor two-tone under the same fault confirmed at -5.16 dBm on earlier cells, doc/failures.rst). A quad gate strapped to the wrong LO net in the core's layout script fails LVS, and so do the LO bias's two gate feeds joined at their LO ends (LOGP and LOGN shorted). The transistor two-tone (doc/linearity.rst, run from 3d5f31a with every block extracted) puts the model within 0.43 dB of the transistors' IIP3 in both modes at tt, ss_cold and ss_hot. Outside the rows, `make crossings` (run of 0d84b27, doc/crossings.rst) runs each block's shortest bench of both products at six crossings of the specification's ranges, with every transistor block extracted, and the conversion benches over the ten seeds at both ends of the gain step. The step is lowest at ss, 1.62 V, 85 C with low R and C: 6.50 dB nominal and 6.40 dB on seed 8, which is 0.40 dB above the 6 dB minimum and the lowest point found for either product. It is highest at ff, 1.98 V, -40 C with high R and C, 9.65 dB on seed 5, 0.35 dB under the maximum. cg_high is lowest at ff, 1.62 V, 85 C with low R and C (11.71 dB, 3.25 dB under tt). Over the seeds at ff, 1.98 V, -40 C with high R and C the LO at the output reaches 16.30 mV in high mode on seed 4, above the 13 mV that carrier_leakage_high holds at tt, where the wanted sideband is also 2.5 dB above tt. No row holds leakage at that crossing, and the carrier-leakage trim planned after the LO divider is the way past it. doc/transients.rst records the transient lengths and checks, on today's cells for both products (runs of 7c3780d at tt and at ff, 1.62 V, 85 C with low R and C), that the short windows give the figures of long and settled runs: every gain within 0.0023 dB and idd_change within 0.0037 points. Two figures of the I/Q pair lie outside that record's own tolerances and stand in signoff/pending: the nominal image rejection near 80 dB, which a disturbance of the solver at 240 to 270 ns lowers by up to 10.6 dB (about 0.03 dB at the 30 dB limit), and the low-mode LO at the output at tt, 0.0316 mV above its settled value against 0.03 mV.
 
 The I/Q pair. No row misses its limit. The single-sideband gain in high mode is 19.53 dB at worst (ss_hot), with the gain step 7.84 to 8.84 dB and the supply current changing by under 0.01 percent between the modes. With no mismatch the image rejection is 77.1 to 82.6 dB at the four corners in both modes. Over the ten fixed seeds it falls to 36.5 dB in high mode and 36.28 dB in low mode at worst, the paths' gain ratio set by the matched feedback resistors (doc/design_review.rst, rows 31 and 34), and over 40 seeds (`make iq-seeds`, run of f51139a, doc/iq_seeds.rst) to 35.82 and 32.82 dB. The carrier leakage over the ten seeds is -29.42 dBc at worst in high mode against -25 dBc, and -28.84 dBc in low mode against -20 dBc, and over the 40 seeds -29.19 and -28.12 dBc. The power at tt is 15.2 mW against 16 mW, nearly twice the mixer's 7.82, and the pair starts within 1010 ns at every corner and settles at 7.12 to 8.78 mA. The tank's centre is 1976 MHz at tt with a loaded Q of 4.89. The planted LO swap on the Q path's LO bias (tests/faults/iq_lo_swap.patch) sends out the image and fails iq_image_rejection_band at tt with -73.86 dB. `make iq-curves` (run of c0ab6f8, doc/iq_curves.rst) gives 71.5 to 82.0 dB of rejection in high mode with ideal quadrature from 50 to 100 MHz, and 41.4 dB at 1 degree, 32.0 at 3 and 27.5 at 5 degrees of LO quadrature error at 50 MHz, so the LO's quadrature, not the cells, sets the pair's rejection once it is off by more than a fraction of a degree. At the crossings (the same run of `make crossings`) the pair's gain step is 6.49 dB nominal and 6.45 dB on its lowest seed at ss, 1.62 V, 85 C with low R and C, its image rejection stays at 36.19 dB or more over the seeds, and its power reaches 16.16 mW on seed 7 there, above the 16 mW that iq_power holds at tt.
 
