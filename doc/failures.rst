@@ -541,6 +541,20 @@ Supply parameter in the control section
    the circuit that picks VDD or 0 by a selector voltage the control
    section alters.
 
+Solver disturbance in the I/Q pair's windows
+   The transient record on today's cells (runs of 7c3780d) found the pair's
+   nominal high-mode image rejection 5 to 11 dB lower in the committed
+   windows than in the long forms (76.28 against 84.66 dB at ff, 1.62 V,
+   85 C with low R and C), from a disturbance between about 240 and 270 ns
+   that appears with MODE held high and at both corners. Halving the
+   largest time step shrinks it, so it comes from the solver; its cause was
+   not found. One trial of the committed conversion bench with a 5 ps step
+   read 87.77 and 86.55 dB, within the record's tolerance, at about 1.5
+   times the CPU time. The benches keep 10 ps, because at the 30 dB limit
+   the disturbance moves the figure by about 0.03 dB, and the miss stands
+   in signoff/pending with the low-mode LO's 0.0316 mV over its settled
+   value.
+
 Benches and tools
 -----------------
 
