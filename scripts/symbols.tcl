@@ -1,20 +1,12 @@
 # Pin order of the xschem symbols against the .subckt lines in spice/
 
-namespace eval symbols {}
+source [file join [file dirname [info script]] datasheet.tcl]
 
-proc symbols::slurp {path} {
-    if {![file isfile $path]} {
-        error "missing file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+namespace eval symbols {}
 
 # Ports of the .subckt line of CELL in a SPICE file, in its order
 proc symbols::ports {spice cell} {
-    foreach line [split [slurp $spice] \n] {
+    foreach line [split [datasheet::Slurp $spice] \n] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name ports] && $name eq $cell} {
             return [regexp -all -inline {\S+} $ports]
         }
@@ -71,13 +63,13 @@ proc symbols::netlist {schematic library folder} {
         if {$kind eq "CHILDSTATUS"} {
             set message "exit status $status"
         }
-        set reasons [regexp -all -inline -line {^(?:Error|l_s_d|load_schematic).*$} [slurp $log]]
+        set reasons [regexp -all -inline -line {^(?:Error|l_s_d|load_schematic).*$} [datasheet::Slurp $log]]
         error "xschem failed on $schematic ($message): [join [lsort -unique $reasons] {; }]"
     }
     if {![file isfile $netlist]} {
         error "xschem wrote no netlist $netlist"
     }
-    return [slurp $netlist]
+    return [datasheet::Slurp $netlist]
 }
 
 # Words of the instance line NAME in a netlist: its nodes, then the cell it calls

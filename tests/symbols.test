@@ -29,7 +29,7 @@ proc Folder {name} {
 # A copy of a committed symbol in its own folder with the pin boxes of FIRST
 # and SECOND traded in the file, which is the order xschem netlists them in.
 proc Swapped {cell first second folder} {
-    set lines [split [symbols::slurp [file join $::library $cell.sym]] \n]
+    set lines [split [datasheet::Slurp [file join $::library $cell.sym]] \n]
     set a [lsearch -glob $lines "B 5 *name=$first dir=*"]
     set b [lsearch -glob $lines "B 5 *name=$second dir=*"]
     if {$a < 0 || $b < 0 || [string first "xschem version=" [lindex $lines 0]] < 0} {
@@ -106,7 +106,7 @@ test symbols-missing-symbol {a library without the symbol makes xschem fail} -bo
 
 test symbols-no-instance {a netlist without the instance line is refused} -body {
     catch {symbols::netlist [Wrapper upmix_iq] [Folder empty] [Folder missing-line]}
-    symbols::instance [symbols::slurp [file join $scratch missing-line upmix_iq_wrap.spice]] x1
+    symbols::instance [datasheet::Slurp [file join $scratch missing-line upmix_iq_wrap.spice]] x1
 } -returnCodes error -result {no instance line x1 in the netlist}
 
 test symbols-no-xschem {xschem missing from PATH is an error} -setup {
@@ -124,7 +124,7 @@ test symbols-no-schematic {a missing wrapper is an error} -body {
 
 test symbols-no-spice {a missing SPICE file is an error} -body {
     symbols::ports [file join $cases none.spice] upmix
-} -returnCodes error -match glob -result {missing file *none.spice}
+} -returnCodes error -match glob -result {*none.spice: no such file}
 
 test symbols-no-cell {a SPICE file without the cell's .subckt is an error} -body {
     symbols::ports [Spice upmix] upmix_iq
