@@ -24,7 +24,7 @@ upmix takes a 50 to 100 MHz differential IF and delivers 1950 to 2000 MHz to the
 The IF amplifier is a pair of low-threshold CMOS inverters with resistive feedback, matched to 100 ohm differential. Both inverters draw their 2 mA from one PMOS head source. We feed that head from a constant-gm reference in upmix_bias, a beta multiplier whose resistor is a string of copies of the feedback resistor, so the inverters' gm follows 1/Rf over the poly corners and the amplifier's gain holds. The inverter outputs are AC coupled to the gates of the pair (M1, M2 in upmix_core). Each pair device has its own 1 mA tail, a 20-unit mirror of IREF whose master is held at the tails' drain voltage, and a 264 ohm res_generic_po in two 132 ohm halves links the two sources. The pair is 120 um by 0.3 um a side, four times the area of the 60 by 0.15 um pair it replaced, because the quad commutates the pair's offset current straight to the LO frequency and the LO at the output falls with the offset. The 1.8 pF coupling capacitors then pass 0.87 of the inverters' swing to the larger gates at tt. In high mode an nfet_01v8 switch shorts that resistor. Gain control by switched source degeneration of an inverter transconductor is described in J.-J. Wang et al., "Low power up-conversion mixer with gain control function", AEÜ International Journal of Electronics and Communications, 2016, Section 2. Here the inverters form a separate matched IF amplifier, and the switched degeneration sits in the split-tail pair. The quad (M5 to M8) is driven by a 1900 MHz LO through on-chip coupling with its gates biased at 7/9 of VDD, and the load is a 7 nH parallel tank with a loaded Q near 5, centred at 1975 MHz.
 
 
-Results of the whole mixer, from signoff/upmix.toml in the CI run of e7661d8 named under Results. signoff labels these rows "met on the schematic" although the run's netlists of the four drawn cells are their merged extractions, which signoff/pending lists as a fault of the tool; the source column names the netlist that each figure really came from.
+Results of the whole mixer, from signoff/upmix.toml in the CI run of 8638d6a named under Results. signoff labels these rows "met on the schematic" although the run's netlists of the four drawn cells are their merged extractions, which signoff/pending lists as a fault of the tool; the source column names the netlist that each figure really came from.
 
 <!-- written by scripts/results_table.tcl -->
 Netlists of this run (extracted from the layout: upmix_bias, upmix_core, upmix_ifamp, upmix_lobias; schematic: upmix_tank).
@@ -162,9 +162,9 @@ g1 = k·a1·b1 and g3 = k·b1·a3 + b3·(k·a1)³, so the IF amplifier's own thi
 
 ## Results
 
-The tables of this README come from `.ci/run` on a clean clone of commit e7661d8 (2026-12-25) with an empty HOME, which ran the unit tests (323 passed) and `signoff run` on signoff/bias.toml, core.toml, ifamp.toml, iqcore.toml, lobias.toml, upmix.toml and upmix_iq.toml with the PDK's device models. scripts/results_table.tcl wrote them from that run's reports and from the netlists it simulated. The source column names the netlist of each figure: "extracted layout" is the merged extraction of the drawn cells that the table's first line names, with the other cells schematic, and "model" is the behavioural model fitted in the same run from block simulations of that netlist. Rows with several runs give their range: the mismatch, carrier leakage and start-up seed rows of both products run 10 fixed seeds at tt, gain_step_crossing 10 seeds at ff with 1.62 V and 85 C, and function_corners runs each process corner at both ends of supply and temperature. A dash marks a corner at which the row is not run. `signoff run` ended SIGNOFF PASS on all seven configurations.
+The tables of this README come from `.ci/run` on a clean clone of commit 8638d6a (2026-12-25) with an empty HOME, which ran the unit tests (323 passed) and `signoff run` on signoff/bias.toml, core.toml, ifamp.toml, iqcore.toml, lobias.toml, upmix.toml and upmix_iq.toml with the PDK's device models. scripts/results_table.tcl wrote them from that run's reports and from the netlists it simulated. The source column names the netlist of each figure: "extracted layout" is the merged extraction of the drawn cells that the table's first line names, with the other cells schematic, and "model" is the behavioural model fitted in the same run from block simulations of that netlist. Rows with several runs give their range: the mismatch, carrier leakage and start-up seed rows of both products run 10 fixed seeds at tt, gain_step_crossing 10 seeds at ff with 1.62 V and 85 C, and function_corners runs each process corner at both ends of supply and temperature. A dash marks a corner at which the row is not run. `signoff run` ended SIGNOFF PASS on all seven configurations.
 
-CPU time. `time bash .ci/run` on that clean clone, the I/Q pair included, took 255 s of wall time on 8 cores and 18.0 CPU-minutes (user 17 min 32 s, system 27 s), within the 60 CPU-minutes that everything may take (30 minutes on 2 cores), and so within the 30 that the single mixer with every block drawn may take. The LEF views, their lef checks and the symbols' test added no measurable time: a clean-clone run of a06318b, before them, took the same 18.0 CPU-minutes (247 s of wall time), and runs of f5aad3c and 9bdbb1a took 19.5 and 17.9. Alone, `signoff run signoff/upmix_iq.toml -j 4` took 5.6 CPU-minutes (c0ab6f8), more than the whole run's reading rose when the I/Q pair came in. The cause of that difference was not looked into; the readings of clean-clone runs with the same cells spread by 1.5 CPU-minutes, and the budget leaves 42 CPU-minutes of margin.
+CPU time. `time bash .ci/run` on that clean clone, the I/Q pair included, took 234 s of wall time on 8 cores and 17.1 CPU-minutes (user 16 min 44 s, system 24 s), within the 60 CPU-minutes that everything may take (30 minutes on 2 cores), and so within the 30 that the single mixer with every block drawn may take. The LEF views, their lef checks and the symbols' test added no measurable time: a clean-clone run of e7661d8, with them, took 18.0 CPU-minutes (255 s of wall time) and one of a06318b, before them, the same 18.0 (247 s), and runs of f5aad3c and 9bdbb1a took 19.5 and 17.9. Alone, `signoff run signoff/upmix_iq.toml -j 4` took 5.6 CPU-minutes (c0ab6f8), more than the whole run's reading rose when the I/Q pair came in. The cause of that difference was not looked into; the readings of clean-clone runs with the same cells spread by 1.5 CPU-minutes, and the budget leaves 42 CPU-minutes of margin.
 
 Each drawn block alone, with the rest of the mixer around it as schematic. DRC has zero errors in KLayout's deck and Magic's rules for every cell, upmix_iqcore included, LVS matches, each LEF abstract passes the lef check (size, every pin on its own net's metal, all metal under a pin or an obstruction), and the layout faults of the core and the LO bias are caught.
 
