@@ -6,7 +6,10 @@ OPENVAF ?= openvaf
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC_RUN = $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := $(sort $(basename $(notdir $(wildcard layout/upmix_*.tcl))))
+# A parent cell reads its children's GDS, so the parents are drawn last.
+PARENTS := upmix_iqcore upmix_iqdivcore
+CELLS := $(sort $(basename $(notdir $(wildcard layout/upmix_*.tcl))))
+DRAWN := $(filter-out $(PARENTS),$(CELLS)) $(filter $(PARENTS),$(CELLS))
 LAYOUT := $(DRAWN:%=build/layout/%.gds)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 MODEL := build/model/upmix.osdi
