@@ -71,4 +71,15 @@ test unknown-row {a row with no limit fails} -setup {
     file delete -force $folder
 } -returnCodes error -match glob -result {*row stray has no limit in the configuration}
 
+test product-iqdiv {the pair on its divider has its own tables and source cell} -body {
+    global cases
+    set text [lindex [datasheet_iq::generate "test run" [file join $cases iqdiv] [list [file join $cases iqdiv_limits.toml]] upmix_iqdiv] 0]
+    list [Cells $text iqdiv_ssb_gain_high] [string match "*Start-up and division*iqdiv_division_ratio*" $text]
+} -result {{iqdiv_ssb_gain_high {single-sideband gain} {at least 5 dB} 19.5 18.75 {extracted layout}} 1}
+
+test product-unknown {a product with no tables fails} -body {
+    global cases limits
+    datasheet_iq::generate "test run" [file join $cases run] $limits upmix_other
+} -returnCodes error -result {no tables for the product upmix_other}
+
 cleanupTests
