@@ -28,26 +28,26 @@ XRB7 bottom6 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=13.7 $ unit
 XRV VTAIL VT VSS sky130_fd_pr__res_high_po w=0.69 l=40 $ about 20 kohm, 90 ns with the tails' gates
 
 * master latch, tracks while CKP is high; its D is the slave's output crossed
-XM1 TRACKI CKP TAILI VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 as=1.74 ad=1.16 ps=13.74 pd=9.16 $ clock pair, fully switched by 0.3 V of clock
-XM2 HOLDI CKN TAILI VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 as=1.74 ad=1.16 ps=13.74 pd=9.16 $ as XM1
-XM3 IN QN TRACKI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ tracking pair
-XM4 IP QP TRACKI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ as XM3
-XM5 IN IP HOLDI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ cross-coupled pair, loop gain near 2
-XM6 IP IN HOLDI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ as XM5
-XRIP VDD IP sky130_fd_pr__res_generic_po w=2 l=37 $ 900 ohm, 0.45 V of swing at 0.5 mA
-XRIN VDD IN sky130_fd_pr__res_generic_po w=2 l=37 $ as XRIP
-XMTI TAILI VT VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=20 as=19.14 ad=17.4 ps=138.38 pd=125.8 $ 10 tail units, 0.5 mA
+XM1 TRACKI CKP TAILI VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 as=2.61 ad=1.74 ps=19.74 pd=13.16 $ clock pair, fully switched by 0.3 V of clock
+XM2 HOLDI CKN TAILI VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 as=2.61 ad=1.74 ps=19.74 pd=13.16 $ as XM1
+XM3 IN QN TRACKI VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58 $ tracking pair
+XM4 IP QP TRACKI VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58 $ as XM3
+XM5 IN IP HOLDI VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58 $ cross-coupled pair, loop gain near 2
+XM6 IP IN HOLDI VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58 $ as XM5
+XRIP VDD IP sky130_fd_pr__res_generic_po w=2 l=26.5 $ 640 ohm, 0.45 V of swing at 0.7 mA; low enough to drive 25 fF of wiring per output
+XRIN VDD IN sky130_fd_pr__res_generic_po w=2 l=26.5 $ as XRIP
+XMTI TAILI VT VSS VSS sky130_fd_pr__nfet_01v8 w=168 l=0.5 nf=28 as=26.1 ad=24.36 ps=188.7 pd=176.12 $ 14 tail units, 0.7 mA
 
 * slave latch, tracks while CKN is high; its D is the master's output
-XM7 TRACKQ CKN TAILQ VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 as=1.74 ad=1.16 ps=13.74 pd=9.16 $ as XM1
-XM8 HOLDQ CKP TAILQ VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 as=1.74 ad=1.16 ps=13.74 pd=9.16 $ as XM1
-XM9 QN IP TRACKQ VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ as XM3
-XM10 QP IN TRACKQ VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ as XM3
-XM11 QN QP HOLDQ VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ as XM5
-XM12 QP QN HOLDQ VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ as XM5
-XRQP VDD QP sky130_fd_pr__res_generic_po w=2 l=37 $ as XRIP
-XRQN VDD QN sky130_fd_pr__res_generic_po w=2 l=37 $ as XRIP
-XMTQ TAILQ VT VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=20 as=19.14 ad=17.4 ps=138.38 pd=125.8 $ as XMTI
+XM7 TRACKQ CKN TAILQ VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 as=2.61 ad=1.74 ps=19.74 pd=13.16 $ as XM1
+XM8 HOLDQ CKP TAILQ VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 as=2.61 ad=1.74 ps=19.74 pd=13.16 $ as XM1
+XM9 QN IP TRACKQ VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58 $ as XM3
+XM10 QP IN TRACKQ VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58 $ as XM3
+XM11 QN QP HOLDQ VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58 $ as XM5
+XM12 QP QN HOLDQ VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58 $ as XM5
+XRQP VDD QP sky130_fd_pr__res_generic_po w=2 l=26.5 $ as XRIP
+XRQN VDD QN sky130_fd_pr__res_generic_po w=2 l=26.5 $ as XRIP
+XMTQ TAILQ VT VSS VSS sky130_fd_pr__nfet_01v8 w=168 l=0.5 nf=28 as=26.1 ad=24.36 ps=188.7 pd=176.12 $ as XMTI
 
 * output buffers, one per phase, driving the quad gates directly
 * Fully switched, so each gate's high level is VDD and its low level VDD less 0.61 V at tt.
@@ -61,13 +61,5 @@ XB4 LOGQP QN BUFQ VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 as=4.35 ad=3.48 p
 XRLQP VDD LOGQP sky130_fd_pr__res_generic_po w=4 l=28 $ as XRLIP
 XRLQN VDD LOGQN sky130_fd_pr__res_generic_po w=4 l=28 $ as XRLIP
 XMBQ BUFQ VT VSS VSS sky130_fd_pr__nfet_01v8 w=384 l=0.5 nf=64 as=57.42 ad=55.68 ps=415.14 pd=402.56 $ as XMBI
-
-* wire loads, estimated until the cell is drawn
-Cw_IP IP VSS 5f
-Cw_IN IN VSS 5f
-Cw_QP QP VSS 5f
-Cw_QN QN VSS 5f
-Cw_CKP CKP VSS 5f
-Cw_CKN CKN VSS 5f
 
 .ends upmix_lodiv
