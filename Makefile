@@ -24,6 +24,7 @@ IQ_CURVES_RUN ?= build/signoff/iq_curves
 IQ_CURVES_TABLES = $(IQ_CURVES_RUN)/spec/iq_curves/tt
 
 .PHONY: all sim test layout merged layout-png model check linearity crossings datasheet datasheet-plots datasheet-tables datasheet-iq-tables iq-seeds plot-tool iq-curves iq-curves-plot clean
+.PHONY: lodiv-sensitivity lodiv-sensitivity-record iqdiv-seeds iqdiv-duty iqdiv-duty-record
 
 all: check
 
@@ -125,6 +126,43 @@ iq-curves: layout
 iq-curves-plot: plot-tool
 	tclsh scripts/iq_curves.tcl rst $(IQ_CURVES_TABLES) doc/iq_curves.rst
 	gnuplot -e 'folder = "$(IQ_CURVES_TABLES)"' plots/iq_image_rejection.gp
+
+# Records of the pair on its LO divider, outside CI. RECORDS_NETLIST = --schematic simulates every cell
+# from its schematic, and LODIV_FREQUENCIES (GHz) and LODIV_STEPS shorten the curve for a trial.
+RECORDS := bench/iqdiv_records.toml
+RECORDS_RUN ?= build/signoff
+RECORDS_NETLIST ?=
+LODIV_CORNERS := tt,ss_cold
+COMMA := ,
+LODIV_FREQUENCIES ?=
+LODIV_STEPS ?=
+IQDIV_CONFIG ?= signoff/upmix_iqdiv.toml
+IQDIV_SEEDS ?= 40
+
+# the divider's sensitivity curve at tt and ss_cold, doc/lodiv_sensitivity.rst and its figure
+lodiv-sensitivity: layout
+	LODIV_FREQUENCIES="$(LODIV_FREQUENCIES)" LODIV_STEPS="$(LODIV_STEPS)" \
+		$(SIGNOFF) sim $(RECORDS) lodiv_sensitivity --corner $(LODIV_CORNERS) -j 2 $(RECORDS_NETLIST) --out $(RECORDS_RUN)/lodiv-sensitivity
+	$(MAKE) lodiv-sensitivity-record
+
+lodiv-sensitivity-record: plot-tool
+	tclsh scripts/lodiv_sensitivity.tcl record $(RECORDS_RUN)/lodiv-sensitivity doc/lodiv_sensitivity.rst \
+		$(RECORDS_RUN)/lodiv-sensitivity/lodiv_sensitivity.txt $(LODIV_CORNERS)
+	gnuplot -e 'table = "$(RECORDS_RUN)/lodiv-sensitivity/lodiv_sensitivity.txt"; corners = "$(subst $(COMMA), ,$(LODIV_CORNERS))"' \
+		plots/lodiv_sensitivity.gp
+
+# the pair's image rejection and carrier leakage over 40 seeds at tt, doc/iqdiv_seeds.rst
+iqdiv-seeds: layout
+	$(SIGNOFF) sim $(IQDIV_CONFIG) iqdiv_conversion --corner tt --samples $(IQDIV_SEEDS) -j 2 $(RECORDS_NETLIST) --out $(RECORDS_RUN)/iqdiv-seeds
+	tclsh scripts/seeds_record.tcl $(IQDIV_CONFIG) iqdiv_conversion $(RECORDS_RUN)/iqdiv-seeds doc/iqdiv_seeds.rst
+
+# the pair's image rejection with LO2 at 49, 50 and 51 percent duty at tt, doc/iqdiv_duty.rst
+iqdiv-duty: layout
+	$(SIGNOFF) sim $(RECORDS) iqdiv_duty --corner tt -j 1 $(RECORDS_NETLIST) --out $(RECORDS_RUN)/iqdiv-duty
+	$(MAKE) iqdiv-duty-record
+
+iqdiv-duty-record:
+	tclsh scripts/iqdiv_duty.tcl record $(RECORDS_RUN)/iqdiv-duty doc/iqdiv_duty.rst
 
 clean:
 	rm -rf build

@@ -44,7 +44,7 @@ xdut ifip ifin ifqp ifqn lo2p lo2n mode iref rfp rfn vdd 0 upmix_iqdiv
 * (2), the image (74), the LO (76) and the wanted sideband (78).
 .control
 set num_threads=1
-save v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn) i(vdd) v(xdut.xiqdivcore.logip) v(xdut.xiqdivcore.login) v(xdut.xiqdivcore.logqp) v(xdut.xiqdivcore.logqn)
+save v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn) i(vdd)
 tran 5p 350n 240n 10p
 let vifi = v(ifip) - v(ifin)
 let vifq = v(ifqp) - v(ifqn)

@@ -34,7 +34,7 @@ XM3 IN QN TRACKI VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=
 XM4 IP QP TRACKI VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58 $ as XM3
 XM5 IN IP HOLDI VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58 $ cross-coupled pair, loop gain near 2
 XM6 IP IN HOLDI VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58 $ as XM5
-XRIP VDD IP sky130_fd_pr__res_generic_po w=2 l=26.5 $ 640 ohm, 0.45 V of swing at 0.7 mA; low enough to drive 25 fF of wiring per output
+XRIP VDD IP sky130_fd_pr__res_generic_po w=2 l=26.5 $ 640 ohm, 0.45 V at 0.7 mA, fast enough with 25 fF of wiring on each output
 XRIN VDD IN sky130_fd_pr__res_generic_po w=2 l=26.5 $ as XRIP
 XMTI TAILI VT VSS VSS sky130_fd_pr__nfet_01v8 w=168 l=0.5 nf=28 as=26.1 ad=24.36 ps=188.7 pd=176.12 $ 14 tail units, 0.7 mA
 

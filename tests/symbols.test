@@ -1,4 +1,4 @@
-# Tests of scripts/symbols.tcl on the xschem symbols of upmix and upmix_iq
+# Tests of scripts/symbols.tcl on the xschem symbols of upmix, upmix_iq and upmix_iqdiv
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -54,18 +54,31 @@ test symbols-upmix-iq {upmix_iq.sym netlists its pins in the .subckt's order} -b
     symbols::check upmix_iq [Wrapper upmix_iq] $library [Spice upmix_iq] [Folder upmix_iq]
 } -result {}
 
+test symbols-upmix-iqdiv {upmix_iqdiv.sym netlists its pins in the .subckt's order} -body {
+    symbols::check upmix_iqdiv [Wrapper upmix_iqdiv] $library [Spice upmix_iqdiv] [Folder upmix_iqdiv]
+} -result {}
+
 test symbols-instance {the instance line of upmix_iq as xschem writes it} -body {
     symbols::instance [symbols::netlist [Wrapper upmix_iq] $library [Folder instance]] x1
 } -result {IFIP IFIN IFQP IFQN LOIP LOIN LOQP LOQN MODE IREF RFP RFN VDD VSS upmix_iq}
 
+test symbols-instance-iqdiv {the instance line of upmix_iqdiv as xschem writes it} -body {
+    symbols::instance [symbols::netlist [Wrapper upmix_iqdiv] $library [Folder instance-iqdiv]] x1
+} -result {IFIP IFIN IFQP IFQN LO2P LO2N MODE IREF RFP RFN VDD VSS upmix_iqdiv}
+
 test symbols-no-subckt {the netlist calls the cells from spice/ and defines none of its own} -body {
     list [regexp -line {^\s*\.subckt} [symbols::netlist [Wrapper upmix] $library [Folder own-upmix]]] \
-        [regexp -line {^\s*\.subckt} [symbols::netlist [Wrapper upmix_iq] $library [Folder own-upmix-iq]]]
-} -result {0 0}
+        [regexp -line {^\s*\.subckt} [symbols::netlist [Wrapper upmix_iq] $library [Folder own-upmix-iq]]] \
+        [regexp -line {^\s*\.subckt} [symbols::netlist [Wrapper upmix_iqdiv] $library [Folder own-upmix-iqdiv]]]
+} -result {0 0 0}
 
 test symbols-ports {the .subckt line of upmix_iq is read in its order} -body {
     symbols::ports [Spice upmix_iq] upmix_iq
 } -result {IFIP IFIN IFQP IFQN LOIP LOIN LOQP LOQN MODE IREF RFP RFN VDD VSS}
+
+test symbols-ports-iqdiv {the .subckt line of upmix_iqdiv is read in its order} -body {
+    symbols::ports [Spice upmix_iqdiv] upmix_iqdiv
+} -result {IFIP IFIN IFQP IFQN LO2P LO2N MODE IREF RFP RFN VDD VSS}
 
 # Planted swaps
 test symbols-swapped-lo {a copy of upmix_iq.sym with LOIP and LOQP swapped is caught} -body {
@@ -85,6 +98,24 @@ test symbols-swapped-upmix {a copy of upmix.sym with RFP and RFN swapped is caug
     Swapped upmix RFP RFN $folder
     symbols::check upmix [Wrapper upmix] $folder [Spice upmix] $folder
 } -result {{node 7 is RFN where the .subckt has RFP} {node 8 is RFP where the .subckt has RFN}}
+
+test symbols-swapped-lo2 {a copy of upmix_iqdiv.sym with LO2P and LO2N swapped is caught} -body {
+    set folder [Folder swapped-lo2]
+    Swapped upmix_iqdiv LO2P LO2N $folder
+    symbols::check upmix_iqdiv [Wrapper upmix_iqdiv] $folder [Spice upmix_iqdiv] $folder
+} -result {{node 5 is LO2N where the .subckt has LO2P} {node 6 is LO2P where the .subckt has LO2N}}
+
+test symbols-swapped-iqdiv-if {a copy of upmix_iqdiv.sym with IFIP and IFQP swapped is caught} -body {
+    set folder [Folder swapped-iqdiv-if]
+    Swapped upmix_iqdiv IFIP IFQP $folder
+    symbols::check upmix_iqdiv [Wrapper upmix_iqdiv] $folder [Spice upmix_iqdiv] $folder
+} -result {{node 1 is IFQP where the .subckt has IFIP} {node 3 is IFIP where the .subckt has IFQP}}
+
+test symbols-swapped-iqdiv-rf {a copy of upmix_iqdiv.sym with RFP and RFN swapped is caught} -body {
+    set folder [Folder swapped-iqdiv-rf]
+    Swapped upmix_iqdiv RFP RFN $folder
+    symbols::check upmix_iqdiv [Wrapper upmix_iqdiv] $folder [Spice upmix_iqdiv] $folder
+} -result {{node 9 is RFN where the .subckt has RFP} {node 10 is RFP where the .subckt has RFN}}
 
 # Comparison
 test symbols-compare-cell {an instance of another cell is a mismatch} -body {
