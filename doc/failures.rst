@@ -610,3 +610,22 @@ xschem printed nothing with its output redirected
    Without ``-r`` xschem closes its standard output when that is not a
    terminal, and even ``--help`` printed nothing, so the test's log was
    empty. The test runs xschem with ``-r``.
+
+LO divider
+----------
+
+Gate swing lost to the latches' wiring
+   The first latches (0.5 mA tails, 900 ohm loads, clock pairs 8/0.15 and
+   tracking and cross-coupled pairs 4/0.15) gave 0.63 V peak-to-peak at the
+   quad gates on the schematic at tt, but only 0.25 V once the first drawing
+   of upmix_lodiv was extracted (gates bench on the pair, tt). Its long
+   crossing tracks put 32 to 35 fF on each latch output, and the buffers no
+   longer switched fully. The same latches with 25 fF on each output in the
+   schematic gave 0.487 V at ss_hot and 0.496 V at ff_cold, under the 0.5 V
+   of the divider's swing row. A first try with 0.7 mA tails and 640 ohm
+   loads on the same pairs stopped dividing at tt, ss_hot and ff_cold,
+   because the cross-coupled pair's gain fell under one. The latches now run
+   0.7 mA through 640 ohm with every pair 1.5 times as wide (clock pairs
+   12/0.15, the others 6/0.15), and with 25 fF per output they give 0.632,
+   0.715 and 0.551 V at tt, ss_hot and ff_cold for 0.7 mW more. The latch
+   cluster is drawn compact, so its outputs carry less than that.
