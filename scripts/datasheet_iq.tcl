@@ -56,7 +56,6 @@ namespace eval datasheet_iq {
                 {{High mode} {iqdiv_ssb_gain_high iqdiv_image_rejection_high iqdiv_flatness lo_high iqdiv_image_rejection_high_mismatch iqdiv_carrier_leakage_high iqdiv_lowdrive_ssb_gain_high iqdiv_lowdrive_image_rejection_high}}
                 {{Low mode} {ssb_low iqdiv_image_rejection_low lo_low iqdiv_image_rejection_low_mismatch iqdiv_carrier_leakage_low lowdrive_ssb_low iqdiv_lowdrive_image_rejection_low}}
                 {{Both modes} {iqdiv_gain_step iqdiv_idd_change iqdiv_power iqdiv_s11_i iqdiv_s11_q}}
-                {{Tank} {iqdiv_tank_centre q_loaded}}
                 {{Start-up and division} {iqdiv_startup iqdiv_startup_current iqdiv_startup_mismatch iqdiv_startup_current_mismatch iqdiv_division_ratio iqdiv_division_order iqdiv_division_late_ratio iqdiv_division_late_order}}
                 {{Other rows} {}}
             }
@@ -77,7 +76,6 @@ namespace eval datasheet_iq {
                 iqdiv_power {power, divider and reference current included}
                 iqdiv_s11_i {S11 of the I port, worst from 50 to 100 MHz}
                 iqdiv_s11_q {S11 of the Q port, worst from 50 to 100 MHz}
-                iqdiv_tank_centre {tank centre, both quads in one LO state}
                 iqdiv_startup {start-up time of the bias nodes}
                 iqdiv_startup_current {supply current after start-up}
                 iqdiv_startup_mismatch {start-up time of the bias nodes over mismatch seeds}
@@ -92,7 +90,6 @@ namespace eval datasheet_iq {
                 ssb_low {iqdiv_conversion.ssb_low_db dB {single-sideband gain}}
                 lo_low {iqdiv_conversion.lo_low_dbc dBc {LO at the output, at -20 dBm IF}}
                 lowdrive_ssb_low {iqdiv_lowdrive.ssb_low_db dB {single-sideband gain, LO2 6 dB under nominal}}
-                q_loaded {iqdiv_tank.q_loaded {} {loaded Q of the tank}}
             }
         }
     }

@@ -1,0 +1,1 @@
+* upmix_iqdivcore, extracted by the project

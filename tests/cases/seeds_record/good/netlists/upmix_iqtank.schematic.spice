@@ -1,0 +1,1 @@
+* upmix_iqtank
