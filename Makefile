@@ -18,12 +18,13 @@ DATASHEET_RUN ?= local sign-off run in build/signoff
 DATASHEET_UPMIX ?= build/signoff/upmix
 DATASHEET_CORE ?= build/signoff/core
 DATASHEET_IQ ?= build/signoff/upmix_iq
+DATASHEET_IQDIV ?= build/signoff/upmix_iqdiv
 IQ_SEEDS ?= 40
 PLOTS := plots/conversion_gain.gp plots/s11.gp plots/model_twotone.gp plots/model_im3.gp
 IQ_CURVES_RUN ?= build/signoff/iq_curves
 IQ_CURVES_TABLES = $(IQ_CURVES_RUN)/spec/iq_curves/tt
 
-.PHONY: all sim test layout merged layout-png model check linearity crossings datasheet datasheet-plots datasheet-tables datasheet-iq-tables iq-seeds plot-tool iq-curves iq-curves-plot clean
+.PHONY: all sim test layout merged layout-png model check linearity crossings datasheet datasheet-plots datasheet-tables datasheet-iq-tables datasheet-iqdiv-tables iq-seeds plot-tool iq-curves iq-curves-plot clean
 .PHONY: lodiv-sensitivity lodiv-sensitivity-record iqdiv-seeds iqdiv-duty iqdiv-duty-record
 
 all: check
@@ -104,6 +105,10 @@ datasheet-tables:
 # the I/Q pair's tables of a sign-off run of signoff/upmix_iq.toml
 datasheet-iq-tables:
 	tclsh scripts/datasheet_iq.tcl "$(DATASHEET_RUN)" $(DATASHEET_IQ)
+
+# the tables of the pair on its divider from a sign-off run of signoff/upmix_iqdiv.toml
+datasheet-iqdiv-tables:
+	tclsh scripts/datasheet_iq.tcl "$(DATASHEET_RUN)" $(DATASHEET_IQDIV) upmix_iqdiv
 
 # the I/Q pair's image rejection and carrier leakage over 40 seeds at tt, outside CI
 iq-seeds: layout

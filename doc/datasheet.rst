@@ -300,6 +300,89 @@ I/Q core layout
    them, and VSS, VTAIL and MODE bridge the tail rows. Drawn by
    scripts/layout_png.py from the GDS that layout/upmix_iqcore.tcl writes.
 
+The I/Q pair on one LO port
+---------------------------
+
+upmix_iqdiv (spice/upmix_iqdiv.spice) is the I/Q pair of the previous
+sections with its four LO phases made on chip. One LO2 port at 3800 MHz
+drives upmix_lodiv, a CML divide-by-two whose master latch drives the I
+quads and whose slave latch drives the Q quads a quarter LO period later.
+The divider and the I/Q core form one drawn cell, upmix_iqdivcore, so the
+four LO routes between them are extracted with it. The IF ports, MODE, IREF,
+RFP, RFN and the supplies are those of upmix_iq, and so is the sideband
+convention: the divider's I leads its Q, so the IF's Q must lead its I for
+the wanted sideband LO + IF.
+
+==========  =========  =====================================================
+port        direction  signal
+==========  =========  =====================================================
+IFIP, IFIN  in         I path's IF, as upmix_iq
+IFQP, IFQN  in         Q path's IF, leading IFIP - IFIN by 90 degrees
+LO2P, LO2N  in         LO2, 3800 MHz square wave (twice the LO), 0.8 V
+                       peak-to-peak per side open circuit from 50 ohm per
+                       side, 50 ps edges, AC coupled on chip; duty cycle
+                       50 ± 0.5 percent
+MODE        in         gain mode of both paths, high selects high gain
+IREF        in         reference current, 50 uA into the cell
+RFP, RFN    out        RF, 1950 to 2000 MHz, tank nodes at VDD, 0.5 pF load
+                       per side
+VDD, VSS    supply     1.62 to 1.98 V, ground
+==========  =========  =====================================================
+
+The LO2 duty cycle is part of the quadrature. The master and the slave take
+opposite LO2 edges, so a duty error moves the Q phases against the I phases.
+``make iqdiv-duty`` (doc/iqdiv_duty.rst, run of d7aba89 at tt, every
+transistor block extracted, no mismatch) gives 56.7 and 56.3 dB of image
+rejection in high and low mode at 50 percent, 41.6 and 41.5 dB at 49 percent
+and 45.3 dB in both modes at 51 percent. The lag of Q behind I moves by 0.76
+degree for each percent, less than the 1.8 degrees that a switch exactly at
+the LO2 crossing would give. Within the port's 0.5 percent the duty costs at
+most about 0.4 degree.
+
+The divider works from far less drive than the port's nominal level.
+``make lodiv-sensitivity`` (doc/lodiv_sensitivity.rst, the run of d7aba89's
+cells, divider in upmix_iqdivcore extracted, with its real load) finds the
+least drive that divides at 3.5 and 4 GHz to be 0.202 and 0.173 V
+peak-to-peak per side at tt and 0.173 and 0.148 V at ss_cold, against 0.8 V
+nominal and the 0.4 V at which the low-drive rows are held. The drive needed
+falls with frequency, and at ss_cold the divider divides 5.5 and 6 GHz from
+the smallest drive tried (0.02 V). That suggests a latch loop running on its
+own near half that frequency, but its free-running frequency was not
+measured.
+
+.. figure:: lodiv_sensitivity.png
+
+   Least LO2 drive that divides against LO2 frequency, at tt and ss_cold.
+   Bench lodiv_sensitivity, netlist: upmix_bias and upmix_iqdivcore
+   extracted, upmix_iqtank schematic. Drawn by plots/lodiv_sensitivity.gp.
+
+Performance of the pair on its divider
+--------------------------------------
+
+.. include:: datasheet_iqdiv_tables.rst
+
+The pair on its divider over 40 seeds
+-------------------------------------
+
+``make iqdiv-seeds`` runs the conversion bench of signoff/upmix_iqdiv.toml
+at tt over 40 fixed mismatch seeds, with every drawn block its merged
+extraction and the tank schematic, and writes the table below. The divider's
+latches and buffers carry their own mismatch, so their phase error adds to
+the paths' gain match.
+
+.. include:: iqdiv_seeds.rst
+
+Divider layout
+--------------
+
+.. figure:: upmix_iqdivcore_layout.png
+
+   upmix_iqdivcore, 147.4 by 128.8 um (18995 um²): the drawn I/Q core at the
+   bottom and the drawn divider above it on the centre line, the master
+   latch and I buffer on the left and the slave latch and Q buffer, their
+   mirror image, on the right. Drawn by scripts/layout_png.py from the GDS
+   that layout/upmix_iqdivcore.tcl writes.
+
 Regenerating
 ------------
 
@@ -323,7 +406,12 @@ scripts/datasheet_iq.tcl from a sign-off run of signoff/upmix_iq.toml
 (``make datasheet-iq-tables``, with the run's folder in DATASHEET_IQ and its
 name in DATASHEET_RUN). ``make iq-curves`` writes iq_curves.rst and the
 image rejection figure, and ``make iq-seeds`` writes iq_seeds.rst. CI runs
-none of the three.
+none of the three. The tables of the pair on its divider,
+datasheet_iqdiv_tables.rst, come from the same script given a sign-off run
+of signoff/upmix_iqdiv.toml (``make datasheet-iqdiv-tables``, with the run's
+folder in DATASHEET_IQDIV), and ``make lodiv-sensitivity``, ``make
+iqdiv-duty`` and ``make iqdiv-seeds`` write the other records of this
+section.
 
 signoff writes "schematic" in the netlist column of values.csv for every row
 of the whole mixer even when the drawn blocks are extracted. The script therefore

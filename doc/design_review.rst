@@ -12,7 +12,7 @@ not make, and so was the plan for the work beyond the specification (rows
 user's first run were reviewed in the same way (rows 29 to 37). The plan
 for the LO divider and the integration views, and the fourth landed design
 as built, were reviewed last (rows 38 to 43). Rows 38, 39 and 41 belong to
-the LO divider, which is not built yet. Each finding below was worked through a concrete case. The
+the LO divider, which is now built. Each finding below was worked through a concrete case. The
 figures in the last column come from the netlists named beside them, run
 with ``signoff sim`` or in the sign-off run named in the README.
 
@@ -464,8 +464,15 @@ with ``signoff sim`` or in the sign-off run named in the README.
        running and counts and orders the I and Q zero crossings in a window
        ending 2 us after the ramp, also with LO2 starting 1 us late, at the
        four corners.
-     - Not built yet. It belongs to the LO divider (upmix_lodiv and
-       upmix_iqdiv), the next step of the work beyond the specification.
+     - Rows iqdiv_startup, iqdiv_startup_current and their mismatch rows
+       of signoff/upmix_iqdiv.toml (bench/iqdiv_startup.spice holds VTAIL,
+       VBG, VPB, the bias's inner nodes and both IF amplifiers' heads, with
+       LO2 still) at every corner and over the ten seeds, and the division
+       rows iqdiv_division_ratio, iqdiv_division_order and their late
+       forms (bench/iqdiv_division.spice and iqdiv_division_late.spice,
+       count windows of 40 I periods that open as the 1 us ramp ends and
+       20 ns after a late LO2 starts) at the four corners, in the CI run
+       named in the README.
    * - 39
      - Each divider buffer drives about 0.2 pF through about 360 ohm,
        0.17 degree per fF at 1900 MHz. With the divider at one end of the
@@ -477,7 +484,15 @@ with ``signoff sim`` or in the sign-off run named in the README.
        upmix_iqdivcore, with the divider on the centre line, the I and Q
        buffers mirrored and the four LO routes inside it. Sign-off lists
        the parent, and the quadrature row runs on its extraction.
-     - Not built yet. It belongs to the LO divider, as row 38.
+     - Row iqdivcore_quadrature of signoff/iqdivcore.toml on the
+       parent's extraction at every corner, and every row of
+       signoff/upmix_iqdiv.toml, which lists upmix_iqdivcore and simulates
+       its merged extraction, in the CI run named in the README. The
+       extraction of d7aba89 gives each of the four LO nets 44.22 to
+       44.29 fF in all, the I and Q nets within 0.002 fF of each other.
+       The planted slip of tests/faults/lodiv_clock_slip.patch (the slave
+       latch clocked from the master's phase, in the layout script and
+       schematic) stops the division and fails the row.
    * - 40
      - Magic's ``lef write`` makes a PIN only from a label declared a
        port, and the layout scripts wrote plain labels, so every LEF would
@@ -503,7 +518,11 @@ with ``signoff sim`` or in the sign-off run named in the README.
      - The LO2 port asks for 50 ± 0.5 percent duty, at most 0.9 degree,
        counted in the quadrature budget. The datasheet gives the rejection
        with LO2 at 49 and 51 percent.
-     - Not built yet. It belongs to the LO divider, as row 38.
+     - doc/iqdiv_duty.rst (``make iqdiv-duty`` at tt on d7aba89, every
+       transistor block extracted): 41.6 and 41.5 dB of rejection in high
+       and low mode at 49 percent, 45.3 dB at 51 percent and 56.7 dB at 50
+       percent. The lag moves by 0.76 degree for 1 percent, 0.42 times
+       180·d, and the datasheet gives these figures.
    * - 42
      - An xschem symbol netlists its pins in its own order, and a symbol of
        upmix_iq with LOIP and LOQP (or IFIP and IFQP) swapped would send

@@ -1,9 +1,10 @@
 # upmix
 
-This repository holds two products in SKY130 at 1.8 V, both transistor-level IP with every transistor block drawn:
+This repository holds three products in SKY130 at 1.8 V, all transistor-level IP with every transistor block drawn:
 
 - **upmix**, the transmit up-conversion mixer of a 2 GHz transceiver: a 50 to 100 MHz differential IF in, 1950 to 2000 MHz out to the PA driver, two gain modes about 8 dB apart.
 - **upmix_iq**, the transmit I/Q pair built from upmix's drawn cells: two mixer paths in quadrature, added in one tank, that send out the upper sideband (LO + IF) and reject the image (LO - IF).
+- **upmix_iqdiv**, the same I/Q pair on one LO port at 3800 MHz: an on-chip divide-by-two makes the four LO phases, drawn with the I/Q core in one cell.
 
 Each product's table of results below comes from the CI run named under Results, and only a last line of SIGNOFF PASS from `signoff run` is signed off.
 
@@ -104,9 +105,41 @@ Netlists of this run (extracted from the layout: upmix_bias, upmix_ifamp, upmix_
 | iq_startup_current_mismatch | at least 6.7, at most 10.1 mA | 8.139 to 8.876 (10 runs) | - | - | - | extracted layout | met |
 <!-- end of the written table -->
 
+## The I/Q pair on one LO port: upmix_iqdiv
+
+upmix_iq needs four LO phases from outside, and its image rejection is only as good as their quadrature (41 dB at 1 degree of error). A transceiver's synthesizer delivers one LO, so upmix_iqdiv (spice/upmix_iqdiv.spice) takes LO2 at twice the LO frequency and divides it by two on chip. The divider, upmix_lodiv, is a pair of CML D-latches in a loop, the slave's output crossed back to the master's input. The master tracks while LO2P is high and the slave while LO2N is high, so the slave's output follows the master's half an LO2 period later, a quarter of the 1900 MHz LO period. The master drives the I quad and the slave the Q quad through one CML buffer each, so the LO's I leads its Q whatever state the loop starts in, and the sideband convention is upmix_iq's. The divider and the drawn I/Q core are drawn together in one cell, upmix_iqdivcore, with the divider on the I/Q core's centre line, its I half the mirror image of its Q half, and the four LO routes drawn inside that cell. Sign-off lists the parent, so every row of the pair runs with the real routes extracted. One upmix_bias feeds the two IF amplifiers, the four core tails and the divider's four tails, and the tank is upmix_iqtank unchanged (the parent's extraction adds 0.2 and 0.4 fF to RFP and RFN over upmix_iqcore's). upmix_iq stays as it is, for a user who brings four LO phases.
+
+```
+ IFIP/IFIN ──► upmix_ifamp* ──GIP/GIN──►┌─────────────────────────────────────────────┐
+                                        │ upmix_iqdivcore*                            │ RFP/RFN
+ IFQP/IFQN ──► upmix_ifamp* ──GQP/GQN──►│  upmix_iqcore: I core | Q core, mirrored    ├──► upmix_iqtank ──► PA driver
+ (Q leads I)       ▲      ▲             │      ▲ LOGIP/LOGIN     ▲ LOGQP/LOGQN        │     7 nH, 99 fF     0.5 pF per side
+                  VPB    VBG            │  upmix_lodiv: master ⇄ slave, two buffers   │
+                   │      │             └─────────────────────────────────────────────┘
+ IREF 50 uA ──► upmix_bias* (one) ── VTAIL ──► core tails, divider tails  ▲ MODE    ▲ LO2P/LO2N, 3800 MHz, 50 ohm per side
+
+ * drawn and extracted; upmix_iqtank stays schematic
+```
+
+The divider's cell:
+
+| device | size | why |
+|---|---|---|
+| LO2 coupling | MIM 16 by 16 um per side, 7 kohm to a clock common mode at 0.7 of VDD | 94 percent of LO2 reaches the clock pairs, which leave their tails 0.2 V at 1.62 V |
+| latch tails | 14 units of the core's tail (0.7 mA each), gates on VTAIL through 20 kohm | the current follows IREF, and the resistor keeps the tails' 7.6 GHz ripple off VTAIL |
+| latch pairs | clock 12/0.15, tracking and cross-coupled 6/0.15, loads 640 ohm | 0.45 V of latch swing that still settles with 25 fF of wiring on each output |
+| buffers | pair 24/0.15, tail of 32 units (1.6 mA), loads 340 ohm | fully switched, so the quad gates' high level is VDD and their swing 0.53 to 0.75 V over the corners |
+
+The gates' mean, VDD less half the swing, stays at or above 7/9 of VDD (upmix_lobias's tap), so the pair's drains sit higher at the LO crossing than with upmix_lobias: bench/iqdiv_margins.spice (schematic, operating point with LO2 idle) gives the pair's saturation margin at the crossing as 68 and 6 mV at ss_cold and ss_hot (run of d7aba89, every cell schematic), where upmix's margins bench on the same schematic cells gives 28 and -7 mV.
+
+Results of the pair on its divider, from signoff/upmix_iqdiv.toml in the same CI run, with the same corners. The rows are upmix_iq's, with power held at 25 mW at tt and the divider's own rows: the single-sideband gain and image rejection with LO2 6 dB under nominal at every corner, and division after start-up. The start-up rows hold the bias nodes alone with LO2 still, because a latch loop with a still clock latches or runs at its own frequency and never settles. Division is judged by bench/iqdiv_division.spice, which ramps the supply and IREF over 1 us with LO2 running and counts 40 I periods at the quad gates as the ramp ends: the LO2 cycles per I cycle must be exactly 2 and I must lead Q. bench/iqdiv_division_late.spice starts LO2 1 us late and counts from 20 ns after it starts. The same tool row of signoff/pending applies to the label of these rows.
+
+<!-- written by scripts/results_table.tcl -->
+<!-- end of the written table -->
+
 ## Layout
 
-Every transistor block is drawn: upmix_core, upmix_ifamp, upmix_bias, upmix_lobias and the I/Q pair's upmix_iqcore each have one Magic script under layout/ that places the kit's device generators (upmix_iqcore places the drawn core twice) and draws straight wires between them. The small drawing helpers (rectangle, via, track, placing a generated cell, writing the GDS) are kept once in layout/draw.tcl, which every script sources. Each cell is matched within itself, because each has its own LVS, and no device array spans two cells. `make layout` writes build/layout/CELL.gds and build/lef/CELL.lef for every script, which are never committed, and the pictures below are drawn from them by scripts/layout_png.py (`make layout-png`).
+Every transistor block is drawn: upmix_core, upmix_ifamp, upmix_bias, upmix_lobias, the I/Q pair's upmix_iqcore, the divider upmix_lodiv and its parent upmix_iqdivcore each have one Magic script under layout/ that places the kit's device generators (upmix_iqcore places the drawn core twice, upmix_iqdivcore the drawn I/Q core and the drawn divider once each) and draws straight wires between them. The small drawing helpers (rectangle, via, track, placing a generated cell, writing the GDS) are kept once in layout/draw.tcl, which every script sources. Each cell is matched within itself, because each has its own LVS, and no device array spans two cells. `make layout` writes build/layout/CELL.gds and build/lef/CELL.lef for every script, which are never committed, and the pictures below are drawn from them by scripts/layout_png.py (`make layout-png`).
 
 | cell | size | area | matching |
 |---|---|---|---|
@@ -115,6 +148,8 @@ Every transistor block is drawn: upmix_core, upmix_ifamp, upmix_bias, upmix_lobi
 | upmix_bias | 111.1 by 67.8 um | 7532 um² | the fourteen copies of the feedback resistor in one row at its width and orientation with dummies, mirror masters as tail units (D XMN1 XMN2 XMN2 XMN1 D), cascodes and the VBG replica as pair fingers, head units in one row, each row with dummies |
 | upmix_lobias | 75.4 by 46.8 um | 3529 um² | coupling capacitors mirrored about the centre line, the divider's nine units and the two gate feeds each in a row of equal units with dummies |
 | upmix_iqcore | 147.4 by 49.7 um | 7328 um² | the drawn core placed twice, the Q path's mirrored about the centre line; RFP and RFN cross the centre at the quad rows' height with the quad's VSS track between them, so each core sees the same wire to the tank, and VSS, VTAIL and MODE bridge the tail rows; no LO track enters the gap |
+| upmix_lodiv | 125.1 by 77.3 um | 9676 um² | the master latch and I buffer left of the centre line, the slave latch and Q buffer their mirror image; each latch's clock, tracking and cross-coupled pairs common-centroid (D A B B A D), its loads side by side between dummies; the tracking pairs' gate tracks trade sides at the centre line with VSS between them, so no I net runs beside a Q net; the tail gate filter up the centre line |
+| upmix_iqdivcore | 147.4 by 128.8 um | 18995 um² | the drawn I/Q core once and the drawn divider 1.8 um above it on the centre line; the four LO routes are straight metal3 drops from the divider's outputs to the cores' gate tracks, the Q routes the mirror images of the I routes and P and N of one length, each crossing RFP and RFN alike |
 
 The pair's sources, the quad's drains and the LO gates of the core run mirror-symmetric about the centre line, and the quad row's tracks run DP, RFP, VSS, RFN, DN from the top, so each RF net sees both LO gate tracks alike (1.66 fF to each). Every port is labelled on metal in each top cell, and so is every inner net that a bench or a fit probes (SP, SN, DP and DN in the core, OUTP, OUTN and HEAD in the IF amplifier, MASTER, COPY, MIRROR, GATE, REPLICA, SHIFT, DEGENERATION and KICK in the bias, TAP in the LO bias), because an extracted netlist keeps only labelled names.
 
@@ -123,6 +158,10 @@ The pair's sources, the quad's drains and the LO gates of the core run mirror-sy
 ![upmix_bias layout](doc/upmix_bias_layout.png)
 ![upmix_lobias layout](doc/upmix_lobias_layout.png)
 ![upmix_iqcore layout](doc/upmix_iqcore_layout.png)
+![upmix_lodiv layout](doc/upmix_lodiv_layout.png)
+![upmix_iqdivcore layout](doc/upmix_iqdivcore_layout.png)
+
+In the merged extraction of upmix_iqdivcore (d7aba89) each latch output carries 24.6 to 24.9 fF of wiring, each LO net 44.22 to 44.29 fF in all with the I and Q nets within 0.002 fF of each other, and each LO net couples 1.72 fF to RFP and 1.74 fF to RFN, alike for P and N.
 
 ### Integration views
 
@@ -135,8 +174,10 @@ Each drawn block has a LEF abstract for a user who places it in a chip. `make la
 | upmix_bias | IREF VTAIL VBG VPB VDD VSS |
 | upmix_lobias | LOP LON LOGP LOGN VDD VSS |
 | upmix_iqcore | GIP GIN GQP GQN MODE VTAIL LOGIP LOGIN LOGQP LOGQN RFP RFN VSS |
+| upmix_lodiv | LO2P LO2N VTAIL LOGIP LOGIN LOGQP LOGQN VDD VSS |
+| upmix_iqdivcore | GIP GIN GQP GQN MODE VTAIL LO2P LO2N RFP RFN VDD VSS |
 
-Declaring the ports changed neither the drawing nor the netlists. A KLayout XOR of every layer of the five GDS files against those of 98fc3b2 found no difference in area, shape count or labels, and `signoff extract` on each analog configuration gave the same devices, nets and capacitors as on 98fc3b2, with the match passing. The products' tops, upmix and upmix_iq, have xschem symbols (xschem/, see Use).
+Declaring the ports changed neither the drawing nor the netlists. A KLayout XOR of every layer of the five GDS files against those of 98fc3b2 found no difference in area, shape count or labels, and `signoff extract` on each analog configuration gave the same devices, nets and capacitors as on 98fc3b2, with the match passing. The LEFs of upmix_lodiv and upmix_iqdivcore were made the same way when the cells were drawn. The products' tops, upmix, upmix_iq and upmix_iqdiv, have xschem symbols (xschem/, see Use). The signal pins of every LEF still carry no direction (design review, row 44).
 
 The tank stays schematic, because the kit has no inductor. Every whole-circuit row runs with the four drawn blocks extracted by Magic (capacitance only), and the tank's MIM is tuned to the extracted capacitance of RFP and RFN. The RF nets lie in the core alone, so drawing the other three blocks left that tuning as it was (flatness 0.102 dB at tt in the CI run below, as with the core alone). The I/Q pair's tank, upmix_iqtank, is tuned in the same way to the extracted upmix_iqcore, whose two quads and joining tracks load RFP and RFN (MIM w=l=7.0, centre 1976 MHz at tt by bench/iq_tank.spice). Magic extracts every finger as its own device (230 devices for the core's 11), so `make layout` also writes build/merged/CELL.spice, the same extraction with each device's parallel fingers merged into one device of the summed width and finger count (layout/extract.tcl, then scripts/merge_fingers.tcl). Fingers are never merged with m, which would give the whole device one finger's mismatch. For upmix_iqcore, whose schematic holds two upmix_core instances, scripts/merge_fingers.tcl reads the included upmix_core as well, so that it knows the kinds of device that the merged extraction must hold. Every capacitor of the extraction is kept, and the configurations hand the merged netlist to signoff by the cell's `extracted` key, which checks that it matches the schematic and holds at least half of Magic's capacitance.
 
@@ -218,6 +259,16 @@ Netlists of this run (extracted from the layout: upmix_iqcore).
 | iqcore_irr | at least 30 dB | 80.46 | 85.26 | 78.79 | 84.84 | extracted layout | met |
 <!-- end of the written table -->
 
+The LO divider (bench/lodiv.spice: the drawn upmix_lodiv alone with LO2 nominal, the I/Q core's quads, one upmix_bias and upmix_iqtank as its load), from signoff/lodiv.toml:
+
+<!-- written by scripts/results_table.tcl -->
+<!-- end of the written table -->
+
+The I/Q core on its divider (bench/iqdivcore.spice: the drawn upmix_iqdivcore with LO2 nominal, its gates fed as in the I/Q core's bench, one upmix_bias and upmix_iqtank), from signoff/iqdivcore.toml:
+
+<!-- written by scripts/results_table.tcl -->
+<!-- end of the written table -->
+
 The whole mixer's table and the I/Q pair's stand at the top of this README.
 
 The mixer. No row misses its limit. The model meets iip3_low with 0.26 dBm at ss_cold and 2.01 dBm at ss_hot, and agrees with the transistors' conversion gain within 0.13 to 0.33 dB at the four corners. The stretch row iip3_high is lowest at ss_cold, -6.72 dBm against -8 dBm. The LO at the output (carrier leakage) is set by the pair's offset, which the quad commutates to the LO frequency. Over the ten seeds it reaches 12.58 mV in high mode and 6.97 mV in low mode against 13 mV, and with no mismatch it stays under 0.1 mV at every corner (doc/datasheet_tables.rst). With every block extracted the devices draw other values on each seed than with the core alone, and 40 seeds at tt stay within 12.58 and 8.08 mV (doc/failures.rst). The conversion gain spreads from 13.92 to 15.60 dB over the ten seeds. All four planted faults are caught in that run. The switch tied to VSS fails idd_change (115 to 156 percent). The degeneration halves drawn and written 2 um long fail iip3_low at ss_cold (-5.23 dBm against -5 dBm, a thin catch that the transistor two-tone under the same fault confirmed at -5.16 dBm on earlier cells, doc/failures.rst). A quad gate strapped to the wrong LO net in the core's layout script fails LVS, and so do the LO bias's two gate feeds joined at their LO ends (LOGP and LOGN shorted). The transistor two-tone (doc/linearity.rst, run from 3d5f31a with every block extracted) puts the model within 0.43 dB of the transistors' IIP3 in both modes at tt, ss_cold and ss_hot. Outside the rows, `make crossings` (run of 0d84b27, doc/crossings.rst) runs each block's shortest bench of both products at six crossings of the specification's ranges, with every transistor block extracted, and the conversion benches over the ten seeds at both ends of the gain step. The step is lowest at ss, 1.62 V, 85 C with low R and C: 6.50 dB nominal and 6.40 dB on seed 8, which is 0.40 dB above the 6 dB minimum and the lowest point found for either product. It is highest at ff, 1.98 V, -40 C with high R and C, 9.65 dB on seed 5, 0.35 dB under the maximum. cg_high is lowest at ff, 1.62 V, 85 C with low R and C (11.71 dB, 3.25 dB under tt). Over the seeds at ff, 1.98 V, -40 C with high R and C the LO at the output reaches 16.30 mV in high mode on seed 4, above the 13 mV that carrier_leakage_high holds at tt, where the wanted sideband is also 2.5 dB above tt. No row holds leakage at that crossing, and the carrier-leakage trim planned after the LO divider is the way past it. doc/transients.rst records the transient lengths and checks, on today's cells for both products (runs of 7c3780d at tt and at ff, 1.62 V, 85 C with low R and C), that the short windows give the figures of long and settled runs: every gain within 0.0023 dB and idd_change within 0.0037 points. Two figures of the I/Q pair lie outside that record's own tolerances and stand in signoff/pending: the nominal image rejection near 80 dB, which a disturbance of the solver at 240 to 270 ns lowers by up to 10.6 dB (about 0.03 dB at the 30 dB limit), and the low-mode LO at the output at tt, 0.0316 mV above its settled value against 0.03 mV.
@@ -235,15 +286,15 @@ The I/Q pair. No row misses its limit. The single-sideband gain in high mode is 
 | IREF | in | 50 uA into the pin |
 | RFP, RFN | out | tank nodes at VDD, 0.5 pF load per side |
 
-The I/Q pair's ports (two IF ports, two LO ports, and MODE, IREF, RFP, RFN, VDD and VSS as the mixer's) are listed in the datasheet's section on the transmit I/Q pair, with its sideband convention.
+The I/Q pair's ports (two IF ports, two LO ports, and MODE, IREF, RFP, RFN, VDD and VSS as the mixer's) are listed in the datasheet's section on the transmit I/Q pair, with its sideband convention. upmix_iqdiv has the pair's IF ports and one LO2 port (LO2P, LO2N: 3800 MHz square, 0.8 V peak-to-peak per side open circuit from 50 ohm per side, duty cycle 50 ± 0.5 percent), listed in the datasheet's section on the I/Q pair on one LO port.
 
 ## Cells and benches
 
-Each cell is one hand-written SPICE subcircuit under spice/, and spice/upmix.spice only connects them. The benches under bench/ are plain ngspice decks that print their figures as `name = number`. The conversion, flatness and core benches write their waveforms, and scripts/conversion.tcl and scripts/flatness.tcl take the tones from them with the DFT in scripts/tone.tcl. The core bench (bench/core.spice) drives the drawn core alone, its gates through the IF amplifier's output resistance and coupling, with upmix_bias, upmix_lobias and upmix_tank around it. Each other drawn block is judged alone with the rest of the mixer around it as schematic. The IF amplifier's row reads the worse mode's S11 from the s11 bench, bench/bias.spice reads the current of a copy of one tail (twenty tail units at 0.25 V) on the extracted bias's VTAIL, and bench/lobias.spice the quad gates' DC level and the share of the LO port's swing that reaches the gates at 1900 MHz. The loop bench (scripts/loopgain.tcl) breaks the IF amplifier's loop at the inverter inputs and measures the loop gain by Tian's double injection. The model bench (scripts/model.tcl) is described under Model. The I/Q pair's benches drive spice/upmix_iq.spice: bench/iq_conversion.spice (both sidebands and the LO at the output in each mode, read by scripts/iq.tcl), bench/iq_flatness.spice (IF tones at 50, 70 and 100 MHz together, scripts/iq_flatness.tcl), bench/iq_s11.spice (each IF port with the other terminated), bench/iq_startup.spice and bench/iq_tank.spice (the tank's centre and loaded Q with both quads held in one LO state). bench/iqcore.spice drives the drawn I/Q core alone, as the core bench does the core. The datasheet is doc/datasheet.rst. The crossings of the specification's ranges are recorded in doc/crossings.rst, the design review's findings and their coverage in doc/design_review.rst, the length of each bench's transient in doc/transients.rst, and the failures met on the way in doc/failures.rst.
+Each cell is one hand-written SPICE subcircuit under spice/, and spice/upmix.spice only connects them. The benches under bench/ are plain ngspice decks that print their figures as `name = number`. The conversion, flatness and core benches write their waveforms, and scripts/conversion.tcl and scripts/flatness.tcl take the tones from them with the DFT in scripts/tone.tcl. The core bench (bench/core.spice) drives the drawn core alone, its gates through the IF amplifier's output resistance and coupling, with upmix_bias, upmix_lobias and upmix_tank around it. Each other drawn block is judged alone with the rest of the mixer around it as schematic. The IF amplifier's row reads the worse mode's S11 from the s11 bench, bench/bias.spice reads the current of a copy of one tail (twenty tail units at 0.25 V) on the extracted bias's VTAIL, and bench/lobias.spice the quad gates' DC level and the share of the LO port's swing that reaches the gates at 1900 MHz. The loop bench (scripts/loopgain.tcl) breaks the IF amplifier's loop at the inverter inputs and measures the loop gain by Tian's double injection. The model bench (scripts/model.tcl) is described under Model. The I/Q pair's benches drive spice/upmix_iq.spice: bench/iq_conversion.spice (both sidebands and the LO at the output in each mode, read by scripts/iq.tcl), bench/iq_flatness.spice (IF tones at 50, 70 and 100 MHz together, scripts/iq_flatness.tcl), bench/iq_s11.spice (each IF port with the other terminated), bench/iq_startup.spice and bench/iq_tank.spice (the tank's centre and loaded Q with both quads held in one LO state). bench/iqcore.spice drives the drawn I/Q core alone, as the core bench does the core. The pair on its divider has the same benches on LO2 (bench/iqdiv_conversion.spice, iqdiv_flatness.spice, iqdiv_s11.spice, iqdiv_startup.spice, and iqdiv_lowdrive.spice at 6 dB under nominal drive), the division benches (iqdiv_division.spice and iqdiv_division_late.spice), and bench/lodiv.spice and bench/iqdivcore.spice for the divider and its parent cell. The divider's benches read the quad gates' zero crossings with scripts/quadrature.tcl, tested in tests/quadrature.test. The datasheet is doc/datasheet.rst. The crossings of the specification's ranges are recorded in doc/crossings.rst, the design review's findings and their coverage in doc/design_review.rst, the length of each bench's transient in doc/transients.rst, and the failures met on the way in doc/failures.rst.
 
 ## Use
 
-`make sim` builds the layouts, their merged extractions and the model, then runs the whole mixer's conversion bench at the typical corner (`signoff sim signoff/upmix.toml conversion --corner tt`) and prints its figures. On a fresh clone with an empty HOME it prints one line per drawn cell ("layout: upmix_bias" and so on, then "merged: ..."), the openvaf line, then seven lines of figures (the nominal run, its ten seeds, tt at the four ends of supply and temperature, and ten seeds at 1.62 V and 85 C), one line per row (`row cg_high, met ...`) and "Not a sign-off. Schematic of upmix_tank". That took 67 s of wall time on 8 cores and 6.3 CPU-minutes (commit af46d34), nearly all of it the 25 transient runs at tt. `make check` runs the unit tests (`tclsh tests/all.tcl`), builds the layouts and the model and then runs `signoff run` on every configuration in signoff/: core.toml, ifamp.toml, bias.toml and lobias.toml sign off each drawn block alone, upmix.toml the whole mixer with every drawn block extracted, iqcore.toml the drawn I/Q core alone, and upmix_iq.toml the I/Q pair with every drawn block extracted. This is the test command that CI runs through .ci/run. These targets run outside CI:
+`make sim` builds the layouts, their merged extractions and the model, then runs the whole mixer's conversion bench at the typical corner (`signoff sim signoff/upmix.toml conversion --corner tt`) and prints its figures. On a fresh clone with an empty HOME it prints one line per drawn cell ("layout: upmix_bias" and so on, then "merged: ..."), the openvaf line, then seven lines of figures (the nominal run, its ten seeds, tt at the four ends of supply and temperature, and ten seeds at 1.62 V and 85 C), one line per row (`row cg_high, met ...`) and "Not a sign-off. Schematic of upmix_tank". That took 67 s of wall time on 8 cores and 6.3 CPU-minutes (commit af46d34), nearly all of it the 25 transient runs at tt. `make check` runs the unit tests (`tclsh tests/all.tcl`), builds the layouts and the model and then runs `signoff run` on every configuration in signoff/: core.toml, ifamp.toml, bias.toml and lobias.toml sign off each drawn block alone, upmix.toml the whole mixer with every drawn block extracted, iqcore.toml the drawn I/Q core alone, upmix_iq.toml the I/Q pair with every drawn block extracted, lodiv.toml the drawn divider alone (its gate swing into the quads), iqdivcore.toml the drawn I/Q core on its divider (the quadrature at the quad gates, through the drawn routes) and upmix_iqdiv.toml the pair on its divider with every drawn block extracted. This is the test command that CI runs through .ci/run. These targets run outside CI:
 
 | target | does |
 |---|---|
@@ -254,12 +305,16 @@ Each cell is one hand-written SPICE subcircuit under spice/, and spice/upmix.spi
 | `make iq-curves` | the I/Q pair's image rejection against LO quadrature error and IF frequency at tt, doc/iq_curves.rst and its figure |
 | `make iq-seeds` | the I/Q pair's image rejection and carrier leakage over 40 seeds at tt, doc/iq_seeds.rst |
 | `make datasheet-iq-tables` | the I/Q pair's datasheet tables from a sign-off run of signoff/upmix_iq.toml (DATASHEET_IQ, DATASHEET_RUN) |
+| `make datasheet-iqdiv-tables` | the same for the pair on its divider, from a run of signoff/upmix_iqdiv.toml (DATASHEET_IQDIV, DATASHEET_RUN) |
+| `make lodiv-sensitivity` | the least LO2 drive at which the divider divides, 1 to 6 GHz at tt and ss_cold, doc/lodiv_sensitivity.rst and its figure (about 16 CPU-minutes) |
+| `make iqdiv-duty` | the pair's image rejection with LO2 at 49, 50 and 51 percent duty at tt, doc/iqdiv_duty.rst |
+| `make iqdiv-seeds` | the pair on its divider over 40 seeds at tt, doc/iqdiv_seeds.rst (about 27 CPU-minutes) |
 
 The project needs these tools on PATH: ngspice 45, Magic with the sky130A PDK under $PDK_ROOT, OpenVAF (`openvaf`), tclsh 8.6 with tcllib and tcltest, xschem (its batch netlister, for the symbols' pin-order test), GNU make, and `signoff`, the sign-off command of the design flow. `make layout-png` also needs KLayout's Python module ($PYTHON_EXE), and `make datasheet` needs gnuplot, which it installs (Debian package gnuplot-nox) when it is missing. `signoff` judges every row of the specification, and the IP is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that every failing item stands in signoff/pending, the list of rows not yet met and parts not yet built, which CI prints. signoff/upmix.limits.toml and signoff/core.limits.toml are unchanged copies of the locked rows, and `signoff run` checks them against the lock.
 
 ### Placing the IP in xschem
 
-Each product has a symbol in xschem/ (upmix.sym and upmix_iq.sym) with the inputs on the left, RFP and RFN on the right, VDD on top and VSS at the bottom. To place one, we add the folder to the library path in xschemrc and insert the symbol as usual. The symbol writes only the instance line, with its pins in the order of the .subckt line, and calls the subcircuit of the same name, so the netlist must .include the product's file from spice/ next to the SKY130 models. `make test` netlists one instance of each symbol with xschem in batch and compares the instance line with the .subckt line, so xschem (3.4.7 here) must be on PATH for the unit tests too.
+Each product has a symbol in xschem/ (upmix.sym, upmix_iq.sym and upmix_iqdiv.sym) with the inputs on the left, RFP and RFN on the right, VDD on top and VSS at the bottom. To place one, we add the folder to the library path in xschemrc and insert the symbol as usual. The symbol writes only the instance line, with its pins in the order of the .subckt line, and calls the subcircuit of the same name, so the netlist must .include the product's file from spice/ next to the SKY130 models. `make test` netlists one instance of each symbol with xschem in batch and compares the instance line with the .subckt line, so xschem (3.4.7 here) must be on PATH for the unit tests too.
 
 ```
 # xschemrc
