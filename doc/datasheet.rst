@@ -366,9 +366,15 @@ The pair on its divider over 40 seeds
 
 ``make iqdiv-seeds`` runs the conversion bench of signoff/upmix_iqdiv.toml
 at tt over 40 fixed mismatch seeds, with every drawn block its merged
-extraction and the tank schematic, and writes the table below. The divider's
-latches and buffers carry their own mismatch, so their phase error adds to
-the paths' gain match.
+extraction and the tank schematic, and writes the table below (run of
+396d1b0, whose cells are those of d7aba89). The divider's latches and buffers
+carry their own mismatch, so their phase error adds to the paths' gain
+match. The image rejection stays at or above 35.49 dB in high mode (seed 4)
+and 34.82 dB in low mode (seed 28), and the carrier leakage at or below
+-28.47 dBc in high mode (seed 11) and -26.46 dBc in low mode (seed 30). No
+seed misses a limit of the ten-seed rows. Against upmix_iq on external LO
+phases (32.8 dB at worst over its 40 seeds) the divider's own phase error
+does not lower the worst seed.
 
 .. include:: iqdiv_seeds.rst
 
