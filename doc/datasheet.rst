@@ -372,9 +372,8 @@ carry their own mismatch, so their phase error adds to the paths' gain
 match. The image rejection stays at or above 35.49 dB in high mode (seed 4)
 and 34.82 dB in low mode (seed 28), and the carrier leakage at or below
 -28.47 dBc in high mode (seed 11) and -26.46 dBc in low mode (seed 30). No
-seed misses a limit of the ten-seed rows. Against upmix_iq on external LO
-phases (32.8 dB at worst over its 40 seeds) the divider's own phase error
-does not lower the worst seed.
+seed misses a limit of the ten-seed rows. The lowest rejection is above
+upmix_iq's 32.8 dB over its 40 seeds on external LO phases.
 
 .. include:: iqdiv_seeds.rst
 
