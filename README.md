@@ -135,6 +135,34 @@ The gates' mean, VDD less half the swing, stays at or above 7/9 of VDD (upmix_lo
 Results of the pair on its divider, from signoff/upmix_iqdiv.toml in the same CI run, with the same corners. The rows are upmix_iq's, with power held at 25 mW at tt and the divider's own rows: the single-sideband gain and image rejection with LO2 6 dB under nominal at every corner, and division after start-up. The start-up rows hold the bias nodes alone with LO2 still, because a latch loop with a still clock latches or runs at its own frequency and never settles. Division is judged by bench/iqdiv_division.spice, which ramps the supply and IREF over 1 us with LO2 running and counts 40 I periods at the quad gates as the ramp ends: the LO2 cycles per I cycle must be exactly 2 and I must lead Q. bench/iqdiv_division_late.spice starts LO2 1 us late and counts from 20 ns after it starts. The same tool row of signoff/pending applies to the label of these rows.
 
 <!-- written by scripts/results_table.tcl -->
+Netlists of this run (extracted from the layout: upmix_bias, upmix_ifamp, upmix_iqdivcore; schematic: upmix_iqtank).
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | source | status |
+|---|---|---|---|---|---|---|---|
+| iqdiv_ssb_gain_high | at least 5 dB | 19.88 | 21.78 | 18.82 | 20.26 | extracted layout | met |
+| iqdiv_gain_step | at least 6, at most 10 dB | 7.899 | 8.753 | 7.568 | 7.875 | extracted layout | met |
+| iqdiv_idd_change | at most 2 % | 0.0659 | 0.1125 | 0.0556 | 0.0679 | extracted layout | met |
+| iqdiv_power | at most 25 mW | 23.94 | - | - | - | extracted layout | met |
+| iqdiv_image_rejection_high | at least 30 dB | 56.67 | 58.62 | 66.25 | 53.68 | extracted layout | met |
+| iqdiv_image_rejection_low | at least 30 dB | 56.28 | 58.37 | 65.8 | 53.34 | extracted layout | met |
+| iqdiv_image_rejection_high_mismatch | at least 30 dB | 35.49 to 48.59 (10 runs) | - | - | - | extracted layout | met |
+| iqdiv_image_rejection_low_mismatch | at least 30 dB | 37.33 to 48.74 (10 runs) | - | - | - | extracted layout | met |
+| iqdiv_carrier_leakage_high | at most -25 dBc | -39.56 to -31.84 (10 runs) | - | - | - | extracted layout | met |
+| iqdiv_carrier_leakage_low | at most -20 dBc | -65.95 to -29.56 (10 runs) | - | - | - | extracted layout | met |
+| iqdiv_lowdrive_ssb_gain_high | at least 5 dB | 19.83 | 21.76 | 18.73 | 20.25 | extracted layout | met |
+| iqdiv_lowdrive_image_rejection_high | at least 30 dB | 67.34 | 66.66 | 79.59 | 66.46 | extracted layout | met |
+| iqdiv_lowdrive_image_rejection_low | at least 30 dB | 66.45 | 66.33 | 78.98 | 65.24 | extracted layout | met |
+| iqdiv_s11_i | at most -10 dB | -43.04 | -32.6 | -20.79 | -20.13 | extracted layout | met |
+| iqdiv_s11_q | at most -10 dB | -43.04 | -32.6 | -20.79 | -20.13 | extracted layout | met |
+| iqdiv_startup | at most 2000 ns | 568.5 | 1015 | 774.5 | 431.5 | extracted layout | met |
+| iqdiv_startup_current | at least 10.6, at most 15.9 mA | 13.24 | 11.75 | 12.49 | 13.76 | extracted layout | met |
+| iqdiv_startup_mismatch | at most 2000 ns | 529.5 to 612.5 (10 runs) | - | - | - | extracted layout | met |
+| iqdiv_startup_current_mismatch | at least 10.6, at most 15.9 mA | 12.89 to 13.92 (10 runs) | - | - | - | extracted layout | met |
+| iqdiv_division_ratio | at least 1.99, at most 2.01 ratio | 2 | 2 | 2 | 2 | extracted layout | met |
+| iqdiv_division_order | at least 1 flag | 1 | 1 | 1 | 1 | extracted layout | met |
+| iqdiv_division_late_ratio | at least 1.99, at most 2.01 ratio | 2 | 2 | 2 | 2 | extracted layout | met |
+| iqdiv_division_late_order | at least 1 flag | 1 | 1 | 1 | 1 | extracted layout | met |
+| iqdiv_flatness | at most 1 dB | 0.0641 | 0.3548 | 0.3709 | 0.2851 | extracted layout | stretch, met |
 <!-- end of the written table -->
 
 ## Layout
@@ -203,9 +231,9 @@ g1 = k·a1·b1 and g3 = k·b1·a3 + b3·(k·a1)³, so the IF amplifier's own thi
 
 ## Results
 
-The tables of this README come from `.ci/run` on a clean clone of commit 8638d6a (2026-12-25) with an empty HOME, which ran the unit tests (323 passed) and `signoff run` on signoff/bias.toml, core.toml, ifamp.toml, iqcore.toml, lobias.toml, upmix.toml and upmix_iq.toml with the PDK's device models. scripts/results_table.tcl wrote them from that run's reports and from the netlists it simulated. The source column names the netlist of each figure: "extracted layout" is the merged extraction of the drawn cells that the table's first line names, with the other cells schematic, and "model" is the behavioural model fitted in the same run from block simulations of that netlist. Rows with several runs give their range: the mismatch, carrier leakage and start-up seed rows of both products run 10 fixed seeds at tt, gain_step_crossing 10 seeds at ff with 1.62 V and 85 C, and function_corners runs each process corner at both ends of supply and temperature. A dash marks a corner at which the row is not run. `signoff run` ended SIGNOFF PASS on all seven configurations.
+The tables of this README come from `.ci/run` on a clean clone of commit fd08ef4 (2026-12-25) with an empty HOME, which ran the unit tests (428 passed) and `signoff run` on signoff/bias.toml, core.toml, ifamp.toml, iqcore.toml, iqdivcore.toml, lobias.toml, lodiv.toml, upmix.toml, upmix_iq.toml and upmix_iqdiv.toml with the PDK's device models. scripts/results_table.tcl wrote them from that run's reports and from the netlists it simulated. The source column names the netlist of each figure: "extracted layout" is the merged extraction of the drawn cells that the table's first line names, with the other cells schematic, and "model" is the behavioural model fitted in the same run from block simulations of that netlist. Rows with several runs give their range: the mismatch, carrier leakage and start-up seed rows of the three products run 10 fixed seeds at tt, gain_step_crossing 10 seeds at ff with 1.62 V and 85 C, and function_corners runs each process corner at both ends of supply and temperature. A dash marks a corner at which the row is not run. `signoff run` ended SIGNOFF PASS on all ten configurations, and all six planted faults were caught.
 
-CPU time. `time bash .ci/run` on that clean clone, the I/Q pair included, took 234 s of wall time on 8 cores and 17.1 CPU-minutes (user 16 min 44 s, system 24 s), within the 60 CPU-minutes that everything may take (30 minutes on 2 cores), and so within the 30 that the single mixer with every block drawn may take. The LEF views, their lef checks and the symbols' test added no measurable time: a clean-clone run of e7661d8, with them, took 18.0 CPU-minutes (255 s of wall time) and one of a06318b, before them, the same 18.0 (247 s), and runs of f5aad3c and 9bdbb1a took 19.5 and 17.9. Alone, `signoff run signoff/upmix_iq.toml -j 4` took 5.6 CPU-minutes (c0ab6f8), more than the whole run's reading rose when the I/Q pair came in. The cause of that difference was not looked into; the readings of clean-clone runs with the same cells spread by 1.5 CPU-minutes, and the budget leaves 42 CPU-minutes of margin.
+CPU time. `time bash .ci/run` on that clean clone took 577 s of wall time on 8 cores and 47.7 CPU-minutes (user 47 min 14 s, system 28 s), within the 60 CPU-minutes that everything may take (30 minutes on 2 cores). The pair on its divider brought most of the rise from the 17.1 CPU-minutes of the run of 8638d6a. Alone, on d7aba89 with the same cells and benches, `signoff run signoff/upmix_iqdiv.toml` took 21.7 CPU-minutes (its 14 conversion runs about 9, the eight division runs about 6.3), signoff/iqdivcore.toml 2.2 with its planted fault, and signoff/lodiv.toml 0.3. That leaves about 23.5 for the unit tests, the layouts and the seven earlier configurations, against the 17.1 to 19.5 that clean-clone runs of them read before; the I/Q pair's own configuration alone read 5.6 (c0ab6f8), and a review run of 8638d6a on this machine read 30.2 for all seven. The spread between readings was not looked into, and the budget leaves 12 CPU-minutes of margin.
 
 Each drawn block alone, with the rest of the mixer around it as schematic. DRC has zero errors in KLayout's deck and Magic's rules for every cell, upmix_iqcore included, LVS matches, each LEF abstract passes the lef check (size, every pin on its own net's metal, all metal under a pin or an obstruction), and the layout faults of the core and the LO bias are caught.
 
@@ -262,18 +290,30 @@ Netlists of this run (extracted from the layout: upmix_iqcore).
 The LO divider (bench/lodiv.spice: the drawn upmix_lodiv alone with LO2 nominal, the I/Q core's quads, one upmix_bias and upmix_iqtank as its load), from signoff/lodiv.toml:
 
 <!-- written by scripts/results_table.tcl -->
+Netlists of this run (extracted from the layout: upmix_lodiv).
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | source | status |
+|---|---|---|---|---|---|---|---|
+| lodiv_swing | at least 0.5 V | 0.6291 | 0.7135 | 0.6897 | 0.5658 | extracted layout | met |
 <!-- end of the written table -->
 
 The I/Q core on its divider (bench/iqdivcore.spice: the drawn upmix_iqdivcore with LO2 nominal, its gates fed as in the I/Q core's bench, one upmix_bias and upmix_iqtank), from signoff/iqdivcore.toml:
 
 <!-- written by scripts/results_table.tcl -->
+Netlists of this run (extracted from the layout: upmix_iqdivcore).
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | source | status |
+|---|---|---|---|---|---|---|---|
+| iqdivcore_quadrature | at most 1 deg | 0.01988 | 0.03907 | 0.06588 | 0.0531 | extracted layout | met |
 <!-- end of the written table -->
 
-The whole mixer's table and the I/Q pair's stand at the top of this README.
+The whole mixer's table, the I/Q pair's and that of the pair on its divider stand at the top of this README.
 
 The mixer. No row misses its limit. The model meets iip3_low with 0.26 dBm at ss_cold and 2.01 dBm at ss_hot, and agrees with the transistors' conversion gain within 0.13 to 0.33 dB at the four corners. The stretch row iip3_high is lowest at ss_cold, -6.72 dBm against -8 dBm. The LO at the output (carrier leakage) is set by the pair's offset, which the quad commutates to the LO frequency. Over the ten seeds it reaches 12.58 mV in high mode and 6.97 mV in low mode against 13 mV, and with no mismatch it stays under 0.1 mV at every corner (doc/datasheet_tables.rst). With every block extracted the devices draw other values on each seed than with the core alone, and 40 seeds at tt stay within 12.58 and 8.08 mV (doc/failures.rst). The conversion gain spreads from 13.92 to 15.60 dB over the ten seeds. All four planted faults are caught in that run. The switch tied to VSS fails idd_change (115 to 156 percent). The degeneration halves drawn and written 2 um long fail iip3_low at ss_cold (-5.23 dBm against -5 dBm, a thin catch that the transistor two-tone under the same fault confirmed at -5.16 dBm on earlier cells, doc/failures.rst). A quad gate strapped to the wrong LO net in the core's layout script fails LVS, and so do the LO bias's two gate feeds joined at their LO ends (LOGP and LOGN shorted). The transistor two-tone (doc/linearity.rst, run from 3d5f31a with every block extracted) puts the model within 0.43 dB of the transistors' IIP3 in both modes at tt, ss_cold and ss_hot. Outside the rows, `make crossings` (run of 0d84b27, doc/crossings.rst) runs each block's shortest bench of both products at six crossings of the specification's ranges, with every transistor block extracted, and the conversion benches over the ten seeds at both ends of the gain step. The step is lowest at ss, 1.62 V, 85 C with low R and C: 6.50 dB nominal and 6.40 dB on seed 8, which is 0.40 dB above the 6 dB minimum and the lowest point found for either product. It is highest at ff, 1.98 V, -40 C with high R and C, 9.65 dB on seed 5, 0.35 dB under the maximum. cg_high is lowest at ff, 1.62 V, 85 C with low R and C (11.71 dB, 3.25 dB under tt). Over the seeds at ff, 1.98 V, -40 C with high R and C the LO at the output reaches 16.30 mV in high mode on seed 4, above the 13 mV that carrier_leakage_high holds at tt, where the wanted sideband is also 2.5 dB above tt. No row holds leakage at that crossing, and the carrier-leakage trim planned after the LO divider is the way past it. doc/transients.rst records the transient lengths and checks, on today's cells for both products (runs of 7c3780d at tt and at ff, 1.62 V, 85 C with low R and C), that the short windows give the figures of long and settled runs: every gain within 0.0023 dB and idd_change within 0.0037 points. Two figures of the I/Q pair lie outside that record's own tolerances and stand in signoff/pending: the nominal image rejection near 80 dB, which a disturbance of the solver at 240 to 270 ns lowers by up to 10.6 dB (about 0.03 dB at the 30 dB limit), and the low-mode LO at the output at tt, 0.0316 mV above its settled value against 0.03 mV.
 
 The I/Q pair. No row misses its limit. The single-sideband gain in high mode is 19.53 dB at worst (ss_hot), with the gain step 7.84 to 8.84 dB and the supply current changing by under 0.01 percent between the modes. With no mismatch the image rejection is 77.1 to 82.6 dB at the four corners in both modes. Over the ten fixed seeds it falls to 36.5 dB in high mode and 36.28 dB in low mode at worst, the paths' gain ratio set by the matched feedback resistors (doc/design_review.rst, rows 31 and 34), and over 40 seeds (`make iq-seeds`, run of f51139a, doc/iq_seeds.rst) to 35.82 and 32.82 dB. The carrier leakage over the ten seeds is -29.42 dBc at worst in high mode against -25 dBc, and -28.84 dBc in low mode against -20 dBc, and over the 40 seeds -29.19 and -28.12 dBc. The power at tt is 15.2 mW against 16 mW, nearly twice the mixer's 7.82, and the pair starts within 1010 ns at every corner and settles at 7.12 to 8.78 mA. The tank's centre is 1976 MHz at tt with a loaded Q of 4.89. The planted LO swap on the Q path's LO bias (tests/faults/iq_lo_swap.patch) sends out the image and fails iq_image_rejection_band at tt with -73.86 dB. `make iq-curves` (run of c0ab6f8, doc/iq_curves.rst) gives 71.5 to 82.0 dB of rejection in high mode with ideal quadrature from 50 to 100 MHz, and 41.4 dB at 1 degree, 32.0 at 3 and 27.5 at 5 degrees of LO quadrature error at 50 MHz, so the LO's quadrature, not the cells, sets the pair's rejection once it is off by more than a fraction of a degree. At the crossings (the same run of `make crossings`) the pair's gain step is 6.49 dB nominal and 6.45 dB on its lowest seed at ss, 1.62 V, 85 C with low R and C, its image rejection stays at 36.19 dB or more over the seeds, and its power reaches 16.16 mW on seed 7 there, above the 16 mW that iq_power holds at tt.
+
+The I/Q pair on its divider. No row misses its limit. The single-sideband gain in high mode is 18.82 dB at worst (ss_hot), about 0.7 dB under upmix_iq's, with the gain step 7.57 to 8.75 dB. The power at tt is 23.94 mW against 25 mW, of which the divider takes about 8.7. With no mismatch the image rejection is 53.7 to 66.3 dB at the four corners in both modes, lower than upmix_iq's 77 to 83 dB on ideal external phases. The divider's quadrature at the quad gates is within 0.07 degree at every corner (iqdivcore_quadrature), which alone would leave about 65 dB at worst, so part of the difference comes from elsewhere in the drawn parent; that was not looked into. Over the ten fixed seeds the rejection falls to 35.49 dB in high mode and 37.33 dB in low mode, and over 40 seeds (`make iqdiv-seeds`, doc/iqdiv_seeds.rst, run of 396d1b0 on d7aba89's cells) to 35.49 and 34.82 dB, near upmix_iq's 36.28 dB over its ten seeds and above its 32.82 dB over 40. The carrier leakage over the ten seeds is -31.84 dBc at worst in high mode and -29.56 dBc in low mode, and over the 40 seeds -28.47 and -26.46 dBc. With LO2 6 dB under nominal every corner keeps 18.73 dB of gain and 65.2 dB of rejection. The bias settles within 1015 ns at every corner with LO2 still, and the divider divides with I leading Q in the 40 I periods that follow the ramp's end at every corner, also with LO2 starting 1 us late. The divider alone swings the quad gates by 0.566 V at worst (ff_cold) against the 0.5 V of its row. The planted slip that clocks the slave latch from the master's phase (tests/faults/lodiv_clock_slip.patch, in the layout script and schematic) stops the division, the Q gates never cross, and iqdivcore_quadrature reads 360 degrees, the figure that quadrature::phases gives to outputs with no quadrature at all. `make iqdiv-duty` (doc/iqdiv_duty.rst, d7aba89) gives 41.6 dB of rejection at 49 percent LO2 duty and 45.3 dB at 51, and `make lodiv-sensitivity` (doc/lodiv_sensitivity.rst) finds division at 3.5 to 4 GHz from 0.20 V peak-to-peak per side at tt, a quarter of the nominal drive.
 
 ## Ports
 
