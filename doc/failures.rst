@@ -629,3 +629,32 @@ Gate swing lost to the latches' wiring
    12/0.15, the others 6/0.15), and with 25 fF per output they give 0.632,
    0.715 and 0.551 V at tt, ss_hot and ff_cold for 0.7 mW more. The latch
    cluster is drawn compact, so its outputs carry less than that.
+
+Quadrature row with no figure under the planted slip
+   With the slave latch clocked from the master's phase, the extracted
+   divider stopped dividing and its Q gates never crossed in the window.
+   quadrature::phases then stopped with an error, the bench printed no
+   figure, and sign-off did not count the fault as caught, because a row
+   with no value has not gone from pass to fail. Outputs that do not both
+   cross now read as an error of 360 degrees, more than any two crossings
+   can give, and the row fails on them (tests/quadrature.test holds both
+   cases).
+
+Tank bench on a stand-in core
+   The first tank bench of the pair on its divider held the quads in one LO
+   state through a copy of the drawn I/Q core's extraction, included ahead
+   of the pair so that ngspice kept that definition. The parent cell hides
+   upmix_iqcore from sign-off, so the bench depended on the order of
+   definitions, and on the schematic I/Q core it read 2069 MHz instead of
+   1976 MHz. The bench was dropped. The parent's extraction adds 0.2 fF to
+   RFP and 0.4 fF to RFN over upmix_iqcore's, so upmix_iqtank keeps its
+   tuning, and the flatness row judges the band at every corner.
+
+A free-running divider counted as dividing
+   In the first sensitivity search a drive counted as dividing when the
+   LO2 and I crossings came out 2 to 1 over the window. Near the edge of
+   the locking range the latch loop runs on its own close to half the LO2
+   frequency and gives nearly the same count, and a point that passed with
+   24 LO2 periods of settling slipped out of lock later. The search now
+   settles 96 periods, counts 32, and also needs every I crossing to stay
+   within 0.1 LO2 period of one place in the LO2 period.
