@@ -506,7 +506,8 @@ with ``signoff sim`` or in the sign-off run named in the README.
        writes build/lef/CELL.lef, and every configuration of kind analog
        names it.
      - Sign-off's lef check in signoff/core.toml, ifamp.toml, bias.toml,
-       lobias.toml and iqcore.toml, in the CI run named in the README.
+       lobias.toml and iqcore.toml, and in lodiv.toml and iqdivcore.toml
+       for the divider and its parent, in the CI run named in the README.
        The extraction match (``signoff extract``) gave the same netlists as
        before the change, and a KLayout XOR of every layer of every drawn
        cell against the layouts of 98fc3b2 found no difference.
