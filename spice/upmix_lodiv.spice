@@ -10,7 +10,7 @@ XRCP CM CKP VSS sky130_fd_pr__res_high_po w=0.69 l=13.7 $ 7 kohm, 3.5 ns with th
 XRCN CM CKN VSS sky130_fd_pr__res_high_po w=0.69 l=13.7 $ as XRCP
 
 * clock common mode at 0.7 of VDD
-* Ten units of upmix_lobias's divider: the clock pairs' sources then leave the tails 0.2 V at 1.62 V.
+* Ten units of upmix_lobias's divider: the clock pairs' sources then leave the latch tails 0.16 V at ss, 1.62 V.
 XRT1 VDD top1 VSS sky130_fd_pr__res_high_po w=0.69 l=13.7 $ unit
 XRT2 top1 top2 VSS sky130_fd_pr__res_high_po w=0.69 l=13.7 $ unit
 XRT3 top2 CM VSS sky130_fd_pr__res_high_po w=0.69 l=13.7 $ unit
@@ -32,7 +32,7 @@ XM1 TRACKI CKP TAILI VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 as=2.61 ad=1.7
 XM2 HOLDI CKN TAILI VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 as=2.61 ad=1.74 ps=19.74 pd=13.16 $ as XM1
 XM3 IN QN TRACKI VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58 $ tracking pair
 XM4 IP QP TRACKI VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58 $ as XM3
-XM5 IN IP HOLDI VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58 $ cross-coupled pair, loop gain near 2
+XM5 IN IP HOLDI VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58 $ cross-coupled pair, gm times the load near 1.5 while holding
 XM6 IP IN HOLDI VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58 $ as XM5
 XRIP VDD IP sky130_fd_pr__res_generic_po w=2 l=26.5 $ 640 ohm, 0.45 V at 0.7 mA, fast enough with 25 fF of wiring on each output
 XRIN VDD IN sky130_fd_pr__res_generic_po w=2 l=26.5 $ as XRIP

@@ -125,7 +125,7 @@ The divider's cell:
 
 | device | size | why |
 |---|---|---|
-| LO2 coupling | MIM 16 by 16 um per side, 7 kohm to a clock common mode at 0.7 of VDD | 94 percent of LO2 reaches the clock pairs, which leave their tails 0.2 V at 1.62 V |
+| LO2 coupling | MIM 16 by 16 um per side, 7 kohm to a clock common mode at 0.7 of VDD | 94 percent of LO2 reaches the clock pairs, which leave the latch tails 0.16 V at ss, 1.62 V |
 | latch tails | 14 units of the core's tail (0.7 mA each), gates on VTAIL through 20 kohm | the current follows IREF, and the resistor keeps the tails' 7.6 GHz ripple off VTAIL |
 | latch pairs | clock 12/0.15, tracking and cross-coupled 6/0.15, loads 640 ohm | 0.45 V of latch swing that still settles with 25 fF of wiring on each output |
 | buffers | pair 24/0.15, tail of 32 units (1.6 mA), loads 340 ohm | fully switched, so the quad gates' high level is VDD and their swing 0.53 to 0.75 V over the corners |
