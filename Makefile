@@ -25,7 +25,7 @@ IQ_CURVES_RUN ?= build/signoff/iq_curves
 IQ_CURVES_TABLES = $(IQ_CURVES_RUN)/spec/iq_curves/tt
 
 .PHONY: all sim test layout merged layout-png model check linearity crossings datasheet datasheet-plots datasheet-tables datasheet-iq-tables datasheet-iqdiv-tables iq-seeds plot-tool iq-curves iq-curves-plot clean
-.PHONY: lodiv-sensitivity lodiv-sensitivity-record iqdiv-seeds iqdiv-duty iqdiv-duty-record
+.PHONY: crossings-iqdiv lodiv-sensitivity lodiv-sensitivity-record iqdiv-seeds iqdiv-duty iqdiv-duty-record
 
 all: check
 
@@ -88,6 +88,15 @@ linearity: layout model
 # every bench of bench/crossings.toml and bench/crossings_iq.toml at every crossing, and their seed rows, outside CI
 crossings: layout
 	SIGNOFF=$(SIGNOFF) tclsh scripts/crossings.tcl run
+
+# the divider's benches and the pair's conversion on it at every crossing, outside CI, recorded in doc/crossings_iqdiv.rst
+CROSSINGS_IQDIV_BENCHES := iqdivcore iqdiv_division iqdiv_division_late iqdiv_conversion
+CROSSING_CORNERS := ss_cold_hv,ss_cold_lowrc,ss_hot_lowrc,ff_hot_lv,ff_hot_lv_highrc,ff_cold_highrc
+crossings-iqdiv: layout
+	@for bench in $(CROSSINGS_IQDIV_BENCHES); do \
+		$(SIGNOFF) sim bench/crossings_iqdiv.toml $$bench --corner $(CROSSING_CORNERS) -j 4 --samples 0 \
+			--out build/signoff/crossings-iqdiv-$$bench || exit 1; \
+	done
 
 # curves at tt and ss_hot, their plots and the tables of a sign-off run, outside CI
 datasheet: layout model
