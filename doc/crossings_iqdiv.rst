@@ -4,9 +4,9 @@ Crossings of the pair on its divider
 The divider's own benches and the pair's conversion bench were run once at
 the six crossings of bench/crossing_corners.toml, with upmix_iqdivcore,
 upmix_ifamp and upmix_bias extracted (merged fingers, capacitance only) and
-upmix_iqtank schematic, by ``make crossings-iqdiv`` (bench/crossings_iqdiv.toml)
-on the cells of 5eb7e0b, whose cells are those of the CI run named in the
-README. No mismatch was simulated. The figures below were typed from that
+upmix_iqtank schematic, with the ``signoff sim`` runs of bench/crossings_iqdiv.toml
+that ``make crossings-iqdiv`` makes (there with -j 6), on a22c115, whose cells
+are those of the CI run named in the README. No mismatch was simulated. The figures below were typed from that
 run's printout. Every figure meets the limit of its row in
 signoff/iqdivcore.toml or signoff/upmix_iqdiv.toml, which hold them at the
 four locked corners alone.
