@@ -359,6 +359,12 @@ measured.
 Performance of the pair on its divider
 --------------------------------------
 
+At the six crossings of the specification's ranges (doc/crossings_iqdiv.rst,
+outside sign-off) every figure meets its row. The gain step is lowest at ss,
+1.62 V, 85 C with low R and C (6.46 dB), the quadrature error is largest
+there (0.29 degree), and the power reaches 24.51 mW at ff, 1.98 V, -40 C with
+high R and C.
+
 .. include:: datasheet_iqdiv_tables.rst
 
 The pair on its divider over 40 seeds

@@ -313,7 +313,7 @@ The mixer. No row misses its limit. The model meets iip3_low with 0.26 dBm at ss
 
 The I/Q pair. No row misses its limit. The single-sideband gain in high mode is 19.53 dB at worst (ss_hot), with the gain step 7.84 to 8.84 dB and the supply current changing by under 0.01 percent between the modes. With no mismatch the image rejection is 77.1 to 82.6 dB at the four corners in both modes. Over the ten fixed seeds it falls to 36.5 dB in high mode and 36.28 dB in low mode at worst, the paths' gain ratio set by the matched feedback resistors (doc/design_review.rst, rows 31 and 34), and over 40 seeds (`make iq-seeds`, run of f51139a, doc/iq_seeds.rst) to 35.82 and 32.82 dB. The carrier leakage over the ten seeds is -29.42 dBc at worst in high mode against -25 dBc, and -28.84 dBc in low mode against -20 dBc, and over the 40 seeds -29.19 and -28.12 dBc. The power at tt is 15.2 mW against 16 mW, nearly twice the mixer's 7.82, and the pair starts within 1010 ns at every corner and settles at 7.12 to 8.78 mA. The tank's centre is 1976 MHz at tt with a loaded Q of 4.89. The planted LO swap on the Q path's LO bias (tests/faults/iq_lo_swap.patch) sends out the image and fails iq_image_rejection_band at tt with -73.86 dB. `make iq-curves` (run of c0ab6f8, doc/iq_curves.rst) gives 71.5 to 82.0 dB of rejection in high mode with ideal quadrature from 50 to 100 MHz, and 41.4 dB at 1 degree, 32.0 at 3 and 27.5 at 5 degrees of LO quadrature error at 50 MHz, so the LO's quadrature, not the cells, sets the pair's rejection once it is off by more than a fraction of a degree. At the crossings (the same run of `make crossings`) the pair's gain step is 6.49 dB nominal and 6.45 dB on its lowest seed at ss, 1.62 V, 85 C with low R and C, its image rejection stays at 36.19 dB or more over the seeds, and its power reaches 16.16 mW on seed 7 there, above the 16 mW that iq_power holds at tt.
 
-The I/Q pair on its divider. No row misses its limit. The single-sideband gain in high mode is 18.82 dB at worst (ss_hot), about 0.7 dB under upmix_iq's, with the gain step 7.57 to 8.75 dB. The power at tt is 23.94 mW against 25 mW, of which the divider takes about 8.7. With no mismatch the image rejection is 53.7 to 66.3 dB at the four corners in both modes, lower than upmix_iq's 77 to 83 dB on ideal external phases. The divider's quadrature at the quad gates is within 0.07 degree at every corner (iqdivcore_quadrature), which alone would leave about 65 dB at worst, so part of the difference comes from elsewhere in the drawn parent; that was not looked into. Over the ten fixed seeds the rejection falls to 35.49 dB in high mode and 37.33 dB in low mode, and over 40 seeds (`make iqdiv-seeds`, doc/iqdiv_seeds.rst, run of 396d1b0 on d7aba89's cells) to 35.49 and 34.82 dB, near upmix_iq's 36.28 dB over its ten seeds and above its 32.82 dB over 40. The carrier leakage over the ten seeds is -31.84 dBc at worst in high mode and -29.56 dBc in low mode, and over the 40 seeds -28.47 and -26.46 dBc. With LO2 6 dB under nominal every corner keeps 18.73 dB of gain and 65.2 dB of rejection. The bias settles within 1015 ns at every corner with LO2 still, and the divider divides with I leading Q in the 40 I periods that follow the ramp's end at every corner, also with LO2 starting 1 us late. The divider alone swings the quad gates by 0.566 V at worst (ff_cold) against the 0.5 V of its row. The planted slip that clocks the slave latch from the master's phase (tests/faults/lodiv_clock_slip.patch, in the layout script and schematic) stops the division, the Q gates never cross, and iqdivcore_quadrature reads 360 degrees, the figure that quadrature::phases gives to outputs with no quadrature at all. `make iqdiv-duty` (doc/iqdiv_duty.rst, d7aba89) gives 41.6 dB of rejection at 49 percent LO2 duty and 45.3 dB at 51, and `make lodiv-sensitivity` (doc/lodiv_sensitivity.rst) finds division at 3.5 to 4 GHz from 0.20 V peak-to-peak per side at tt, a quarter of the nominal drive.
+The I/Q pair on its divider. No row misses its limit. The single-sideband gain in high mode is 18.82 dB at worst (ss_hot), about 0.7 dB under upmix_iq's, with the gain step 7.57 to 8.75 dB. The power at tt is 23.94 mW against 25 mW, of which the divider takes about 8.7. With no mismatch the image rejection is 53.7 to 66.3 dB at the four corners in both modes, lower than upmix_iq's 77 to 83 dB on ideal external phases. The divider's quadrature at the quad gates is within 0.07 degree at every corner (iqdivcore_quadrature), which alone would leave about 65 dB at worst, so part of the difference comes from elsewhere in the drawn parent; that was not looked into. Over the ten fixed seeds the rejection falls to 35.49 dB in high mode and 37.33 dB in low mode, and over 40 seeds (`make iqdiv-seeds`, doc/iqdiv_seeds.rst, run of 396d1b0 on d7aba89's cells) to 35.49 and 34.82 dB, near upmix_iq's 36.28 dB over its ten seeds and above its 32.82 dB over 40. The carrier leakage over the ten seeds is -31.84 dBc at worst in high mode and -29.56 dBc in low mode, and over the 40 seeds -28.47 and -26.46 dBc. With LO2 6 dB under nominal every corner keeps 18.73 dB of gain and 65.2 dB of rejection. The bias settles within 1015 ns at every corner with LO2 still, and the divider divides with I leading Q in the 40 I periods that follow the ramp's end at every corner, also with LO2 starting 1 us late. The divider alone swings the quad gates by 0.566 V at worst (ff_cold) against the 0.5 V of its row. The planted slip that clocks the slave latch from the master's phase (tests/faults/lodiv_clock_slip.patch, in the layout script and schematic) stops the division, the Q gates never cross, and iqdivcore_quadrature reads 360 degrees, the figure that quadrature::phases gives to outputs with no quadrature at all. `make iqdiv-duty` (doc/iqdiv_duty.rst, d7aba89) gives 41.6 dB of rejection at 49 percent LO2 duty and 45.3 dB at 51, and `make lodiv-sensitivity` (doc/lodiv_sensitivity.rst) finds division at 3.5 to 4 GHz from 0.20 V peak-to-peak per side at tt, a quarter of the nominal drive. At the six crossings of the specification's ranges (doc/crossings_iqdiv.rst, run on a22c115) every figure meets its row: the gain step is lowest at ss, 1.62 V, 85 C with low R and C (6.46 dB), where the quadrature error is largest (0.29 degree), and the power reaches 24.51 mW at ff, 1.98 V, -40 C with high R and C.
 
 ## Ports
 
@@ -346,6 +346,7 @@ Each cell is one hand-written SPICE subcircuit under spice/, and spice/upmix.spi
 | `make iq-seeds` | the I/Q pair's image rejection and carrier leakage over 40 seeds at tt, doc/iq_seeds.rst |
 | `make datasheet-iq-tables` | the I/Q pair's datasheet tables from a sign-off run of signoff/upmix_iq.toml (DATASHEET_IQ, DATASHEET_RUN) |
 | `make datasheet-iqdiv-tables` | the same for the pair on its divider, from a run of signoff/upmix_iqdiv.toml (DATASHEET_IQDIV, DATASHEET_RUN) |
+| `make crossings-iqdiv` | the divider's quadrature and division benches and the pair's conversion at the six crossings, recorded by hand in doc/crossings_iqdiv.rst (about 15 CPU-minutes) |
 | `make lodiv-sensitivity` | the least LO2 drive at which the divider divides, 1 to 6 GHz at tt and ss_cold, doc/lodiv_sensitivity.rst and its figure (about 16 CPU-minutes) |
 | `make iqdiv-duty` | the pair's image rejection with LO2 at 49, 50 and 51 percent duty at tt, doc/iqdiv_duty.rst |
 | `make iqdiv-seeds` | the pair on its divider over 40 seeds at tt, doc/iqdiv_seeds.rst (about 27 CPU-minutes) |
