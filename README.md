@@ -235,7 +235,7 @@ The tables of this README come from `.ci/run` on a clean clone of commit fd08ef4
 
 CPU time. `time bash .ci/run` on that clean clone took 577 s of wall time on 8 cores and 47.7 CPU-minutes (user 47 min 14 s, system 28 s), within the 60 CPU-minutes that everything may take (30 minutes on 2 cores). The pair on its divider brought most of the rise from the 17.1 CPU-minutes of the run of 8638d6a. Alone, on d7aba89 with the same cells and benches, `signoff run signoff/upmix_iqdiv.toml` took 21.7 CPU-minutes (its 14 conversion runs about 9, the eight division runs about 6.3), signoff/iqdivcore.toml 2.2 with its planted fault, and signoff/lodiv.toml 0.3. That leaves about 23.5 for the unit tests, the layouts and the seven earlier configurations, against the 17.1 to 19.5 that clean-clone runs of them read before; the I/Q pair's own configuration alone read 5.6 (c0ab6f8), and a review run of 8638d6a on this machine read 30.2 for all seven. The spread between readings was not looked into, and the budget leaves 12 CPU-minutes of margin.
 
-Each drawn block alone, with the rest of the mixer around it as schematic. DRC has zero errors in KLayout's deck and Magic's rules for every cell, upmix_iqcore included, LVS matches, each LEF abstract passes the lef check (size, every pin on its own net's metal, all metal under a pin or an obstruction), and the layout faults of the core and the LO bias are caught.
+Each drawn block alone, with the rest of the mixer around it as schematic. DRC has zero errors in KLayout's deck and Magic's rules for every cell, upmix_iqcore, upmix_lodiv and upmix_iqdivcore included, LVS matches, each LEF abstract passes the lef check (size, every pin on its own net's metal, all metal under a pin or an obstruction), the layout faults of the core and the LO bias are caught, and so is the divider's slave clock slip, drawn in its layout script and schematic.
 
 The core (bench/core.spice), from signoff/core.toml:
 
