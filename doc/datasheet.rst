@@ -155,18 +155,20 @@ Every transistor block is drawn. The tank stays schematic, because the kit has
 no inductor. ``make layout`` also writes a LEF abstract of every drawn block
 (build/lef/CELL.lef), whose pins are exactly the ports of the cell's
 subcircuit in spice/, in its order, with VDD and VSS as power and ground.
-The tops upmix and upmix_iq have xschem symbols in xschem/ with their pins
+The tops upmix, upmix_iq and upmix_iqdiv have xschem symbols in xschem/ with their pins
 in the order of their subcircuits.
 
-============  ===============  ========
-cell          size (um)        area
-============  ===============  ========
-upmix_core    73.3 by 49.7     3644 um²
-upmix_ifamp   107.1 by 93.1    9967 um²
-upmix_bias    111.1 by 67.8    7532 um²
-upmix_lobias  75.4 by 46.8     3529 um²
-upmix_iqcore  147.4 by 49.7    7328 um²
-============  ===============  ========
+===============  ===============  =========
+cell             size (um)        area
+===============  ===============  =========
+upmix_core       73.3 by 49.7     3644 um²
+upmix_ifamp      107.1 by 93.1    9967 um²
+upmix_bias       111.1 by 67.8    7532 um²
+upmix_lobias     75.4 by 46.8     3529 um²
+upmix_iqcore     147.4 by 49.7    7328 um²
+upmix_lodiv      125.1 by 77.3    9676 um²
+upmix_iqdivcore  147.4 by 128.8   18995 um²
+===============  ===============  =========
 
 upmix_iqcore is the I/Q pair's cell of two cores (see the I/Q core layout
 below).
