@@ -628,7 +628,9 @@ Gate swing lost to the latches' wiring
    0.7 mA through 640 ohm with every pair 1.5 times as wide (clock pairs
    12/0.15, the others 6/0.15), and with 25 fF per output they give 0.632,
    0.715 and 0.551 V at tt, ss_hot and ff_cold for 0.7 mW more. The latch
-   cluster is drawn compact, so its outputs carry less than that.
+   cluster was then drawn compact, and its outputs carry 24.6 to 24.9 fF in
+   the extraction (lodiv bench: 0.566 V at ff_cold in the CI run named in
+   the README).
 
 Quadrature row with no figure under the planted slip
    With the slave latch clocked from the master's phase, the extracted
