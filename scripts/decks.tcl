@@ -27,6 +27,8 @@ proc decks::top_cell {upmixText {cell upmix}} {
 
 # The circuit part of a sign-off deck (between its title line and .control),
 # with the run's header and netlist and the top cell in place of its include.
+# With no cell named, the deck includes leaf cells alone, and the header and
+# netlist take the place of the first of those includes.
 proc decks::circuit {deckText upmixText header netlist {cell upmix}} {
     set lines [split $deckText \n]
     set stop [lsearch -exact $lines .control]
@@ -41,6 +43,25 @@ proc decks::circuit {deckText upmixText header netlist {cell upmix}} {
         }
     }
     set body [join $body \n]
+
+    if {$cell eq ""} {
+        set includes [regexp -all -line {^\.include \.\./spice/\S+\.spice$} $body]
+        if {$includes == 0} {
+            error "the deck includes no cell"
+        }
+        set lines {}
+        set seen 0
+        foreach line [split $body \n] {
+            if {[regexp {^\.include \.\./spice/\S+\.spice$} $line]} {
+                if {[incr seen] == 1} {
+                    lappend lines ".include $header" ".include $netlist"
+                }
+                continue
+            }
+            lappend lines $line
+        }
+        return [join $lines \n]
+    }
 
     set include [join [list ".include $header" ".include $netlist" [top_cell $upmixText $cell]] \n]
     # regsub would read & and \ in the replacement as its own

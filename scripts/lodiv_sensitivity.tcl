@@ -21,18 +21,12 @@ namespace eval sensitivity {
 
 # Lock
 
-proc sensitivity::Inside {moments start stop} {
-    lmap moment $moments {
-        if {$moment >= $start && $moment < $stop} {set moment} else continue
-    }
-}
-
 # Largest distance of the window's I rising crossings from their mean position within the LO2
 # period, in LO2 periods (0 to 0.5). The position wraps, so a crossing just before an LO2 edge and
 # one just after it are close. Returns "" when the window holds fewer than two crossings of either.
 proc sensitivity::drift {lo2Rising iRising start stop} {
-    set edges [Inside $lo2Rising $start $stop]
-    set crossings [Inside $iRising $start $stop]
+    set edges [quadrature::Inside $lo2Rising $start $stop]
+    set crossings [quadrature::Inside $iRising $start $stop]
     if {[llength $edges] < 2 || [llength $crossings] < 2} {
         return ""
     }
@@ -110,33 +104,6 @@ proc sensitivity::search {run lowest highest steps} {
 }
 
 # Decks
-
-# The circuit of the bench with the run's header and netlist in place of its cell includes
-proc sensitivity::circuit {deckText header netlist} {
-    set lines [split $deckText \n]
-    set stop [lsearch -exact $lines .control]
-    if {$stop < 1} {
-        error "bench/lodiv_sensitivity.spice has no .control line"
-    }
-    set body {}
-    set includes 0
-    foreach line [lrange $lines 1 [expr {$stop - 1}]] {
-        if {[string match "\\**" $line]} {
-            continue
-        }
-        if {[regexp {^\.include \.\./spice/\S+\.spice$} $line]} {
-            if {[incr includes] == 1} {
-                lappend body ".include $header" ".include $netlist"
-            }
-            continue
-        }
-        lappend body $line
-    }
-    if {$includes == 0} {
-        error "bench/lodiv_sensitivity.spice includes no cell"
-    }
-    join $body \n
-}
 
 # Window of a point, {start stop} in seconds: SETTLE LO2 periods to lock, then COUNTED periods
 proc sensitivity::window {frequency} {
@@ -228,7 +195,7 @@ proc sensitivity::run {} {
     }
     Settings
     set root [pwd]
-    set circuit [circuit [curves::Slurp bench/lodiv_sensitivity.spice] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+    set circuit [decks::circuit [curves::Slurp bench/lodiv_sensitivity.spice] "" $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) ""]
     set words [iqcurves::netlist_words [curves::Slurp $env(SIGNOFF_NETLIST)] $cells]
     set heading [list \
         "# bench lodiv_sensitivity, corner $env(SIGNOFF_CORNER), netlist: $words" \

@@ -157,24 +157,28 @@ test search-lowest {a divider that divides at the lowest drive is reported as at
 # Decks
 
 test circuit-includes {the cell includes become the run's header and netlist, once} -body {
-    set text [sensitivity::circuit [curves::Slurp [file join $root bench lodiv_sensitivity.spice]] HEADER NETLIST]
+    set text [decks::circuit [curves::Slurp [file join $root bench lodiv_sensitivity.spice]] "" HEADER NETLIST ""]
     list [regexp -all -line {^\.include} $text] [regexp -line {^\.include HEADER$} $text] \
         [regexp -line {^\.include NETLIST$} $text] [regexp -line {^xdut .* upmix_iqdivcore$} $text]
 } -result {2 1 1 1}
 
 test deck-window {at 2 GHz the transient ends after 128 LO2 periods and saves from the 95th} -body {
-    set circuit [sensitivity::circuit [curves::Slurp [file join $root bench lodiv_sensitivity.spice]] HEADER NETLIST]
+    set circuit [decks::circuit [curves::Slurp [file join $root bench lodiv_sensitivity.spice]] "" HEADER NETLIST ""]
     regexp -inline -line {^tran .*$} [sensitivity::deck $circuit point 2e9 0.5]
 } -result {{tran 10.0000p 64000.0000p 47500.0000p 20.0000p}}
 
 test deck-drive {the deck drives the point's amplitude} -body {
-    set circuit [sensitivity::circuit [curves::Slurp [file join $root bench lodiv_sensitivity.spice]] HEADER NETLIST]
+    set circuit [decks::circuit [curves::Slurp [file join $root bench lodiv_sensitivity.spice]] "" HEADER NETLIST ""]
     regexp -inline -line {^vlo2p .*$} [sensitivity::deck $circuit point 2e9 0.5]
 } -result {{vlo2p lo2ep 0 pwl(0 0 25.0000p 0.25 225.0000p 0.25 275.0000p -0.25 475.0000p -0.25 500.0000p 0) r=0}}
 
 test circuit-no-control {a bench without .control is refused} -body {
-    sensitivity::circuit "* title\nv1 a 0 1\n.end" HEADER NETLIST
-} -returnCodes error -result {bench/lodiv_sensitivity.spice has no .control line}
+    decks::circuit "* title\nv1 a 0 1\n.end" "" HEADER NETLIST ""
+} -returnCodes error -result {the deck has no .control line}
+
+test circuit-no-cell {a deck of leaf cells that includes none is refused} -body {
+    decks::circuit "* title\nv1 a 0 1\n.control\n.endc\n.end" "" HEADER NETLIST ""
+} -returnCodes error -result {the deck includes no cell}
 
 # Record
 
