@@ -158,11 +158,7 @@ proc duty::run {} {
         }
         file delete [Name $duty].dat
     }
-    set lines [list {*}$heading "# [join $columns { }]"]
-    foreach row $rows {
-        lappend lines [join $row " "]
-    }
-    curves::Spill duty.txt [join $lines \n]\n
+    iqcurves::Table duty.txt $heading $columns $rows
     cd $root
     foreach line $printed {
         puts $line

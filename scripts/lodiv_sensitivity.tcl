@@ -221,11 +221,7 @@ proc sensitivity::run {} {
         }
     }
     close $log
-    set lines [list {*}$heading "# [join $columns { }]"]
-    foreach row $rows {
-        lappend lines [join $row " "]
-    }
-    curves::Spill sensitivity.txt [join $lines \n]\n
+    iqcurves::Table sensitivity.txt $heading $columns $rows
     cd $root
     foreach line $printed {
         puts $line
