@@ -17,7 +17,8 @@ order.
 port        direction  signal
 ==========  =========  ==========================================================
 IFP, IFN    in         IF, 50 to 100 MHz differential from a 100 ohm source
-                       through off-chip DC blocks, self-biased near 0.7 V
+                       through a 1 nF off-chip DC block per side (the
+                       benches' value), self-biased near 0.7 V
 LOP, LON    in         LO, 1900 MHz square wave, 0.8 V peak-to-peak per side
                        open circuit behind 50 ohm, 50 ps edges, AC coupled on
                        chip
@@ -73,6 +74,11 @@ doc/crossings.rst holds every figure of that run.
 
 Performance
 -----------
+
+The start-up rows, here and in upmix_iq's tables, are read with the 1 nF
+IF DC block per side of the ports table, and their time includes the IF
+pins. At power-up the IF amplifier charges those blocks, so larger
+blocks lengthen start-up in proportion.
 
 .. include:: datasheet_tables.rst
 
@@ -366,6 +372,11 @@ outside sign-off) every figure meets its row. The gain step is lowest at ss,
 1.62 V, 85 C with low R and C (6.46 dB), the quadrature error is largest
 there (0.29 degree), and the power reaches 24.51 mW at ff, 1.98 V, -40 C with
 high R and C.
+
+The start-up rows of the pair on its divider hold the bias nodes alone, with
+LO2 still, because a latch loop with a still clock latches or runs at its
+own frequency. Their time therefore leaves out the IF pins, which charge
+through their DC blocks as the mixer's do.
 
 .. include:: datasheet_iqdiv_tables.rst
 

@@ -25,7 +25,7 @@ upmix takes a 50 to 100 MHz differential IF and delivers 1950 to 2000 MHz to the
 The IF amplifier is a pair of low-threshold CMOS inverters with resistive feedback, matched to 100 ohm differential. Both inverters draw their 2 mA from one PMOS head source. We feed that head from a constant-gm reference in upmix_bias, a beta multiplier whose resistor is a string of copies of the feedback resistor, so the inverters' gm follows 1/Rf over the poly corners and the amplifier's gain holds. The inverter outputs are AC coupled to the gates of the pair (M1, M2 in upmix_core). Each pair device has its own 1 mA tail, a 20-unit mirror of IREF whose master is held at the tails' drain voltage, and a 264 ohm res_generic_po in two 132 ohm halves links the two sources. The pair is 120 um by 0.3 um a side, four times the area of the 60 by 0.15 um pair it replaced, because the quad commutates the pair's offset current straight to the LO frequency and the LO at the output falls with the offset. The 1.8 pF coupling capacitors then pass 0.87 of the inverters' swing to the larger gates at tt. In high mode an nfet_01v8 switch shorts that resistor. Gain control by switched source degeneration of an inverter transconductor is described in J.-J. Wang et al., "Low power up-conversion mixer with gain control function", AEÜ International Journal of Electronics and Communications, 2016, Section 2. Here the inverters form a separate matched IF amplifier, and the switched degeneration sits in the split-tail pair. The quad (M5 to M8) is driven by a 1900 MHz LO through on-chip coupling with its gates biased at 7/9 of VDD, and the load is a 7 nH parallel tank with a loaded Q near 5, centred at 1975 MHz.
 
 
-Results of the whole mixer, from signoff/upmix.toml in the CI run of 8638d6a named under Results. signoff labels these rows "met on the schematic" although the run's netlists of the four drawn cells are their merged extractions, which signoff/pending lists as a fault of the tool; the source column names the netlist that each figure really came from.
+Results of the whole mixer, from signoff/upmix.toml in the CI run of 8638d6a named under Results. signoff labels these rows "met on the schematic" although the run's netlists of the four drawn cells are their merged extractions, which signoff/pending lists as a fault of the tool; the source column names the netlist that each figure really came from. The start-up rows are read with a 1 nF off-chip DC block on each IF pin, and their time includes the IF pins. At power-up the IF amplifier charges those blocks, so larger blocks lengthen start-up in proportion.
 
 <!-- written by scripts/results_table.tcl -->
 Netlists of this run (extracted from the layout: upmix_bias, upmix_core, upmix_ifamp, upmix_lobias; schematic: upmix_tank).
@@ -77,7 +77,7 @@ upmix_iq (spice/upmix_iq.spice) connects one upmix_bias, two upmix_ifamp, two up
  * drawn and extracted; upmix_iqtank stays schematic
 ```
 
-Results of the I/Q pair, from signoff/upmix_iq.toml in the same CI run, with the same corners. These rows are the project's own, beyond the specification: single-sideband gain at 50 MHz on each IF port, image rejection (wanted LO + IF over the image LO - IF) in both modes at every corner and over the ten fixed seeds at tt, carrier leakage against each mode's own wanted sideband referred to -20 dBm on each IF port, and start-up with the one bias driving two heads and four tails. The same tool row of signoff/pending applies to their label.
+Results of the I/Q pair, from signoff/upmix_iq.toml in the same CI run, with the same corners. These rows are the project's own, beyond the specification: single-sideband gain at 50 MHz on each IF port, image rejection (wanted LO + IF over the image LO - IF) in both modes at every corner and over the ten fixed seeds at tt, carrier leakage against each mode's own wanted sideband referred to -20 dBm on each IF port, and start-up with the one bias driving two heads and four tails, read with the mixer's 1 nF IF DC blocks on all four IF pins. The same tool row of signoff/pending applies to their label.
 
 <!-- written by scripts/results_table.tcl -->
 Netlists of this run (extracted from the layout: upmix_bias, upmix_ifamp, upmix_iqcore, upmix_lobias; schematic: upmix_iqtank).
@@ -132,7 +132,7 @@ The divider's cell:
 
 The gates' mean, VDD less half the swing, stays at or above 7/9 of VDD (upmix_lobias's tap), so the pair's drains sit higher at the LO crossing than with upmix_lobias: bench/iqdiv_margins.spice (schematic, operating point with LO2 idle) gives the pair's saturation margin at the crossing as 68 and 6 mV at ss_cold and ss_hot (run of d7aba89, every cell schematic), where upmix's margins bench on the same schematic cells gives 28 and -7 mV.
 
-Results of the pair on its divider, from signoff/upmix_iqdiv.toml in the same CI run, with the same corners. The rows are upmix_iq's, with power held at 25 mW at tt and the divider's own rows: the single-sideband gain and image rejection with LO2 6 dB under nominal at every corner, and division after start-up. The start-up rows hold the bias nodes alone with LO2 still, because a latch loop with a still clock latches or runs at its own frequency and never settles. Division is judged by bench/iqdiv_division.spice, which ramps the supply and IREF over 1 us with LO2 running and counts 40 I periods at the quad gates as the ramp ends: the LO2 cycles per I cycle must be exactly 2 and I must lead Q. bench/iqdiv_division_late.spice starts LO2 1 us late and counts from 20 ns after it starts. The same tool row of signoff/pending applies to the label of these rows.
+Results of the pair on its divider, from signoff/upmix_iqdiv.toml in the same CI run, with the same corners. The rows are upmix_iq's, with power held at 25 mW at tt and the divider's own rows: the single-sideband gain and image rejection with LO2 6 dB under nominal at every corner, and division after start-up. The start-up rows hold the bias nodes alone with LO2 still, because a latch loop with a still clock latches or runs at its own frequency and never settles. Their time therefore leaves out the IF pins, which charge through their DC blocks as the mixer's do. Division is judged by bench/iqdiv_division.spice, which ramps the supply and IREF over 1 us with LO2 running and counts 40 I periods at the quad gates as the ramp ends: the LO2 cycles per I cycle must be exactly 2 and I must lead Q. bench/iqdiv_division_late.spice starts LO2 1 us late and counts from 20 ns after it starts. The same tool row of signoff/pending applies to the label of these rows.
 
 <!-- written by scripts/results_table.tcl -->
 Netlists of this run (extracted from the layout: upmix_bias, upmix_ifamp, upmix_iqdivcore; schematic: upmix_iqtank).
@@ -320,7 +320,7 @@ The I/Q pair on its divider. No row misses its limit. The single-sideband gain i
 | port | direction | level |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, -40 to 85 C |
-| IFP, IFN | in | self-biased near 0.7 V, AC coupled from a 100 ohm differential source |
+| IFP, IFN | in | self-biased near 0.7 V, from a 100 ohm differential source through a 1 nF off-chip DC block per side (the benches' value) |
 | LOP, LON | in | 1900 MHz square, 0.8 V peak-to-peak per side open circuit, 50 ohm per side, AC coupled on chip |
 | MODE | in | CMOS level, high selects high gain |
 | IREF | in | 50 uA into the pin |
