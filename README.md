@@ -231,9 +231,9 @@ g1 = k·a1·b1 and g3 = k·b1·a3 + b3·(k·a1)³, so the IF amplifier's own thi
 
 ## Results
 
-The tables of this README come from `.ci/run` on a clean clone of commit a672f91 (2026-12-25) with an empty HOME, which ran the unit tests (429 passed) and `signoff run` on signoff/bias.toml, core.toml, ifamp.toml, iqcore.toml, iqdivcore.toml, lobias.toml, lodiv.toml, upmix.toml, upmix_iq.toml and upmix_iqdiv.toml with the PDK's device models. scripts/results_table.tcl wrote them from that run's reports and from the netlists it simulated. The source column names the netlist of each figure: "extracted layout" is the merged extraction of the drawn cells that the table's first line names, with the other cells schematic, and "model" is the behavioural model fitted in the same run from block simulations of that netlist. Rows with several runs give their range: the mismatch, carrier leakage and start-up seed rows of the three products run 10 fixed seeds at tt, gain_step_crossing 10 seeds at ff with 1.62 V and 85 C, and function_corners runs each process corner at both ends of supply and temperature. A dash marks a corner at which the row is not run. `signoff run` ended SIGNOFF PASS on all ten configurations, and all six planted faults were caught.
+The tables of this README come from `.ci/run` on a clean clone of commit 3521098 (2026-12-25) with an empty HOME, which ran the unit tests (429 passed) and `signoff run` on signoff/bias.toml, core.toml, ifamp.toml, iqcore.toml, iqdivcore.toml, lobias.toml, lodiv.toml, upmix.toml, upmix_iq.toml and upmix_iqdiv.toml with the PDK's device models. scripts/results_table.tcl wrote them from that run's reports and from the netlists it simulated. The source column names the netlist of each figure: "extracted layout" is the merged extraction of the drawn cells that the table's first line names, with the other cells schematic, and "model" is the behavioural model fitted in the same run from block simulations of that netlist. Rows with several runs give their range: the mismatch, carrier leakage and start-up seed rows of the three products run 10 fixed seeds at tt, gain_step_crossing 10 seeds at ff with 1.62 V and 85 C, and function_corners runs each process corner at both ends of supply and temperature. A dash marks a corner at which the row is not run. `signoff run` ended SIGNOFF PASS on all ten configurations, and all six planted faults were caught.
 
-CPU time. `time bash .ci/run` on that clean clone took 577 s of wall time on 8 cores and 45.4 CPU-minutes (user 44 min 36 s, system 50 s), within the 60 CPU-minutes that everything may take (30 minutes on 2 cores). Earlier clean-clone runs of feb6813, f43deac and fd08ef4, with the same cells and benches, read 51.4 (618 s), 47.9 (584 s) and 47.7 (577 s) and the same figures in every table. The pair on its divider brought most of the rise from the 17.1 CPU-minutes of the run of 8638d6a. Alone, on d7aba89 with the same cells and benches, `signoff run signoff/upmix_iqdiv.toml` took 21.7 CPU-minutes (its 14 conversion runs about 9, the eight division runs about 6.3), signoff/iqdivcore.toml 2.2 with its planted fault, and signoff/lodiv.toml 0.3. That leaves about 21 to 27 for the unit tests, the layouts and the seven earlier configurations, against the 17.1 to 19.5 that clean-clone runs of them read before; the I/Q pair's own configuration alone read 5.6 (c0ab6f8), and a review run of 8638d6a on this machine read 30.2 for all seven. The spread between readings was not looked into, and the budget leaves 8.6 to 14.6 CPU-minutes of margin.
+CPU time. `time bash .ci/run` on that clean clone took 622 s of wall time on 8 cores and 49.4 CPU-minutes (user 48 min 31 s, system 53 s), within the 60 CPU-minutes that everything may take (30 minutes on 2 cores). Earlier clean-clone runs of a672f91, feb6813, f43deac and fd08ef4, with the same cells and benches, read 45.4 (577 s), 51.4 (618 s), 47.9 (584 s) and 47.7 (577 s) and the same figures in every table. The pair on its divider brought most of the rise from the 17.1 CPU-minutes of the run of 8638d6a. Alone, on d7aba89 with the same cells and benches, `signoff run signoff/upmix_iqdiv.toml` took 21.7 CPU-minutes (its 14 conversion runs about 9, the eight division runs about 6.3), signoff/iqdivcore.toml 2.2 with its planted fault, and signoff/lodiv.toml 0.3. That leaves about 21 to 27 for the unit tests, the layouts and the seven earlier configurations, against the 17.1 to 19.5 that clean-clone runs of them read before; the I/Q pair's own configuration alone read 5.6 (c0ab6f8), and a review run of 8638d6a on this machine read 30.2 for all seven. The spread between readings was not looked into, and the budget leaves 8.6 to 14.6 CPU-minutes of margin.
 
 Each drawn block alone, with the rest of the mixer around it as schematic. DRC has zero errors in KLayout's deck and Magic's rules for every cell, upmix_iqcore, upmix_lodiv and upmix_iqdivcore included, LVS matches, each LEF abstract passes the lef check (size, every pin on its own net's metal, all metal under a pin or an obstruction), the layout faults of the core and the LO bias are caught, and so is the divider's slave clock slip, drawn in its layout script and schematic.
 
